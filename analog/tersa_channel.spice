@@ -9,10 +9,10 @@ xdec VDD VSS BIN0 BIN1 BIN2 OFS0 OFS1 OFS2 OFS3 T0 T1 T2 T3 TB0 TB1 TB2 TB3 O0 O
 + tersa_trimdec
 
 * bias
-xbias VDD VSS VBN VBP VCAS tersa_bias
+xbias VDD VSS VBN VBP VCAS VBM tersa_bias
 
 * preamp and reference preamp
-xfe VDD VSS IN OUTM FBO FBI OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBP VCAS tersa_frontend
+xfe VDD VSS IN OUTM FBO FBI OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBM VCAS tersa_frontend
 
 * shaper with its offset DAC
 xsh VDD VSS OUTM OUTR SHP SHN T0 T1 T2 T3 TB0 TB1 TB2 TB3 IDP IDN VBN VBP tersa_shaper
@@ -36,6 +36,7 @@ cwshn SHN VSS 30f
 cwvbn VBN VSS 200f
 cwvbp VBP VSS 200f
 cwvcas VCAS VSS 100f
+cwvbm VBM VSS 100f
 .ends tersa_channel_open
 
 * The channel as shipped: both loops closed.

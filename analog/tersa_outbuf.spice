@@ -8,7 +8,7 @@ XMCN OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=2
 
 * followers
 * L is 0.17 rather than 0.15 because at 0.15 the output conductance takes the gain down to 0.84 at ff.
-XMFP VSS SHP OUTP OUTP sky130_fd_pr__pfet_01v8 w=240 l=0.17 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ gm about 6.4 mS, OUTP near 1.28 V
-XMFN VSS SHN OUTN OUTN sky130_fd_pr__pfet_01v8 w=240 l=0.17 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ gm about 6.4 mS, OUTP near 1.28 V
+XMFP VSS SHP OUTP OUTP sky130_fd_pr__pfet_01v8 w=480 l=0.2 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ gm about 6.4 mS, OUTP near 1.28 V
+XMFN VSS SHN OUTN OUTN sky130_fd_pr__pfet_01v8 w=480 l=0.2 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ gm about 6.4 mS, OUTP near 1.28 V
 
 .ends tersa_outbuf

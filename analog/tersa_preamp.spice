@@ -1,31 +1,31 @@
 * tersa_preamp: transimpedance preamp of the strip input
 
-.subckt tersa_preamp VDD VSS IN OUTM FBO FBI VREF T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBP VCAS
+.subckt tersa_preamp VDD VSS IN OUTM FBO FBI VREF T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBM VCAS
 
 * bias filters
-* VBP and VCAS are filtered locally because the bias core's noise, gained up by the
-* 20 mS of the bleed, came close to M1's own channel noise. The VBPF time constant
+* VBM and VCAS are filtered locally because the bias core's noise, gained up by the
+* 20 mS of the bleed, came close to M1's own channel noise. The VBMF time constant
 * (1.6 us) sets how fast the bleed comes up after power-up.
-XRFP VBP VBPF VSS sky130_fd_pr__res_high_po w=1.41 l=433 $ 100k
-XCFP VDD VBPF sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, 16 pF with the bleed's gate
+XRFP VBM VBMF VSS sky130_fd_pr__res_high_po w=1.41 l=433 $ 100k
+XCFP VDD VBMF sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, 16 pF with the bleed's gate
 XRFC VCAS VCASF VSS sky130_fd_pr__res_high_po w=1.41 l=433 $ 100k
 XCFC VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
 
 * input device and cascode
 XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1600 l=0.5 nf=80 ad=232 as=237.8 pd=1623.2 ps=1663.78 $ about 50 mS at 2.9 mA, L for flicker
-XM2 C VCASF D1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 0.27 mA, 1/gm well below ro of M1
+XM2 C VCASF D1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ long, its output conductance would load node C
 
 * The bleed feeds the cascode's source, not node C. Hung on node C, its drain-gate
-* overlap coupled C into VBP and cost a third of A0 above 1 MHz.
-XMB D1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=1088 l=1 nf=64 ad=157.76 as=162.69 pd=1106.56 ps=1141.14 $ 136x the VBP diode, 2.7 mA
+* overlap coupled C into VBM and cost a third of A0 above 1 MHz.
+XMB D1 VBMF VDD VDD sky130_fd_pr__pfet_01v8 w=1088 l=1 nf=64 ad=157.76 as=162.69 pd=1106.56 ps=1141.14 $ 136x the VBM diode, 2.7 mA
 
 * current source on node C
-XMP C VBPF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 10x the VBP diode, 0.2 mA for gm of M2
+XMP C VBMF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 10x the VBM diode, 0.2 mA for gm of M2
 
 * load of node C
 * R_C is not trimmed. gm1 follows 1/R through the bias core, so A0 stays within 1%
 * across the bins and the bank below only has to hold the pole.
-XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=32.64 $ R_C 7.8k, A0 near 258
+XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=29.1 $ R_C 7.0k
 
 * node-C cap bank
 * Cap i is in while TB[i] is high, so bin 0 (resistors 15% low) has all four and
@@ -34,18 +34,18 @@ XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=32.64 $ R_C 7.8k, A0 near 258
 * of a step shows in the pole, so the steps were set from bin-edge runs rather than
 * from R_C C alone. The switches hang below the caps, so an open one leaves its
 * drain junction in series with the cap instead of on node C.
-XCC C VSS sky130_fd_pr__cap_mim_m3_1 w=13.24 l=13.24 $ 359 fF, fixed part
-XCB0 C CB0 sky130_fd_pr__cap_mim_m3_1 w=6.18 l=6.18 $ 80 fF
-XCB1 C CB1 sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59 $ 45 fF
-XCB2 C CB2 sky130_fd_pr__cap_mim_m3_1 w=4.31 l=4.31 $ 40 fF
-XCB3 C CB3 sky130_fd_pr__cap_mim_m3_1 w=4.66 l=4.66 $ 46 fF
+XCC C VSS sky130_fd_pr__cap_mim_m3_1 w=12.58 l=12.58 $ 326 fF, fixed part
+XCB0 C CB0 sky130_fd_pr__cap_mim_m3_1 w=5.94 l=5.94 $ 75 fF
+XCB1 C CB1 sky130_fd_pr__cap_mim_m3_1 w=4.39 l=4.39 $ 42 fF
+XCB2 C CB2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 $ 38 fF
+XCB3 C CB3 sky130_fd_pr__cap_mim_m3_1 w=4.44 l=4.44 $ 43 fF
 XSC0 CB0 TB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 200 Ohm, zero far above the pole
 XSC1 CB1 TB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSC2 CB2 TB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSC3 CB3 TB3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follower
-XM3 VDD C OUTM OUTM sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ lvt in deep n-well, keeps V(C) low
+XM3 VDD C OUTM OUTM sky130_fd_pr__nfet_01v8_lvt w=200 l=0.3 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ lvt in deep n-well keeps V(C) low, L=0.3 for output resistance
 XM4 OUTM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=1 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ 18x the VBN diode, 0.38 mA
 
 * attenuator

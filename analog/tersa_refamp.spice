@@ -1,15 +1,15 @@
 * tersa_refamp: quarter-scale replica of the preamp that sets VREF and OUTR
 
-.subckt tersa_refamp VDD VSS OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBP VCAS
+.subckt tersa_refamp VDD VSS OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBM VCAS
 
 * input device and cascode
 XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ quarter of the preamp's M1, same fingers
-XM2 C VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter
+XM2 C VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ quarter
 
 * bleed and load of node C
-XMB D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=272 l=1 nf=16 ad=39.44 as=44.37 pd=276.64 ps=311.22 $ 34x the VBP diode
-XMP C VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2.5x the VBP diode
-XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=134.07 $ 31.2k, 4x R_C
+XMB D1 VBM VDD VDD sky130_fd_pr__pfet_01v8 w=272 l=1 nf=16 ad=39.44 as=44.37 pd=276.64 ps=311.22 $ 34x the VBM diode
+XMP C VBM VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2.5x the VBM diode
+XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=119.9 $ 4x R_C
 
 * Miller cap
 * The loop has unity feedback and its input pole sits near 3 MHz, so we make it a
@@ -17,7 +17,7 @@ XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=134.07 $ 31.2k, 4x R_C
 XCM C IN sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF
 
 * follower, its output is VREF
-XM3 VDD C VREF VREF sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ quarter, lvt in deep n-well
+XM3 VDD C VREF VREF sky130_fd_pr__nfet_01v8_lvt w=50 l=0.3 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ quarter, lvt in deep n-well
 XM4 VREF VBNF VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ 4.5x the VBN diode, 95 uA
 
 * The sink's gate is filtered because VREF is an open-loop follower output in the

@@ -142,9 +142,22 @@ proc measure::pulse {folder} {
     say gain_mv_fc [expr {$peak_mv / $charge_fc}]
     say tpeak_ns [expr {1e9 * [dict get $shape tpeak]}]
     say tail_pct [dict get $shape tail]
-    say gain_untrimmed_mv_fc [expr {1e3 * [dict get [pulse_figures $plain $t0] peak] / $charge_fc}]
+    set untrimmed [pulse_figures $plain $t0]
+    say gain_untrimmed_mv_fc [expr {1e3 * [dict get $untrimmed peak] / $charge_fc}]
+    say tpeak_untrimmed_ns [expr {1e9 * [dict get $untrimmed tpeak]}]
 
+    # stage peaks: OUTM falls for positive charge
     set time [column $trimmed time]
+    set falling {}
+    foreach value [column $trimmed outm] {
+        lappend falling [expr {-$value}]
+    }
+    set preamp [pulse_figures [dict create time $time outd $falling] $t0]
+    set shaper [pulse_figures [dict create time $time outd [column $trimmed shd]] $t0]
+    say outm_peak_mv [expr {1e3 * [dict get $preamp peak]}]
+    say shaper_peak_mv [expr {1e3 * [dict get $shaper peak]}]
+    say follower_gain [expr {[dict get $shape peak] / [dict get $shaper peak]}]
+
     set supply [mean $time [column $trimmed vsup] [expr {$t0 - 50e-9}] $t0]
     set current [mean $time [column $trimmed isup] [expr {$t0 - 50e-9}] $t0]
     say power_mw [expr {1e3 * $supply * $current}]

@@ -33,7 +33,9 @@ let outd = v(outp) - v(outn)
 let vsup = v(vdd)
 let isup = -i(vdd)
 let vref = v(xdut.xch.vref)
-wrdata pulse_trim.txt outd vsup isup vref
+let outm = v(xdut.xch.outm)
+let shd = v(xdut.xch.shp) - v(xdut.xch.shn)
+wrdata pulse_trim.txt outd vsup isup vref outm shd
 
 .include bin2.inc
 tran 0.05n 600n 0 0.1n
