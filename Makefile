@@ -2,7 +2,7 @@
 CONFIG := signoff/tersa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := pulse noise loop startup startup_slow startup_zero linearity offset logic
+BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity offset logic
 export TMPDIR ?= /tmp
 
 .PHONY: all signoff test check-trim check-measure cases results trimdec logic $(BENCHES) clean

@@ -272,6 +272,45 @@ proc measure::loop {folder} {
     say ref_fc_mhz [expr {$fc / 1e6}]
 }
 
+# Offset DAC's unit reference: the return ratio from the bench's two injections, its margin
+# (unwrapped from DC, outside 0 to 180 an error) and its crossing.
+proc measure::ofsdac_loop {folder} {
+    set table [read_table [file join $folder ofsdac_loop.txt]]
+    lassign [margin $table tdac] pm fc low
+    say pm_deg $pm
+    say fc_mhz [expr {$fc / 1e6}]
+    say loop_dc $low
+}
+
+# Loop gain of a positive-feedback loop: its value at the first point, which must be real and
+# positive (a phase beyond 10 degrees there means the loop or the probe is not what it claims),
+# and its largest magnitude over the sweep.
+proc measure::positive_loop {table name} {
+    set frequency [column $table frequency]
+    set re [column $table $name.re]
+    set im [column $table $name.im]
+    set pi [expr {acos(-1)}]
+    set phase [expr {atan2([lindex $im 0], [lindex $re 0]) * 180.0 / $pi}]
+    if {abs($phase) > 10.0} {
+        fail "$name: loop gain at [format %.3g [lindex $frequency 0]] Hz has a phase of [format %.1f $phase] deg, not that of positive feedback"
+    }
+    set peak 0.0
+    foreach x $re y $im {
+        set peak [expr {max($peak, hypot($x, $y))}]
+    }
+    return [list [expr {hypot([lindex $re 0], [lindex $im 0])}] $peak]
+}
+
+# Bias core: the loop gain at DC, its largest magnitude at any frequency, and where it falls 3 dB.
+proc measure::bias_loop {folder} {
+    set table [read_table [file join $folder bias_loop.txt]]
+    lassign [positive_loop $table lbias] low peak
+    say loop_dc $low
+    say loop_peak $peak
+    lassign [pole $table lbias] low corner
+    say loop_pole_mhz [expr {$corner / 1e6}]
+}
+
 # Start-up: time from the start of the supply ramp until the supply current first exceeds 2 mA.
 proc measure::startup {folder} {
     set table [read_table [file join $folder startup.txt]]
@@ -308,8 +347,8 @@ proc measure::linearity {folder} {
 
 if {[info script] eq $argv0} {
     lassign $argv mode folder
-    if {$mode ni {pulse noise loop startup linearity} || $folder eq {}} {
-        measure::fail "usage: measure.tcl pulse|noise|loop|startup|linearity DIR"
+    if {$mode ni {pulse noise loop ofsdac_loop bias_loop startup linearity} || $folder eq {}} {
+        measure::fail "usage: measure.tcl pulse|noise|loop|ofsdac_loop|bias_loop|startup|linearity DIR"
     }
     measure::$mode $folder
 }

@@ -25,15 +25,17 @@ proc near {value expected {tolerance 0.005}} {
     expr {abs($value - $expected) <= $tolerance * max(abs($expected), 1e-12)}
 }
 
-# a row's bound from the locked limits
+# a row's bound from the locked limits, or from the project's own rows
 proc limit {row bound} {
     global root
-    set stream [open $root/signoff/tersa.limits.toml]
-    set text [read $stream]
-    close $stream
-    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
-        if {[regexp -line "^name = \"$row\"" $block] && [regexp -line "^$bound = (\\S+)" $block -> value]} {
-            return $value
+    foreach file {tersa.limits.toml tersa.toml} {
+        set stream [open $root/signoff/$file]
+        set text [read $stream]
+        close $stream
+        foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+            if {[regexp -line "^name = \"$row\"" $block] && [regexp -line "^$bound = (\\S+)" $block -> value]} {
+                return $value
+            }
         }
     }
     error "no $bound for row $row"
@@ -94,6 +96,36 @@ test loop-45 {two poles crossing at 10 MHz with 45 degrees} -body {
 
 test loop-wrapped {a loop crossing past -180 degrees is an error, not 322 degrees} -body {
     dict get [figures loop $cases/loop_unstable] status
+} -result 1
+
+test ofsdac-45 {the DAC loop's two-pole return ratio crossing at 10 MHz with 45 degrees} -body {
+    # the sweep starts on the first pole, 1 kHz, so the first point reads 1.414e4 / sqrt(2)
+    set f [figures ofsdac_loop $cases/ofsdac_45deg]
+    list [dict get $f status] [near [dict get $f pm_deg] 45.0 0.002] [near [dict get $f fc_mhz] 10.0 0.01] \
+        [near [dict get $f loop_dc] 1e4 0.001] \
+        [expr {[dict get $f pm_deg] >= [limit ofsdac_phase_margin min]}]
+} -result {0 1 1 1 0}
+
+test ofsdac-wrapped {a DAC loop crossing past -180 degrees is an error, not 322 degrees} -body {
+    dict get [figures ofsdac_loop $cases/ofsdac_unstable] status
+} -result 1
+
+test bias-half {a loop gain of 0.5 with two poles: DC, the peak at DC, the 3 dB frequency} -body {
+    set f [figures bias_loop $cases/bias_half]
+    # (1 + x^2)(1 + x^2/100) = 2 at x = f/1 MHz
+    set x [expr {sqrt((-101.0 + sqrt(101.0 * 101.0 + 400.0)) / 2.0)}]
+    list [dict get $f status] [near [dict get $f loop_dc] 0.5] [near [dict get $f loop_peak] 0.5] \
+        [near [dict get $f loop_pole_mhz] $x 0.001] [expr {[dict get $f loop_peak] <= [limit bias_loop_gain max]}]
+} -result {0 1 1 1 1}
+
+test bias-peaking {a loop gain of 0.6 at DC that peaks to 1.24 reads the peak and fails the row} -body {
+    set f [figures bias_loop $cases/bias_peaking]
+    list [dict get $f status] [near [dict get $f loop_dc] 0.6] [near [dict get $f loop_peak] 1.2394 0.002] \
+        [expr {[dict get $f loop_peak] <= [limit bias_loop_gain max]}]
+} -result {0 1 1 0}
+
+test bias-negative {a loop gain that starts at 180 degrees is an error} -body {
+    dict get [figures bias_loop $cases/bias_negative] status
 } -result 1
 
 test startup-time {first sample above 2 mA, and the final current} -body {

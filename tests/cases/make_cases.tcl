@@ -138,6 +138,58 @@ loop_case loop_45deg $two_pole $two_pole
 # the wrapped phase would read +142 and a margin of 322
 loop_case loop_unstable $two_pole {100 1e6 1e6 1e6 200 100e6}
 
+# offset DAC loop: the same two-pole return ratio, 45 degrees at 10 MHz, and the three-pole one
+# that crosses past -180 degrees
+proc ofsdac_case {name pre} {
+    global here
+    set rows {}
+    foreach row [eval loop_rows $pre] {
+        lappend rows [lrange $row 0 2]
+    }
+    write_table $here/$name/ofsdac_loop.txt {frequency tdac tdac} $rows
+}
+ofsdac_case ofsdac_45deg $two_pole
+ofsdac_case ofsdac_unstable {100 1e6 1e6 1e6 200 100e6}
+
+# bias loop: a positive-feedback loop gain from 10 Hz to 10 GHz at 100 points a decade,
+# gain/((1 + jf/f1)(1 + jf/f2)) with a sign, or a pair of poles at f0 with a quality factor q
+proc bias_rows {gain shape} {
+    set rows {}
+    for {set i 0} {$i <= 900} {incr i} {
+        set f [expr {10.0 * pow(10.0, $i / 100.0)}]
+        if {[lindex $shape 0] eq "poles"} {
+            lassign $shape - f1 f2
+            # 1 / ((1 + j a)(1 + j b)) = (1 - a b - j (a + b)) / ((1 + a^2)(1 + b^2))
+            set a [expr {$f / $f1}]
+            set b [expr {$f / $f2}]
+            set den [expr {(1 + $a * $a) * (1 + $b * $b)}]
+            set re [expr {$gain * (1 - $a * $b) / $den}]
+            set im [expr {-$gain * ($a + $b) / $den}]
+        } else {
+            lassign $shape - f0 q
+            # 1 / (1 - x^2 + j x / q)
+            set x [expr {$f / $f0}]
+            set dre [expr {1 - $x * $x}]
+            set dim [expr {$x / $q}]
+            set den [expr {$dre * $dre + $dim * $dim}]
+            set re [expr {$gain * $dre / $den}]
+            set im [expr {-$gain * $dim / $den}]
+        }
+        lappend rows [list $f $re $im]
+    }
+    return $rows
+}
+
+# 0.5 with poles at 1 MHz and 10 MHz: the peak is the DC value, 3 dB down near 0.99 MHz
+write_table $here/bias_half/bias_loop.txt {frequency lbias lbias} [bias_rows 0.5 {poles 1e6 10e6}]
+
+# 0.6 with a pole pair at 5 MHz and q = 2: the peak is 0.6 q / sqrt(1 - 1/(4 q^2)) = 1.2394
+# (at 4.677 MHz), above 1 although the DC value is 0.6
+write_table $here/bias_peaking/bias_loop.txt {frequency lbias lbias} [bias_rows 0.6 {pair 5e6 2}]
+
+# -0.5: a negative-feedback loop, or a probe of the wrong sign
+write_table $here/bias_negative/bias_loop.txt {frequency lbias lbias} [bias_rows -0.5 {poles 1e6 10e6}]
+
 # start-up: the supply current passes 2 mA at 0.795 us (first sample above at 0.8 us) and
 # settles at 6.5 mA
 set rows {}

@@ -1,0 +1,45 @@
+* TERSA bias loop bench: loop gain of the bias core's positive-feedback loop, two current injections
+.include ../analog/tersa_channel.spice
+.param cdet=20p
+.include fixture.inc
+
+vdd vdd 0 {vdd}
+
+xdut vdd 0 in outp outn bin0 bin1 bin2 ofs0 ofs1 ofs2 ofs3 trp tersa_channel
+
+* The beta multiplier is a loop of two nodes: VBN drives VBP through XMN2 and XR1 (and the
+* start-up, off once the core runs), and VBP drives VBN through XMP1 into the diode XMN1. Both are
+* rails of the channel, so the channel stays closed and unchanged and every block that hangs on
+* them loads them. Two shunt current sources, 0 in DC, inject in turn: with H_PN = v(VBP)/v(VBN)
+* for a current into VBN and H_NP = v(VBN)/v(VBP) for a current into VBP, the loop gain is
+* L = H_PN H_NP, positive at DC, and 1 - L is the circuit's determinant over the product of the
+* two nodes' own admittances. The operating point is stable if |L| stays below 1 at every
+* frequency, since L then cannot encircle +1.
+iprobe_n 0 xdut.xch.vbn dc 0 ac 0
+iprobe_p 0 xdut.xch.vbp dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+.include wafer_probe.inc
+
+* the core's operating point, running
+op
+let vbn_v = v(xdut.xch.vbn)
+let vsg_vbp_v = v(vdd) - v(xdut.xch.vbp)
+print vbn_v vsg_vbp_v
+
+* a current into VBN, then a current into VBP
+alter iprobe_n acmag = 1
+ac dec 20 10 10g
+let hpn = v(xdut.xch.vbp) / v(xdut.xch.vbn)
+set n_plot = $curplot
+alter iprobe_n acmag = 0
+alter iprobe_p acmag = 1
+ac dec 20 10 10g
+let hnp = v(xdut.xch.vbn) / v(xdut.xch.vbp)
+let lbias = {$n_plot}.hpn * hnp
+wrdata bias_loop.txt lbias
+alter iprobe_p acmag = 0
+.endc
+.end
