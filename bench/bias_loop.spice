@@ -1,4 +1,4 @@
-* TERSA bias loop bench: loop gain of the bias core's positive-feedback loop, two current injections
+* TERSA bias loop bench: loop gain of both bias cores' positive-feedback loops, two current injections each
 .include ../analog/tersa_channel.spice
 .param cdet=20p
 .include fixture.inc
@@ -17,6 +17,10 @@ xdut vdd 0 in outp outn bin0 bin1 bin2 ofs0 ofs1 ofs2 ofs3 trp tersa_channel
 * frequency, since L then cannot encircle +1.
 iprobe_n 0 xdut.xch.vbn dc 0 ac 0
 iprobe_p 0 xdut.xch.vbp dc 0 ac 0
+
+* the gm core of the preamps, the same way: VGM (diode XMG1) and VBM
+iprobe_gn 0 xdut.xch.xbias.vgm dc 0 ac 0
+iprobe_gp 0 xdut.xch.vbm dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -41,5 +45,18 @@ let hnp = v(xdut.xch.vbn) / v(xdut.xch.vbp)
 let lbias = {$n_plot}.hpn * hnp
 wrdata bias_loop.txt lbias
 alter iprobe_p acmag = 0
+
+* gm core
+alter iprobe_gn acmag = 1
+ac dec 20 10 10g
+let hpn = v(xdut.xch.vbm) / v(xdut.xch.xbias.vgm)
+set n_plot = $curplot
+alter iprobe_gn acmag = 0
+alter iprobe_gp acmag = 1
+ac dec 20 10 10g
+let hnp = v(xdut.xch.xbias.vgm) / v(xdut.xch.vbm)
+let lgm = {$n_plot}.hpn * hnp
+wrdata gm_loop.txt lgm
+alter iprobe_gp acmag = 0
 .endc
 .end

@@ -46,5 +46,13 @@ ac dec 20 1k 10g
 let ti = -(1 + i(vrprobe)) / i(vrprobe)
 let tref = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 wrdata loop_ref.txt tref
+alter irprobe acmag = 0
+
+* node-C pole at bin 2, whatever TRP reads
+.include bin2.inc
+alter vprobe acmag = 1
+ac dec 20 1k 10g
+let apre = v(xdut.xfe.xpre.c) / v(in)
+wrdata loop_bin2.txt apre
 .endc
 .end

@@ -278,6 +278,8 @@ proc measure::loop {folder} {
     lassign [pole $preamp apre] a0 corner
     say a0 $a0
     say pole_c_mhz [expr {$corner / 1e6}]
+    lassign [pole [read_table [file join $folder loop_bin2.txt]] apre] a0 corner
+    say pole_c_untrimmed_mhz [expr {$corner / 1e6}]
 
     set reference [read_table [file join $folder loop_ref.txt]]
     lassign [margin $reference tref] pm fc low
@@ -314,7 +316,8 @@ proc measure::positive_loop {table name} {
     return [list [expr {hypot([lindex $re 0], [lindex $im 0])}] $peak]
 }
 
-# Bias core: the loop gain at DC, its largest magnitude at any frequency, and where it falls 3 dB.
+# Bias cores: the loop gain at DC, its largest magnitude at any frequency, and for the main core
+# where it falls 3 dB.
 proc measure::bias_loop {folder} {
     set table [read_table [file join $folder bias_loop.txt]]
     lassign [positive_loop $table lbias] low peak
@@ -322,6 +325,11 @@ proc measure::bias_loop {folder} {
     say loop_peak $peak
     lassign [pole $table lbias] low corner
     say loop_pole_mhz [expr {$corner / 1e6}]
+
+    set table [read_table [file join $folder gm_loop.txt]]
+    lassign [positive_loop $table lgm] low peak
+    say gm_loop_dc $low
+    say gm_loop_peak $peak
 }
 
 # Start-up: time from the start of the supply ramp until the supply current first exceeds 2 mA.

@@ -52,6 +52,17 @@ test pulse-peak {peak, gain, peaking time, untrimmed gain} -body {
         [near [dict get $f tpeak_ns] 10.0] [near [dict get $f gain_untrimmed_mv_fc] 15.0]
 } -result {1 1 1 1}
 
+test pulse-stages {OUTM falls 20 mV at 8 ns, the shaper peaks at 88 mV, the followers pass 0.909} -body {
+    set f [figures pulse $cases/pulse_tail8]
+    list [near [dict get $f outm_peak_mv] 20.0] [near [dict get $f shaper_peak_mv] 88.0] \
+        [near [dict get $f follower_gain] [expr {80.0 / 88.0}]]
+} -result {1 1 1}
+
+test pulse-untrimmed-time {the untrimmed pulse peaks 12 ns after arrival, the trimmed one 10 ns} -body {
+    set f [figures pulse $cases/pulse_tail8]
+    list [near [dict get $f tpeak_untrimmed_ns] 12.0 0.01] [near [dict get $f tpeak_ns] 10.0 0.01]
+} -result {1 1}
+
 test pulse-power {power in mW from the supply and its current} -body {
     near [dict get [figures pulse $cases/pulse_tail8] power_mw] 11.7
 } -result 1
@@ -91,8 +102,8 @@ test loop-45 {two poles crossing at 10 MHz with 45 degrees} -body {
     set f [figures loop $cases/loop_45deg]
     list [near [dict get $f pm_deg] 45.0 0.002] [near [dict get $f fc_mhz] 10.0 0.01] \
         [near [dict get $f a0] 200.0] [near [dict get $f pole_c_mhz] 100.0 0.01] \
-        [near [dict get $f ref_pm_deg] 45.0 0.002]
-} -result {1 1 1 1 1}
+        [near [dict get $f ref_pm_deg] 45.0 0.002] [near [dict get $f pole_c_untrimmed_mhz] 80.0 0.01]
+} -result {1 1 1 1 1 1}
 
 test loop-wrapped {a loop crossing past -180 degrees is an error, not 322 degrees} -body {
     dict get [figures loop $cases/loop_unstable] status
@@ -115,8 +126,15 @@ test bias-half {a loop gain of 0.5 with two poles: DC, the peak at DC, the 3 dB 
     # (1 + x^2)(1 + x^2/100) = 2 at x = f/1 MHz
     set x [expr {sqrt((-101.0 + sqrt(101.0 * 101.0 + 400.0)) / 2.0)}]
     list [dict get $f status] [near [dict get $f loop_dc] 0.5] [near [dict get $f loop_peak] 0.5] \
-        [near [dict get $f loop_pole_mhz] $x 0.001] [expr {[dict get $f loop_peak] <= [limit bias_loop_gain max]}]
-} -result {0 1 1 1 1}
+        [near [dict get $f loop_pole_mhz] $x 0.001] [expr {[dict get $f loop_peak] <= [limit bias_loop_gain max]}] \
+        [near [dict get $f gm_loop_dc] 0.3] [near [dict get $f gm_loop_peak] 0.3]
+} -result {0 1 1 1 1 1 1}
+
+test gm-peaking {a gm core that peaks to 1.24 fails its row while the main core passes} -body {
+    set f [figures bias_loop $cases/gm_peaking]
+    list [dict get $f status] [near [dict get $f loop_peak] 0.5] [near [dict get $f gm_loop_peak] 1.2394 0.002] \
+        [expr {[dict get $f gm_loop_peak] <= [limit gm_loop_gain max]}]
+} -result {0 1 1 0}
 
 test bias-peaking {a loop gain of 0.6 at DC that peaks to 1.24 reads the peak and fails the row} -body {
     set f [figures bias_loop $cases/bias_peaking]

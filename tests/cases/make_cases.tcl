@@ -34,8 +34,8 @@ proc pulse_times {end} {
 
 # A gaussian pulse peaking 10 ns after arrival, on a baseline, with steps of the tail
 # (start, end, share of the peak) added later on.
-proc pulse_value {t arrival peak base steps} {
-    set x [expr {($t - $arrival - 10e-9) / 4e-9}]
+proc pulse_value {t arrival peak base steps {delay 10e-9}} {
+    set x [expr {($t - $arrival - $delay) / 4e-9}]
     set value [expr {$base + ($t > $arrival + 0.25e-9 ? $peak * exp(-0.5 * $x * $x) : 0.0)}]
     foreach {from to share} $steps {
         if {$t >= $arrival + $from && $t <= $arrival + $to} {
@@ -51,12 +51,15 @@ proc pulse_case {name trimmed_peak steps {plain_peak 0.060}} {
     foreach t [pulse_times 600e-9] {
         # 6.5 mA from 1.8 V; VREF moves 2 mV during the pulse
         set vref [expr {0.55 + ($t > $t0 + 20e-9 && $t < $t0 + 40e-9 ? 0.002 : 0.0)}]
-        lappend rows [list $t [pulse_value $t $t0 $trimmed_peak 0.010 $steps] 1.8 6.5e-3 $vref]
+        # OUTM falls by a quarter of the output peak, the shaper gives 1.1 times it
+        set outm [expr {0.70 - [pulse_value $t $t0 [expr {$trimmed_peak / 4.0}] 0.0 {} 8e-9]}]
+        set shd [pulse_value $t $t0 [expr {1.1 * $trimmed_peak}] 0.002 {}]
+        lappend rows [list $t [pulse_value $t $t0 $trimmed_peak 0.010 $steps] 1.8 6.5e-3 $vref $outm $shd]
     }
-    write_table $here/$name/pulse_trim.txt {time outd vsup isup vref} $rows
+    write_table $here/$name/pulse_trim.txt {time outd vsup isup vref outm shd} $rows
     set rows {}
     foreach t [pulse_times 600e-9] {
-        lappend rows [list $t [pulse_value $t $t0 $plain_peak -0.004 {}]]
+        lappend rows [list $t [pulse_value $t $t0 $plain_peak -0.004 {} 12e-9]]
     }
     write_table $here/$name/pulse_bin2.txt {time outd} $rows
 }
@@ -129,6 +132,13 @@ proc loop_case {name pre ref} {
         lappend rows [lrange $row 0 2]
     }
     write_table $here/$name/loop_ref.txt {frequency tref tref} $rows
+
+    # forward path at bin 2: the same gain, its pole at 80 MHz
+    set rows {}
+    foreach row [loop_rows {*}[lrange $pre 0 3] 200 80e6] {
+        lappend rows [list [lindex $row 0] {*}[lrange $row 3 4]]
+    }
+    write_table $here/$name/loop_bin2.txt {frequency apre apre} $rows
 }
 
 set two_pole [list [expr {sqrt(2.0) * 1e4}] 1e3 10e6 {} 200 100e6]
@@ -182,13 +192,20 @@ proc bias_rows {gain shape} {
 
 # 0.5 with poles at 1 MHz and 10 MHz: the peak is the DC value, 3 dB down near 0.99 MHz
 write_table $here/bias_half/bias_loop.txt {frequency lbias lbias} [bias_rows 0.5 {poles 1e6 10e6}]
+write_table $here/bias_half/gm_loop.txt {frequency lgm lgm} [bias_rows 0.3 {poles 1e6 10e6}]
 
 # 0.6 with a pole pair at 5 MHz and q = 2: the peak is 0.6 q / sqrt(1 - 1/(4 q^2)) = 1.2394
 # (at 4.677 MHz), above 1 although the DC value is 0.6
 write_table $here/bias_peaking/bias_loop.txt {frequency lbias lbias} [bias_rows 0.6 {pair 5e6 2}]
+write_table $here/bias_peaking/gm_loop.txt {frequency lgm lgm} [bias_rows 0.3 {poles 1e6 10e6}]
+
+# gm core: the main core is sound, the gm core peaks to 1.24
+write_table $here/gm_peaking/bias_loop.txt {frequency lbias lbias} [bias_rows 0.5 {poles 1e6 10e6}]
+write_table $here/gm_peaking/gm_loop.txt {frequency lgm lgm} [bias_rows 0.6 {pair 5e6 2}]
 
 # -0.5: a negative-feedback loop, or a probe of the wrong sign
 write_table $here/bias_negative/bias_loop.txt {frequency lbias lbias} [bias_rows -0.5 {poles 1e6 10e6}]
+write_table $here/bias_negative/gm_loop.txt {frequency lgm lgm} [bias_rows 0.3 {poles 1e6 10e6}]
 
 # start-up: the supply current passes 2 mA at 0.795 us (first sample above at 0.8 us) and
 # settles at 6.5 mA
