@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity offset logic
 export TMPDIR ?= /tmp
 
-.PHONY: all signoff test check-trim check-measure cases results trimdec logic $(BENCHES) clean
+.PHONY: all signoff test check-trim check-measure cases results trimdec logic crossings $(BENCHES) clean
 
 # sign-off of the whole channel at every corner
 all: signoff
@@ -41,6 +41,10 @@ analog/tersa_trimdec.spice: build/trimdec/tersa_trimdec.v rtl/spice.tcl
 # one bench at one corner, while designing: make pulse CORNER=ss_hot, make loop AT=cdet=1.5p
 $(BENCHES): trimdec
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(AT),--at $(AT))
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: trimdec
+	signoff sim bench/crossings.toml pulse loop ofsdac_loop bias_loop startup --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build spec

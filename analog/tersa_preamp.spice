@@ -3,7 +3,7 @@
 .subckt tersa_preamp VDD VSS IN OUTM FBO FBI VREF T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBM VCAS
 
 * bias filters
-* VBM and VCAS are filtered locally because the bias core's noise, gained up by the
+* VBM and VCAS are filtered locally because the bias cores' noise, gained up by the
 * 20 mS of the bleed, came close to M1's own channel noise. The VBMF time constant
 * (1.6 us) sets how fast the bleed comes up after power-up.
 XRFP VBM VBMF VSS sky130_fd_pr__res_high_po w=1.41 l=433 $ 100k
@@ -23,13 +23,13 @@ XMB D1 VBMF VDD VDD sky130_fd_pr__pfet_01v8 w=1088 l=1 nf=64 ad=157.76 as=162.69
 XMP C VBMF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 10x the VBM diode, 0.2 mA for gm of M2
 
 * load of node C
-* R_C is not trimmed. gm1 follows 1/R through the bias core, so A0 stays within 1%
-* across the bins and the bank below only has to hold the pole.
+* R_C is not trimmed. gm1 follows 1/R through the gm core, so A0 holds across the
+* bins and the bank below only has to hold the pole.
 XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=29.1 $ R_C 7.0k
 
 * node-C cap bank
 * Cap i is in while TB[i] is high, so bin 0 (resistors 15% low) has all four and
-* bin 4 none. That puts 570, 490, 445, 405 and 359 fF of MIM on node C in bins 0
+* bin 4 none. That puts 524, 449, 407, 369 and 326 fF of MIM on node C in bins 0
 * to 4, for a pole near 39 MHz in the corner's own bin. Only about three quarters
 * of a step shows in the pole, so the steps were set from bin-edge runs rather than
 * from R_C C alone. The switches hang below the caps, so an open one leaves its

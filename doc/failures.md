@@ -111,3 +111,31 @@ saturated at ss_cold.
 
 Followers at L = 0.15 um gave a gain of 0.84 at ff because of their output conductance. They are
 L = 0.17 um, W = 240 um.
+
+## Gain falling with fast transistors, hot, at low supply
+
+With the preamps' bleeds on the bias core's VBP, the gain at ff, 85 C and 1.71 V was 15.5 to 15.9
+mV/fC, and 22.9 mV/fC at ss, -20 C and 1.89 V with low passives. M1 runs near gm/Id = 17, far from
+the inversion level of the core's L = 1 um diode, so its gm drifted off the core's constant-gm law.
+The bleeds now take VBM from a second beta multiplier whose diode is a slice of M1 at M1's length
+and current density, which holds gm1 R_C within 2% over the corners.
+
+## gm core alone not enough
+
+With the gm core in place the OUTM peak still fell 13% from tt to ff at 85 C. The cascode at
+L = 0.15 um put about 30 uS of output conductance on node C next to R_C's 130 uS, and it grew 45% at
+ff and 85 C; the lvt follower at L = 0.15 um lost 3.5% of its gain to its own gds there. The cascode
+is now L = 0.5 um (A0 within 9% over the corners, from 20%) and the follower L = 0.3 um.
+
+## Output followers starved at L = 0.3 um
+
+Lengthening the output followers to L = 0.3 um raised their V_SG, OUTP rose to 1.49 V, and at ss,
+85 C and 1.71 V the PMOS current source above had 0.22 V left. It left saturation and the follower
+gain fell to 0.82. The followers are L = 0.2 um and W = 480 um (gain 0.93 to 0.97).
+
+## Node-C pole low after the longer cascode
+
+The longer, wider cascode added its drain capacitance to node C, and the pole fell to 33 MHz with a
+phase margin of 49.4 degrees at 15 pF and ss_hot. The node-C MIM was cut and then set to centre the
+pole between the bin-0 corners (cold, low capacitors, 42 MHz) and the bin-4 corners (hot, high
+capacitors, 35.5 MHz), with every bank step scaled by the same factor.
