@@ -2,7 +2,7 @@
 CONFIG := signoff/tersa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := pulse noise loop startup startup_slow startup_zero linearity offset logic
+BENCHES := pulse noise loop startup startup_slow startup_zero linearity offset logic bins
 export TMPDIR ?= /tmp
 
 .PHONY: all signoff test check-trim check-measure cases results trimdec logic $(BENCHES) clean
@@ -21,6 +21,7 @@ check-trim:
 
 check-measure:
 	tclsh tests/measure.test
+	tclsh tests/bins.test
 
 cases:
 	tclsh tests/cases/make_cases.tcl

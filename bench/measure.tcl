@@ -131,27 +131,38 @@ proc measure::pulse_figures {table start} {
     return [dict create peak $peak tpeak [expr {$at - $start}] tail $tail base $base]
 }
 
-proc measure::pulse {folder} {
+# The pulse bench's figures, trimmed and at bin 2, as a dict in the rows' units.
+proc measure::pulse_run {folder} {
     variable t0
     set charge_fc 4.0
     set trimmed [read_table [file join $folder pulse_trim.txt]]
     set plain [read_table [file join $folder pulse_bin2.txt]]
     set shape [pulse_figures $trimmed $t0]
+    set plain_shape [pulse_figures $plain $t0]
     set peak_mv [expr {1e3 * [dict get $shape peak]}]
-    say peak_mv $peak_mv
-    say gain_mv_fc [expr {$peak_mv / $charge_fc}]
-    say tpeak_ns [expr {1e9 * [dict get $shape tpeak]}]
-    say tail_pct [dict get $shape tail]
-    say gain_untrimmed_mv_fc [expr {1e3 * [dict get [pulse_figures $plain $t0] peak] / $charge_fc}]
+    set figures [dict create \
+        peak_mv $peak_mv \
+        gain_mv_fc [expr {$peak_mv / $charge_fc}] \
+        tpeak_ns [expr {1e9 * [dict get $shape tpeak]}] \
+        tail_pct [dict get $shape tail] \
+        gain_untrimmed_mv_fc [expr {1e3 * [dict get $plain_shape peak] / $charge_fc}] \
+        tpeak_untrimmed_ns [expr {1e9 * [dict get $plain_shape tpeak]}]]
 
     set time [column $trimmed time]
     set supply [mean $time [column $trimmed vsup] [expr {$t0 - 50e-9}] $t0]
     set current [mean $time [column $trimmed isup] [expr {$t0 - 50e-9}] $t0]
-    say power_mw [expr {1e3 * $supply * $current}]
+    dict set figures power_mw [expr {1e3 * $supply * $current}]
 
     set vref [column $trimmed vref]
     set rest [mean $time $vref [expr {$t0 - 50e-9}] $t0]
-    say vref_bump_mv [expr {1e3 * [largest_deviation $time $vref $rest $t0 [expr {$t0 + 500e-9}]]}]
+    dict set figures vref_bump_mv [expr {1e3 * [largest_deviation $time $vref $rest $t0 [expr {$t0 + 500e-9}]]}]
+    return $figures
+}
+
+proc measure::pulse {folder} {
+    dict for {name value} [pulse_run $folder] {
+        say $name $value
+    }
 }
 
 # ENC: integrated output noise over the peak that one electron gives.

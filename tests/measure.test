@@ -50,6 +50,11 @@ test pulse-peak {peak, gain, peaking time, untrimmed gain} -body {
         [near [dict get $f tpeak_ns] 10.0] [near [dict get $f gain_untrimmed_mv_fc] 15.0]
 } -result {1 1 1 1}
 
+test pulse-untrimmed-peak {the run at bin 2 peaks 12 ns after arrival, the trimmed one 10 ns} -body {
+    set f [figures pulse $cases/pulse_tail8]
+    list [near [dict get $f tpeak_untrimmed_ns] 12.0] [near [dict get $f tpeak_ns] 10.0]
+} -result {1 1}
+
 test pulse-power {power in mW from the supply and its current} -body {
     near [dict get [figures pulse $cases/pulse_tail8] power_mw] 11.7
 } -result 1

@@ -32,10 +32,10 @@ proc pulse_times {end} {
     return $times
 }
 
-# A gaussian pulse peaking 10 ns after arrival, on a baseline, with steps of the tail
-# (start, end, share of the peak) added later on.
-proc pulse_value {t arrival peak base steps} {
-    set x [expr {($t - $arrival - 10e-9) / 4e-9}]
+# A gaussian pulse peaking 10 ns after arrival (or after its delay), on a baseline, with steps
+# of the tail (start, end, share of the peak) added later on.
+proc pulse_value {t arrival peak base steps {delay 10e-9}} {
+    set x [expr {($t - $arrival - $delay) / 4e-9}]
     set value [expr {$base + ($t > $arrival + 0.25e-9 ? $peak * exp(-0.5 * $x * $x) : 0.0)}]
     foreach {from to share} $steps {
         if {$t >= $arrival + $from && $t <= $arrival + $to} {
@@ -45,7 +45,7 @@ proc pulse_value {t arrival peak base steps} {
     return $value
 }
 
-proc pulse_case {name trimmed_peak steps {plain_peak 0.060}} {
+proc pulse_case {name trimmed_peak steps {plain_peak 0.060} {plain_delay 10e-9}} {
     global here t0
     set rows {}
     foreach t [pulse_times 600e-9] {
@@ -56,13 +56,14 @@ proc pulse_case {name trimmed_peak steps {plain_peak 0.060}} {
     write_table $here/$name/pulse_trim.txt {time outd vsup isup vref} $rows
     set rows {}
     foreach t [pulse_times 600e-9] {
-        lappend rows [list $t [pulse_value $t $t0 $plain_peak -0.004 {}]]
+        lappend rows [list $t [pulse_value $t $t0 $plain_peak -0.004 {} $plain_delay]]
     }
     write_table $here/$name/pulse_bin2.txt {time outd} $rows
 }
 
-# pulse: 80 mV peak with a tail of 8% of the peak, 60 ns to 160 ns after arrival
-pulse_case pulse_tail8 0.080 {100e-9 200e-9 0.08}
+# pulse: 80 mV peak with a tail of 8% of the peak, 60 ns to 160 ns after arrival; the run at
+# bin 2 peaks at 60 mV, 12 ns after arrival
+pulse_case pulse_tail8 0.080 {100e-9 200e-9 0.08} 0.060 12e-9
 
 # pulse: a +3% tail then a -6% one, and the same in the other order
 pulse_case pulse_tail_up_down 0.080 {100e-9 150e-9 0.03 300e-9 350e-9 -0.06}
