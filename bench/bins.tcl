@@ -127,7 +127,7 @@ proc bins::sheet_at {kit factor} {
     return [expr {$nominal + $factor * $step}]
 }
 
-# A kit parameter file with the sheet value of res_high_po fixed, its mismatch term kept.
+# A kit parameter file with the sheet value of res_high_po fixed, its process statistics kept.
 proc bins::with_sheet {text sheet} {
     variable sheet_parameter
     require_numbers $sheet
@@ -277,7 +277,7 @@ proc bins::table {rows} {
                 bin { lappend fields [format %d [expr {round($value)}]] }
                 sheet_ohm_sq - trp_pct { lappend fields [format %.3f $value] }
                 trp_v { lappend fields [format %.5f $value] }
-                default { lappend fields [format %.4g $value] }
+                default { lappend fields [format %.2f $value] }
             }
         }
         append text "[join $fields \t]\n"

@@ -87,7 +87,7 @@ test kit-sheet-twice {a file that sets it twice is refused} -body {
     bins::kit_sheet "$kit_line\n$kit_line\n"
 } -returnCodes error -result {2 lines set sw_sky130_fd_pr__res_high_po_rs, not one}
 
-test with-sheet {the sheet value is set, its mismatch term and the other lines kept} -body {
+test with-sheet {the sheet value is set, its process statistics and the other lines kept} -body {
     set lines [split [bins::with_sheet $kit_text 442.5] "\n"]
     list [lindex $lines 1] [lindex $lines 2]
 } -result {{.param sw_sky130_fd_pr__res_high_po_rs = {442.5} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.035,1)} {.param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*-300.0}}}
@@ -213,7 +213,7 @@ test table {a header and one row of the table} -body {
     split [bins::table [list [dict create corner tt point trp-9.5 sheet_ohm_sq 287.4321 trp_v 0.452512 \
         trp_pct -9.4976 bin 0.0 gain_mv_fc 19.512 tpeak_ns 9.91 gain_untrimmed_mv_fc 20.3 \
         tpeak_untrimmed_ns 8.7 peak_mv 78.0]]] "\n"
-} -result [list [join $bins::columns \t] [join {tt trp-9.5 287.432 0.45251 -9.498 0 19.51 9.91 20.3 8.7} \t] {}]
+} -result [list [join $bins::columns \t] [join {tt trp-9.5 287.432 0.45251 -9.498 0 19.51 9.91 20.30 8.70} \t] {}]
 
 test table-missing {a row without its gain fails} -body {
     bins::table [list [dict create corner tt point trp-9.5 sheet_ohm_sq 287.4 trp_v 0.4525 trp_pct -9.5 bin 0]]

@@ -32,6 +32,50 @@ The offset search must see 15 to 25 pF on IN, from the probe card or from the bo
 only the bare pad on IN (about 1.5 pF) the preamp's loop crosses unity far above its design point and
 can ring, and the search would then store a wrong code. `trim/tersa_trim.py` refuses any other load.
 
+## Trim bins at their edges
+
+The kit's own resistor corners read near -15% and +14% at typical, so they land only in bins 0, 2 and
+4. The bins bench (`make bins`) covers the rest. It sets the sheet value of res_high_po in its own
+copy of the kit's header and runs the pulse deck at each value. Each point reads TRP with the probe
+step that every deck uses (50 uA at 27 C), and is then pulsed with 4 fC into 20 pF, once trimmed and
+once at bin 2. Only the sheet value moves, while the resistor heads and the capacitors stay at the
+corner's own.
+
+At typical the points lie 0.5% on each side of every bin edge and at -15% and +15%. The heads add a
+fixed part to the test resistor, so its resistance is affine in the sheet value, and two probe runs at
+the kit's low and high sheet values (277 and 370 ohm/sq) give the sheet value for each reading. A point
+that reads more than 0.05% from its target, or lands in another bin than the one meant for it, fails
+the bench. At ff_hot and ss_cold the points are the kit's low and high sheet values. Their readings
+differ from those at typical because the heads keep the corner's resistor setting and the transistor
+corner moves the poly width.
+
+| corner | TRP reading | sheet value (ohm/sq) | bin | gain, trimmed (mV/fC) | peak, trimmed (ns) | gain at bin 2 (mV/fC) | peak at bin 2 (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | -15.0% | 275.1 | 0 | 19.52 | 9.82 | 20.13 | 8.52 |
+| tt | -9.5% | 293.4 | 0 | 19.35 | 10.42 | 19.96 | 9.02 |
+| tt | -8.5% | 296.7 | 1 | 19.69 | 9.62 | 19.93 | 9.12 |
+| tt | -3.5% | 313.4 | 1 | 19.52 | 10.12 | 19.77 | 9.52 |
+| tt | -2.5% | 316.7 | 2 | 19.74 | 9.62 | 19.74 | 9.62 |
+| tt | +2.5% | 333.3 | 2 | 19.58 | 10.12 | 19.58 | 10.12 |
+| tt | +3.5% | 336.6 | 3 | 19.69 | 9.72 | 19.55 | 10.22 |
+| tt | +8.5% | 353.2 | 3 | 19.54 | 10.12 | 19.39 | 10.62 |
+| tt | +9.5% | 356.6 | 4 | 19.58 | 9.52 | 19.36 | 10.72 |
+| tt | +15.0% | 374.8 | 4 | 19.42 | 10.02 | 19.21 | 11.32 |
+| ff_hot | -13.5% | 277.0 | 0 | 15.48 | 11.02 | 15.97 | 9.52 |
+| ff_hot | +14.7% | 370.0 | 4 | 15.86 | 11.02 | 15.66 | 12.52 |
+| ss_cold | -15.4% | 277.0 | 0 | 19.87 | 9.12 | 20.41 | 7.92 |
+| ss_cold | +12.4% | 370.0 | 4 | 20.87 | 9.22 | 20.67 | 10.32 |
+
+At typical the trimmed gain stays within 19.35 to 19.74 mV/fC and the peak within 9.52 to 10.42 ns
+at every point. Inside a bin the peak time rises by 0.4 to 0.6 ns as the resistance rises, and each
+edge takes back 0.4 to 0.8 ns. At ff_hot both points miss the gain limit of 17.6 mV/fC, in bin 0
+as in bin 4, because the channel does not yet hold its gain hot at low supply (the pulse bench shows
+the same there). Peak times are read on the transient's 0.1 ns grid.
+
+The figures come from the schematic, in `make bins` at tt, ff_hot and ss_cold on 2026-12-23. Each run
+also writes its points to `bins.tsv` in its folder, and the edge points at ff_hot and ss_cold landed
+in their bins as well.
+
 ## Characteristics
 
 The figures of the last sign-off run are in the results table of the README. They come from the

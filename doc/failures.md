@@ -111,3 +111,11 @@ saturated at ss_cold.
 
 Followers at L = 0.15 um gave a gain of 0.84 at ff because of their output conductance. They are
 L = 0.17 um, W = 240 um.
+
+## Bin bench points named by a word
+
+A first cut of the bin bench chose its points with a row parameter holding a word
+(`resistors = "edges"`). Its decks stopped before they simulated, because signoff writes each row
+parameter into the header as a `.param` and ngspice reads the word as an undefined parameter. The rows
+now pass numbers, the guard around the bin edges (`edge_guard_pct`) or the kit's corner factor
+(`res_factor`).
