@@ -139,3 +139,11 @@ The longer, wider cascode added its drain capacitance to node C, and the pole fe
 phase margin of 49.4 degrees at 15 pF and ss_hot. The node-C MIM was cut and then set to centre the
 pole between the bin-0 corners (cold, low capacitors, 42 MHz) and the bin-4 corners (hot, high
 capacitors, 35.5 MHz), with every bank step scaled by the same factor.
+
+## Bin bench points named by a word
+
+A first cut of the bin bench chose its points with a row parameter holding a word
+(`resistors = "edges"`). Its decks stopped before they simulated, because signoff writes each row
+parameter into the header as a `.param` and ngspice reads the word as an undefined parameter. The rows
+now pass numbers, the guard around the bin edges (`edge_guard_pct`) or the kit's corner factor
+(`res_factor`).
