@@ -26,8 +26,8 @@ XMC2 NC NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=
 * density. It holds gm x R of that slice constant, so M1, mirrored at the same density through
 * the bleeds, keeps gm1 x R_C and with it A0 over temperature and process.
 XMG1 VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ M1's length and current density
-XMG2 VBM VGM NG VSS sky130_fd_pr__nfet_01v8 w=88 l=0.5 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 $ 8x XMG1
-XRG NG VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20 $ 20 uA at tt
+XMG2 VBM VGM NG VSS sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=16 ad=25.52 as=28.71 pd=180.64 ps=203.22 $ 16x XMG1, a large step against its DIBL
+XRG NG VSS VSS sky130_fd_pr__res_high_po w=1.41 l=26.7 $ 17 uA at tt
 XMPG1 VGM VBM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with XMPG2
 XMPG2 VBM VBM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VBM reference diode, same as the VBP diode
 

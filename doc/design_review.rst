@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed twice before the circuits were built, by reading it against the specification
-and working concrete cases by hand. The first review found R1 to R12; the second found S1 to S3. Each
-row gives the failing case, its severity, what was done, and the test or run that covers it now.
+and working concrete cases by hand. The first review found R1 to R12; the second found S1 to S3. The
+first landing was then run again at the crossings of the specification's ranges and read as netlists,
+which found T1 to T9. Each row gives the failing case, its severity, what was done, and the test or
+run that covers it now.
 "Project row" means a row of our own in ``signoff/tersa.toml``; rows of the specification are named
 as they are there. Figures come from the schematic, in the sign-off run of 2026-12-23 (A0, the node-C
 pole) or in ``make loop AT=cdet=1.5p`` at tt and ss_hot on the same day (S1).
@@ -120,3 +122,68 @@ pole) or in ``make loop AT=cdet=1.5p`` at tt and ss_hot on the same day (S1).
      - Every residual is kept and the code with the smallest one wins; the code kept last is
        measured if it was never tried.
      - ``tests/test_trim.py`` (``test_best_code_of_all_tried`` and an exhaustive sweep)
+   * - T1
+     - The gain leaves its window at the crossings: 15.5 to 15.9 mV/fC at ff, 85 C and 1.71 V, and
+       22.9 mV/fC at ss, -20 C and 1.89 V with low passives. M1's gm drifts from the bias core's
+       constant-gm law, and the OUTM peak carries most of the loss.
+     - serious
+     - The bleeds of both preamps take VBM from a gm core, a beta multiplier whose diode is a slice
+       of M1 at M1's length and current density. The cascode is L = 0.5 um and the preamp's
+       follower L = 0.3 um, because their output conductance moved A0 by 20% over the corners. The
+       output followers are L = 0.2 um. The pulse bench prints the OUTM and shaper peaks and the
+       followers' gain at every corner.
+     - ``gain`` at five corners (19.3 to 21.2 mV/fC); project row ``gain_ss_cold_high_supply``;
+       ``make crossings``
+   * - T2
+     - Slow went with hot and fast with cold, so no corner saw fast transistors hot at low supply.
+     - serious
+     - Five corners; ff_hot added and ss_cold with low passives.
+     - the locked corners
+   * - T3
+     - The project row ``pole_c`` (at least 80 MHz) came from a wrong budget and said nothing about
+       what the trim holds.
+     - moderate
+     - The row now holds the node-C pole after trim within 35 to 44 MHz at every corner. The loop
+       bench prints the pole at bin 2 beside it, and the pulse bench the untrimmed peak time.
+     - project rows ``pole_c``, ``pole_c_untrimmed``, ``peaking_untrimmed``
+   * - T4
+     - The offset DAC's unit reference and the bias core are loops whose stability nothing showed.
+     - moderate
+     - Both are measured with the channel closed, by two shunt current injections on the loop's
+       two nodes. The DAC gives a return ratio and its margin, and each beta multiplier (the bias
+       core and the gm core) a positive loop gain whose largest magnitude must stay well below 1.
+     - project rows ``ofsdac_phase_margin``, ``bias_loop_gain``, ``gm_loop_gain``; measurement
+       tests ``ofsdac-*``, ``bias-*``, ``gm-peaking``
+   * - T5
+     - The kit's resistor corners land only in bins 0, 2 and 4, so bins 1 and 3 and both sides of
+       every edge were never simulated.
+     - moderate
+     - A command bench writes its own header with res_high_po's sheet value set, reads TRP through
+       the decks' probe step, checks that each point lands in the bin that the trim procedure
+       gives, and runs the pulse 0.5% on each side of every edge and at +-15%.
+     - project rows ``bins_gain``, ``bins_peaking``; ``tests/bins.test``
+   * - T6
+     - A perfect M1 fix still leaves the shaper, followers and passives losing 3%, 3% and 2% at ff
+       and 85 C, and MP's and the cascode's conductance on node C follows the bias current.
+     - serious
+     - gm1 times the whole conductance of node C is held (the long cascode), the followers'
+       losses are cut, and the gain is centred on its window over the corners and crossings
+       rather than on 20.0 mV/fC at tt, because fast and hot still sits 14% under typical.
+     - ``gain``; ``make crossings`` (18.0 to 22.4 mV/fC over twelve crossings)
+   * - T7
+     - A bias fix on the preamp alone would move the reference preamp 0.9 to 1.5% against it and
+       the held offset by 6 to 10 mV.
+     - serious
+     - Both preamps take VBM from the same gm core, at 4:1, with the same topology.
+     - ``offset`` at five corners with 20 seeds, code held from 27 C and 1.8 V
+   * - T8
+     - ff_hot has high passives, but the same transistors give a lower gain with low ones.
+     - moderate
+     - The bins bench also runs the kit's low and high sheet values at the ff_hot and ss_cold
+       transistor corners.
+     - project row ``bins_gain_kit``
+   * - T9
+     - A cascode on MP or on the shaper's tails has no room at ss_cold.
+     - moderate
+     - No cascode there. The only new cascode is M2's length, which takes no headroom from node C.
+     - project rows ``headroom_c``, ``headroom_tail``
