@@ -109,8 +109,9 @@ pole) or in ``make loop AT=cdet=1.5p`` at tt and ss_hot on the same day (S1).
      - serious
      - Rows of our own for a 10 ms ramp and for a start from the zero-current state (VBP at VDD,
        VBN at VSS), each on the final supply current and output level; the 1 us bench also prints
-       its final current. With the injector cut, all three benches show a dead channel at tt
-       (under 0.1 mA), since the bias bypass holds VBP to VDD during the ramp. A planted fault
+       its final current. With the injector cut, all three benches show the bias core dead at
+       tt (2.8 mA, the preamps alone on the gm core), since the bias bypass holds VBP to VDD during
+       the ramp. A planted fault
        keeps that case.
      - project rows ``startup_held``, ``startup_slow_current``, ``startup_slow_level``,
        ``startup_zero_current``, ``startup_zero_level``; measurement test ``startup-collapse``;
