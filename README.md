@@ -18,7 +18,13 @@ trim.
  OFS[3:0] o--> tersa_trimdec --> O[3:0], OB[3:0] to tersa_ofsdac
  TRP      o--- tersa_testres (res_high_po to VSS, read with 50 uA at 27 C)
                tersa_bias (beta multiplier and start-up) --> VBN, VBP, VCAS
+                          (gm core at M1's density)    --> VBM, bleeds of both preamps
 ```
+
+The preamps' gain follows gm1 R_C, so the bleeds that set M1's current take their gate from a gm core
+of their own: a beta multiplier whose diode is a slice of M1 at M1's length and current density. It
+holds gm1 R_C within about 2% over process, supply and temperature, where the main core, built for
+devices at L = 1 um, let the gain fall 20% with fast transistors hot at low supply.
 
 ## Results
 

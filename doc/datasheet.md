@@ -2,7 +2,7 @@
 
 TERSA turns the charge of one silicon strip into a differential voltage pulse. A positive charge
 flowing into IN raises V(OUTP) - V(OUTN) by about 20 mV/fC, with the peak 10 ns after the charge
-arrives. The channel runs from one 1.71 to 1.89 V supply between -20 and 85 C and draws about 10 mW
+arrives. The channel runs from one 1.71 to 1.89 V supply between -20 and 85 C and draws about 9 mW
 at typical. These figures, and the DC levels of IN and the outputs in the table below (pulse bench,
 `in_dc_v` and `out_cm_v` at tt), come from the schematic in the sign-off run of 2026-12-23.
 
@@ -11,8 +11,8 @@ at typical. These figures, and the DC levels of IN and the outputs in the table 
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | one supply, one ground |
-| IN | input | about 0.68 V DC | strip input, DC coupled; positive charge flows into IN |
-| OUTP, OUTN | output | about 1.28 V common mode | differential pulse, each side into 2 pF |
+| IN | input | about 0.67 V DC | strip input, DC coupled; positive charge flows into IN |
+| OUTP, OUTN | output | about 1.33 V common mode | differential pulse, each side into 2 pF |
 | BIN[2:0] | static input | CMOS | trim bin 0 to 4 read from the test resistor; 5 to 7 act as 4 |
 | OFS[3:0] | static input | CMOS | offset code, offset binary; code 8 applies no correction |
 | TRP | analog | about 0.5 V at 50 uA | test resistor to VSS, for wafer probe only |
