@@ -7,14 +7,10 @@ vdd vdd 0 {vdd}
 
 xdut vdd 0 in outp outn bin0 bin1 bin2 ofs0 ofs1 ofs2 ofs3 trp tersa_channel
 
-* The beta multiplier is a loop of two nodes: VBN drives VBP through XMN2 and XR1 (and the
-* start-up, off once the core runs), and VBP drives VBN through XMP1 into the diode XMN1. Both are
-* rails of the channel, so the channel stays closed and unchanged and every block that hangs on
-* them loads them. Two shunt current sources, 0 in DC, inject in turn: with H_PN = v(VBP)/v(VBN)
-* for a current into VBN and H_NP = v(VBN)/v(VBP) for a current into VBP, the loop gain is
-* L = H_PN H_NP, positive at DC, and 1 - L is the circuit's determinant over the product of the
-* two nodes' own admittances. The operating point is stable if |L| stays below 1 at every
-* frequency, since L then cannot encircle +1.
+* Each beta multiplier is a loop through two rails: VBN drives VBP through XMN2 and XR1, and VBP
+* drives VBN back through XMP1 into XMN1. A shunt current into either rail in turn gives
+* L = v(VBP)/v(VBN) * v(VBN)/v(VBP), positive at DC, and a loop whose |L| stays below 1 at every
+* frequency cannot encircle +1. The channel stays closed.
 iprobe_n 0 xdut.xch.vbn dc 0 ac 0
 iprobe_p 0 xdut.xch.vbp dc 0 ac 0
 

@@ -7,14 +7,10 @@ vdd vdd 0 {vdd}
 
 xdut vdd 0 in outp outn bin0 bin1 bin2 ofs0 ofs1 ofs2 ofs3 trp tersa_channel
 
-* The unit reference is a loop of two nodes inside tersa_ofsdac: Y (XMI, XMA's drain, XCY, XMB's
-* gate) drives X (XMB's source, XRU, XMA's gate) through the follower XMB, and X drives Y through
-* XMA. The channel is left closed and unchanged; two shunt current sources on the inner nodes, 0 in
-* DC, inject in turn. With H_XY = v(X)/v(Y) for a current into Y and H_YX = v(Y)/v(X) for a current
-* into X, T = -H_XY H_YX, and 1 + T is the circuit's determinant over the product of the two nodes'
-* own admittances, so T has the loop's closed-loop poles as the zeros of 1 + T and serves the
-* Nyquist test and the margin as a return ratio does. Every other node, Z and XMZ's mirror gates
-* among them, stays in the circuit with its real load.
+* The unit reference is a loop through Y and X: Y drives X through the follower XMB, and X drives
+* Y back through XMA. With a shunt current into Y, then into X, T = -v(X)/v(Y) * v(Y)/v(X) is a
+* return ratio (1 + T is the determinant over the two nodes' own admittances), so its margin reads
+* like Tian's. The channel stays closed.
 iprobe_y 0 xdut.xch.xdac.y dc 0 ac 0
 iprobe_x 0 xdut.xch.xdac.x dc 0 ac 0
 
