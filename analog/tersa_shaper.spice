@@ -11,26 +11,26 @@ XM1 SHP INM SP SP sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.7 nf=100 ad=145 as=147.
 XM2 SHN INR SN SN sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.7 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58 $ gm/Id near 15, long L for output resistance
 
 * degeneration, fixed legs
-XRD0 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.0 $ six in parallel, all of the degeneration at bin 0
-XRD1 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.0
-XRD2 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.0
-XRD3 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.0
-XRD4 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.0
-XRD5 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.0
+XRD0 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.85 $ six in parallel, all of the degeneration at bin 0
+XRD1 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.85
+XRD2 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.85
+XRD3 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.85
+XRD4 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.85
+XRD5 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.85
 
 * degeneration, trim legs
-* Without these the gain falls about 2% when the resistors are 14% high and rises 3% when they are
-* 15% low, so each leg is switched in while its T bit is high and lowers the degeneration.
-XRT0 SP DG0 VSS sky130_fd_pr__res_high_po w=1.41 l=17.08 $ +1.5% gain per leg
+* Each leg is switched in while its T bit is high and lowers the degeneration. With the preamps on
+* the gm core the untrimmed gain falls only 1% from -15% to +15% resistors, so the legs are weak.
+XRT0 SP DG0 VSS sky130_fd_pr__res_high_po w=1.41 l=120 $ +0.26% gain per leg
 XMTGN0 DG0 T0 SN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 400 Ohm with its partner
 XMTGP0 DG0 TB0 SN SN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 400 Ohm with its partner
-XRT1 SP DG1 VSS sky130_fd_pr__res_high_po w=1.41 l=17.08 $ +1.5% gain per leg
+XRT1 SP DG1 VSS sky130_fd_pr__res_high_po w=1.41 l=120 $ +0.26% gain per leg
 XMTGN1 DG1 T1 SN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 400 Ohm with its partner
 XMTGP1 DG1 TB1 SN SN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 400 Ohm with its partner
-XRT2 SP DG2 VSS sky130_fd_pr__res_high_po w=1.41 l=22.68 $ +1.0% gain per leg
+XRT2 SP DG2 VSS sky130_fd_pr__res_high_po w=1.41 l=120 $ +0.26% gain per leg
 XMTGN2 DG2 T2 SN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 400 Ohm with its partner
 XMTGP2 DG2 TB2 SN SN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 400 Ohm with its partner
-XRT3 SP DG3 VSS sky130_fd_pr__res_high_po w=1.41 l=22.68 $ +1.0% gain per leg
+XRT3 SP DG3 VSS sky130_fd_pr__res_high_po w=1.41 l=120 $ +0.26% gain per leg
 XMTGN3 DG3 T3 SN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 400 Ohm with its partner
 XMTGP3 DG3 TB3 SN SN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 400 Ohm with its partner
 
