@@ -278,32 +278,30 @@ proc measure::pole {table name} {
     fail "$name: the gain never falls 3 dB"
 }
 
+# Margin, crossing and low-frequency loop gain of a return ratio, under a prefix.
+proc measure::say_margin {table name {prefix {}}} {
+    lassign [margin $table $name] pm fc low
+    say ${prefix}pm_deg $pm
+    say ${prefix}fc_mhz [expr {$fc / 1e6}]
+    say ${prefix}loop_dc $low
+}
+
 proc measure::loop {folder} {
     set preamp [read_table [file join $folder loop_pre.txt]]
-    lassign [margin $preamp tpre] pm fc low
-    say pm_deg $pm
-    say fc_mhz [expr {$fc / 1e6}]
-    say loop_dc $low
+    say_margin $preamp tpre
     lassign [pole $preamp apre] a0 corner
     say a0 $a0
     say pole_c_mhz [expr {$corner / 1e6}]
     lassign [pole [read_table [file join $folder loop_bin2.txt]] apre] a0 corner
     say pole_c_untrimmed_mhz [expr {$corner / 1e6}]
 
-    set reference [read_table [file join $folder loop_ref.txt]]
-    lassign [margin $reference tref] pm fc low
-    say ref_pm_deg $pm
-    say ref_fc_mhz [expr {$fc / 1e6}]
+    say_margin [read_table [file join $folder loop_ref.txt]] tref ref_
 }
 
 # Offset DAC's unit reference: the return ratio from the bench's two injections, its margin
 # (unwrapped from DC, outside 0 to 180 an error) and its crossing.
 proc measure::ofsdac_loop {folder} {
-    set table [read_table [file join $folder ofsdac_loop.txt]]
-    lassign [margin $table tdac] pm fc low
-    say pm_deg $pm
-    say fc_mhz [expr {$fc / 1e6}]
-    say loop_dc $low
+    say_margin [read_table [file join $folder ofsdac_loop.txt]] tdac
 }
 
 # Loop gain of a positive-feedback loop: its value at the first point, which must be real and
