@@ -170,7 +170,8 @@ pole) or in ``make loop AT=cdet=1.5p`` at tt and ss_hot on the same day (S1).
      - gm1 times the whole conductance of node C is held (the long cascode), the followers'
        losses are cut, and the gain is centred on its window over the corners and crossings
        rather than on 20.0 mV/fC at tt, because fast and hot still sits 14% under typical.
-     - ``gain``; ``make crossings`` (18.0 to 22.4 mV/fC over twelve crossings)
+     - ``gain``; ``make crossings`` (18.0 to 22.05 mV/fC over twelve crossings); the corner
+       ``ss_cold_hv_high`` added to the sign-off corners after its margin at 15 pF was found short
    * - T7
      - A bias fix on the preamp alone would move the reference preamp 0.9 to 1.5% against it and
        the held offset by 6 to 10 mV.

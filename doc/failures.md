@@ -147,3 +147,12 @@ A first cut of the bin bench chose its points with a row parameter holding a wor
 parameter into the header as a `.param` and ngspice reads the word as an undefined parameter. The rows
 now pass numbers, the guard around the bin edges (`edge_guard_pct`) or the kit's corner factor
 (`res_factor`).
+
+## Phase margin short at slow, cold and high supply
+
+At ss, -20 C and 1.89 V with high passives the preamp's margin at 15 pF was 48.6 degrees. A0 is
+highest there (260) and bin 4 left the node-C pole at 37.3 MHz, since the kit's high resistors come
+with high capacitors and the bank took out only the resistor. Lengthening the current source on
+node C to L = 2 um to cut A0's supply dependence added more capacitance than it saved. The bank
+steps now take out about 6% more than the resistor spread (bin 4 has 40 fF less MIM, bin 0 the same),
+and the margin there is 50.2 degrees.
