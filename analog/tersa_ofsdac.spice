@@ -9,7 +9,7 @@
 * R_L, so the step does not follow the resistor corner either.
 XMI Y VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3.7 uA into XMA
 XMA Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=3.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ long, VGS about 0.86 V with a flat step over temperature
-XMB Z Y X X sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ body on its source in deep n-well, low VGS keeps XMI saturated at 1.71 V
+XMB Z Y X X sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ body on its source in deep n-well, low VGS for XMI
 XRU X VSS VSS sky130_fd_pr__res_high_po w=1.41 l=437 $ about 100 kOhm, 8.5 uA
 XMZ Z Z VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five unit fingers
 XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ makes Y the dominant pole of the loop

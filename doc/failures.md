@@ -156,3 +156,11 @@ with high capacitors and the bank took out only the resistor. Lengthening the cu
 node C to L = 2 um to cut A0's supply dependence added more capacitance than it saved. The bank
 steps now take out about 6% more than the resistor spread (bin 4 has 40 fF less MIM, bin 0 the same),
 and the margin there is 50.2 degrees.
+
+## DAC feed device in triode at ss_cold
+
+The DAC's loop bench showed XMI with 0.22 V across it at ss, -20 C and 1.71 V against a saturation
+voltage near 0.3 V, so the unit reference's DC loop gain falls to 2.1 there (23 at tt). The loop
+stays stable (110 degrees) and the unit current is still set by XMA and XRU, so the offset row holds
+(5.4 mV worst over 20 seeds). The comment that claimed XMI saturated at 1.71 V was wrong and is gone;
+the cell is unchanged.
