@@ -80,6 +80,7 @@ datasheet is in `doc/datasheet.md`; the design review and its coverage in `doc/d
 | `make` | builds the decoder's netlist from its RTL and runs the sign-off of the channel |
 | `make test` | the tests of the trim procedure and of the bench measurements, then `signoff run` on every configuration in `signoff/` |
 | `make pulse CORNER=ss_hot` | one bench at one corner (also noise, loop, ofsdac_loop, bias_loop, startup, startup_slow, startup_zero, linearity, offset, logic, bins) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
 | `make results` | copies the last run's table into this file |
 
 The project needs `signoff`, the sign-off command of this machine, besides ngspice, Yosys (with
