@@ -5,12 +5,12 @@ CORNER ?= tt
 BENCHES := pulse noise loop startup startup_slow startup_zero linearity offset logic
 export TMPDIR ?= /tmp
 
-.PHONY: all signoff test check-trim check-measure cases results trimdec logic $(BENCHES) clean
+.PHONY: all signoff test check-trim check-measure cases results trimdec logic layout $(BENCHES) clean
 
 # sign-off of the whole channel at every corner
 all: signoff
 
-signoff: trimdec
+signoff: trimdec layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: check-trim check-measure signoff
@@ -37,6 +37,16 @@ build/trimdec/tersa_trimdec.v: rtl/tersa_trimdec.sv rtl/synth.tcl
 
 analog/tersa_trimdec.spice: build/trimdec/tersa_trimdec.v rtl/spice.tcl
 	tclsh rtl/spice.tcl build/trimdec/tersa_trimdec.v $@
+
+# front-end layout from the kit's generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/tersa_frontend.mag
+
+build/layout/tersa_frontend.mag: layout/tersa_frontend.tcl
+	rm -rf build/layout
+	$(MAGIC) layout/tersa_frontend.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep -i "error" build/layout.log && exit 1 || true
 
 # one bench at one corner, while designing: make pulse CORNER=ss_hot, make loop AT=cdet=1.5p
 $(BENCHES): trimdec

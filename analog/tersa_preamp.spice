@@ -7,9 +7,22 @@
 * 20 mS of the bleed, came close to M1's own channel noise. The VBPF time constant
 * (1.6 us) sets how fast the bleed comes up after power-up.
 XRFP VBP VBPF VSS sky130_fd_pr__res_high_po w=1.41 l=433 $ 100k
-XCFP VDD VBPF sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, 16 pF with the bleed's gate
+* 10 pF (16 pF with the bleed's gate), drawn as three by three units
+XCFP0 VDD VBPF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP1 VDD VBPF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP2 VDD VBPF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP3 VDD VBPF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP4 VDD VBPF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP5 VDD VBPF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP6 VDD VBPF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP7 VDD VBPF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP8 VDD VBPF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
 XRFC VCAS VCASF VSS sky130_fd_pr__res_high_po w=1.41 l=433 $ 100k
-XCFC VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
+* 2 pF, drawn as two by two units
+XCFC0 VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
+XCFC1 VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
+XCFC2 VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
+XCFC3 VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
 
 * input device and cascode
 XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1600 l=0.5 nf=80 ad=232 as=237.8 pd=1623.2 ps=1663.78 $ about 50 mS at 2.9 mA, L for flicker

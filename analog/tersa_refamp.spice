@@ -23,7 +23,11 @@ XM4 VREF VBNF VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=1
 * The sink's gate is filtered because VREF is an open-loop follower output in the
 * signal band, and noise on VREF reaches OUTM multiplied by 1/k - 1.
 XRFN VBN VBNF VSS sky130_fd_pr__res_high_po w=1.41 l=433 $ 100k
-XCFN VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
+* 2 pF, drawn as two by two units
+XCFN0 VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
+XCFN1 VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
+XCFN2 VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
+XCFN3 VBNF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
 
 * tap select
 * The same decode as in the preamp, at quarter width. Every tap is VREF here.
@@ -42,6 +46,10 @@ XRF RFBI IN VSS sky130_fd_pr__res_high_po w=1.41 l=391 $ 90.4k, 4x R_F
 * OUTR low-pass
 * 300 ns at typical, so that low R and low C together stay above 200 ns.
 XRO VREF OUTR VSS sky130_fd_pr__res_high_po w=1.41 l=433 $ 100k
-XCO OUTR VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF
+* 3 pF, drawn as two by two units
+XCO0 OUTR VSS sky130_fd_pr__cap_mim_m3_1 w=19.23 l=19.23
+XCO1 OUTR VSS sky130_fd_pr__cap_mim_m3_1 w=19.23 l=19.23
+XCO2 OUTR VSS sky130_fd_pr__cap_mim_m3_1 w=19.23 l=19.23
+XCO3 OUTR VSS sky130_fd_pr__cap_mim_m3_1 w=19.23 l=19.23
 
 .ends tersa_refamp
