@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCHES := pulse noise loop startup startup_slow startup_zero linearity offset logic
 export TMPDIR ?= /tmp
 
-.PHONY: all signoff test check-trim check-measure cases results trimdec logic layout $(BENCHES) clean
+.PHONY: all signoff test check-trim check-measure cases results trimdec logic layout picture $(BENCHES) clean
 
 # sign-off of the whole channel at every corner
 all: signoff
@@ -45,8 +45,13 @@ layout: build/layout/tersa_frontend.mag
 
 build/layout/tersa_frontend.mag: layout/tersa_frontend.tcl
 	rm -rf build/layout
+	mkdir -p build
 	$(MAGIC) layout/tersa_frontend.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep -i "error" build/layout.log && exit 1 || true
+
+# the committed picture of the layout; KLayout renders it from Python, having no Tcl
+picture: build/layout/tersa_frontend.mag
+	$(PYTHON_EXE) layout/render.py build/layout/tersa_frontend.gds doc/tersa_frontend.png
 
 # one bench at one corner, while designing: make pulse CORNER=ss_hot, make loop AT=cdet=1.5p
 $(BENCHES): trimdec

@@ -8,14 +8,16 @@ set ports {VDD VSS IN OUTM FBO FBI OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 T
 
 # transistors: name kind w l nf drain gate source body
 set upper_mos {
-    pMB   pfet   1088  1     64  D1    VBPF   VDD   VDD
     rMB   pfet   272   1     16  rD1   VBP    VDD   VDD
-    pMP   pfet   80    1     8   C     VBPF   VDD   VDD
     rMP   pfet   20    1     2   rC    VBP    VDD   VDD
+    pMB   pfet   1088  1     64  D1    VBPF   VDD   VDD
+    pMP   pfet   80    1     8   C     VBPF   VDD   VDD
 }
 set cascodes {
     pM2   nfet   40    0.15  4   C     VCASF  D1    VSS
     rM2   nfet   10    0.15  1   rC    VCAS   rD1   VSS
+}
+set sinks {
     pM4   nfet   72    1     8   OUTM  VBN    VSS   VSS
     rM4   nfet   18    1     2   VREF  VBNF   VSS   VSS
 }
@@ -24,14 +26,6 @@ set followers {
     rM3   lvt    30    0.15  3   VDD   rC     VREF  VREF
 }
 set tap_switches {
-    pST0  nfet   4     0.15  1   A0    TB0    FBO   VSS
-    pST1A nfet   8     0.15  1   A1    T0     N1    VSS
-    pST1B nfet   8     0.15  1   N1    TB1    FBO   VSS
-    pST2A nfet   8     0.15  1   A2    T1     N2    VSS
-    pST2B nfet   8     0.15  1   N2    TB2    FBO   VSS
-    pST3A nfet   8     0.15  1   A3    T2     N3    VSS
-    pST3B nfet   8     0.15  1   N3    TB3    FBO   VSS
-    pST4  nfet   4     0.15  1   A4    T3     FBO   VSS
     rST0  nfet   1     0.15  1   VREF  TB0    RFBO  VSS
     rST1A nfet   2     0.15  1   VREF  T0     rN1   VSS
     rST1B nfet   2     0.15  1   rN1   TB1    RFBO  VSS
@@ -40,6 +34,14 @@ set tap_switches {
     rST3A nfet   2     0.15  1   VREF  T2     rN3   VSS
     rST3B nfet   2     0.15  1   rN3   TB3    RFBO  VSS
     rST4  nfet   1     0.15  1   VREF  T3     RFBO  VSS
+    pST4  nfet   4     0.15  1   A4    T3     FBO   VSS
+    pST3B nfet   8     0.15  1   N3    TB3    FBO   VSS
+    pST3A nfet   8     0.15  1   A3    T2     N3    VSS
+    pST2B nfet   8     0.15  1   N2    TB2    FBO   VSS
+    pST2A nfet   8     0.15  1   A2    T1     N2    VSS
+    pST1B nfet   8     0.15  1   N1    TB1    FBO   VSS
+    pST1A nfet   8     0.15  1   A1    T0     N1    VSS
+    pST0  nfet   4     0.15  1   A0    TB0    FBO   VSS
 }
 
 # node-C bank: switch name w l, cap name side, bottom-plate net, gate
@@ -57,44 +59,48 @@ set pair_pattern {A A B A A  A A B A A  A A B A A  A A B A A  A A B A A
 set pair_nets {A {D1 IN} B {rD1 rIN}}
 
 # matched resistor array, left to right: name l top bottom (w = 1.41 for every strip)
-# Neighbours with one net on the same end are joined there directly: the reference
-# R_F is four strips in series through rF1 to rF3.
+# Neighbours with one net on the same end are joined there directly. The reference R_F
+# is four strips in series through rF1 to rF3, which never leave the array.
 set matched {
     dummyL  97.75  VSS   VSS
-    rRFa    97.75  RFBI  rF1
-    rRFb    97.75  rF2   rF1
-    rRFc    97.75  rF2   rF3
-    rRFd    97.75  rIN   rF3
-    pRF     96.8   FBI   IN
-    pRA5    26.3   OUTM  A4
-    pRA4    2.87   A4    A3
-    pRA3    1.92   A3    A2
-    pRA2    1.92   A2    A1
-    pRA1    3.39   A1    A0
     pRA0    43.1   A0    VREF
+    pRA1    3.39   A0    A1
+    pRA2    1.92   A2    A1
+    pRA3    1.92   A2    A3
+    pRA4    2.87   A4    A3
+    pRA5    26.3   A4    OUTM
+    pRF     96.8   FBI   IN
+    rRFd    97.75  rIN   rF3
+    rRFc    97.75  rF2   rF3
+    rRFb    97.75  rF2   rF1
+    rRFa    97.75  RFBI  rF1
     dummyR  97.75  VSS   VSS
 }
+set local_nets {rF1 rF2 rF3}
 
 # other resistors: name l strips first-end second-end
+set load_resistors {
+    pRC   32.64   2  VDD   C
+    rRC   134.07  8  VDD   rC
+}
 set filters {
     pRFP  433     5  VBP   VBPF
     pRFC  433     5  VCAS  VCASF
     rRFN  433     5  VBN   VBNF
     rRO   433     5  VREF  OUTR
-    rRC   134.07  2  VDD   rC
-    pRC   32.64   1  VDD   C
 }
 
-# MIM caps: name unit-side nx ny top bottom; the first two sit over the bleeds
-set caps_over {
-    pCFP  23.44   3  3  VDD    VBPF
-    pCFC  15.68   2  2  VCASF  VSS
+# MIM caps: name unit-side nx ny top bottom, and the space left before each, which
+# puts its two stubs clear of the pins of the row they cross
+set caps_low {
+    pCFP  23.44   3  3  VDD    VBPF   0
+    pCFC  15.68   2  2  VCASF  VSS    4
+    rCFN  15.68   2  2  VBNF   VSS    4.5
 }
-set caps {
-    rCFN  15.68   2  2  VBNF   VSS
-    rCO   19.23   2  2  OUTR   VSS
-    rCM   24      1  1  rC     rIN
-    pCC   13.24   1  1  C      VSS
+set caps_up {
+    pCC   13.24   1  1  C      VSS    1
+    rCM   24      1  1  rC     rIN    0
+    rCO   19.23   2  2  OUTR   VSS    7
 }
 
 # channel tracks from the top: nets of the upper band only, nets of both bands, nets of
@@ -102,8 +108,8 @@ set caps {
 # at the ends. A group shares one track where its pieces do not overlap.
 set channel {
     VDD@up VDD@up VSS@up VSS@up TB0@up TB1@up TB2@up TB3@up {CB0 CB1 CB2 CB3}
-    VBPF VBP VCASF D1 rD1 C rC VBNF OUTR rIN
-    VCAS T0 T1 T2 T3 IN FBI RFBI FBO RFBO {N1 N2 N3 rN1 rN2 rN3}
+    VBP VBPF D1 rD1 C rC rIN
+    VCASF VCAS VBNF OUTR T0 T1 T2 T3 IN FBI RFBI FBO RFBO {N1 N2 N3 rN1 rN2 rN3}
     A4 A3 A2 A1 A0 OUTM VREF VBN TB0@low TB1@low TB2@low TB3@low
     VDD@low VDD@low VSS@low VSS@low
 }
@@ -199,6 +205,7 @@ proc track_half {net} {
 
 # a pin: a stack from the given metal up to metal3 at (x, y), then a stub to the net's track
 set stubs {}
+set deep {}
 proc pin {net x y from} {
     global stubs stub_half pin_pitch track_span track_slots channel_top
     set x [grid $x]
@@ -209,8 +216,10 @@ proc pin {net x y from} {
     set hi [expr {max($y, $ty)}]
     foreach stub $stubs {
         lassign $stub other ox olo ohi
-        if {[lindex [split $other @] 0] ne [lindex [split $net @] 0] && abs($ox - $x) < $pin_pitch - 0.01 && $lo < $ohi + 0.6 && $olo < $hi + 0.6} {
-            error "stub of $net at x=$x clashes with $other"
+        set apart [expr {abs($ox - $x)}]
+        set joined [expr {$other eq $net && $apart < 0.001}]
+        if {!$joined && $apart < $pin_pitch - 0.001 && $lo < $ohi + 0.6 && $olo < $hi + 0.6} {
+            error "stub of $net at x=$x clashes with $other at x=$ox"
         }
     }
     lappend stubs [list $net $x $lo $hi]
@@ -323,12 +332,11 @@ proc strip {name l x ytop} {
     return [list [expr {$cy + $l / 2.0 + 1.0}] [expr {$cy - $l / 2.0 - 1.0}]]
 }
 
-# The kit's snake of nx strips. Magic extracts it as nx strips and a little more or less
-# for the bends, so the strips are cut by what a trial extraction showed (um, by nx);
-# the snake cell is on a 0.01 um grid.
-array set snake_offset {2 0.27 5 -2.52}
+# The kit's snake of nx strips. Magic extracts it as nx strips plus 0.27 um less 0.93 um
+# for each strip past the second (fitted to trial extractions of 2 to 8 strips), so the
+# strips are cut to match; the snake cell is on a 0.01 um grid.
 proc snake {name length nx x ytop} {
-    set l [format %.2f [expr {($length - $::snake_offset($nx)) / $nx}]]
+    set l [format %.2f [expr {($length - 0.27 + 0.93 * ($nx - 2)) / $nx}]]
     set cy [expr {$ytop - $l / 2.0 - 2.68}]
     set half [expr {($nx - 1) * 1.89 / 2.0}]
     set cx [expr {$x + $half}]
@@ -347,165 +355,192 @@ proc snake {name length nx x ytop} {
     return $ends
 }
 
-# array of equal MIM units, bottom plates on one metal3 sheet, top plates joined in metal4
-# below it; ybot is the bottom of that metal4 bar. Returns the right edge.
-proc caparray {name a nx ny x ybot top bottom} {
+# Array of equal MIM units: bottom plates on one metal3 sheet, top plates joined in metal4
+# by a bar on the side facing the channel. edge is the outer edge of that bar, dir is +1
+# where the channel is above. Returns the right edge.
+proc caparray {name a nx ny x edge dir top bottom} {
     set px [expr {$a + 1.86}]
     set py [expr {$a + 1.2}]
-    set sheet_y1 [expr {$ybot + 2.0}]
+    set d0 [expr {2.0 + $a / 2.0 + 0.2}]
+    set far [expr {$d0 + ($ny - 1) * $py}]
     set x0 [expr {$x + $a / 2.0 + 0.93}]
-    set y0 [expr {$sheet_y1 + $a / 2.0 + 0.2}]
     for {set i 0} {$i < $nx} {incr i} {
         for {set j 0} {$j < $ny} {incr j} {
             gen sky130_fd_pr__cap_mim_m3_1 ${name}_[expr {$j * $nx + $i}] [list w $a l $a] \
-                [expr {$x0 + $i * $px}] [expr {$y0 + $j * $py}]
+                [expr {$x0 + $i * $px}] [expr {$edge - $dir * ($d0 + $j * $py)}]
         }
     }
     set x2 [expr {$x0 + ($nx - 1) * $px + $a / 2.0 + 0.93}]
-    set sheet_y2 [expr {$y0 + ($ny - 1) * $py + $a / 2.0 + 0.2}]
-    rect metal3 $x $sheet_y1 $x2 $sheet_y2
+    rect metal3 $x [expr {$edge - $dir * 2.0}] $x2 [expr {$edge - $dir * ($far + $a / 2.0 + 0.2)}]
     for {set i 0} {$i < $nx} {incr i} {
         set bx [expr {$x0 + $i * $px - 0.73}]
-        rect metal4 [expr {$bx - 1.0}] $ybot [expr {$bx + 1.0}] [expr {$y0 + ($ny - 1) * $py + $a / 2.0 - 0.2}]
+        rect metal4 [expr {$bx - 1.0}] $edge [expr {$bx + 1.0}] [expr {$edge - $dir * ($far + $a / 2.0 - 0.2)}]
     }
     set tx [expr {$x0 + ($nx - 1) * $px - 0.73}]
-    rect metal4 [expr {$x0 - 1.73}] $ybot [expr {$tx + 1.0}] [expr {$ybot + 1.0}]
-    via3 $tx [expr {$ybot + 0.5}]
-    pin $top $tx [expr {$ybot + 0.5}] m3
-    pin $bottom [expr {$tx + 2.0}] $sheet_y1 m3
+    set ybar [expr {$edge - $dir * 0.5}]
+    rect metal4 [expr {$x0 - 1.73}] $edge [expr {$tx + 1.0}] [expr {$edge - $dir * 1.0}]
+    via3 $tx $ybar
+    pin $top $tx $ybar m3
+    pin $bottom [expr {$tx + 2.0}] [expr {$edge - $dir * 2.0}] m3
     return $x2
+}
+
+# input pair with its left edge at x; returns the right edge
+proc pair_array {x} {
+    global pair_finger pair_pattern pair_nets lower_top
+    set fw [dict get $pair_finger w]
+    set lp [dict get $pair_finger l]
+    set nf [expr {2 * [llength $pair_pattern] + 2}]
+    set p [mos_pitch $lp]
+    set half_w [expr {$nf * $p / 2.0 + 0.835}]
+    set cx [expr {$x + $half_w}]
+    set cy [expr {$lower_top - $fw / 2.0 - 0.785 - 0.265}]
+    gen sky130_fd_pr__nfet_01v8 pairM1 [list w $fw l $lp nf $nf viagt 100] $cx $cy
+    set strip0 [expr {$cx - $nf * $p / 2.0}]
+    set gate0 [expr {$strip0 + $p / 2.0}]
+    set y_top_gate [expr {$cy + $fw / 2.0 + 0.275}]
+    set y_bottom_gate [expr {$cy - $fw / 2.0 - 0.275}]
+    set y_ring [expr {$cy + $fw / 2.0 + 0.785}]
+    set y_vss [list [expr {$cy + 7.0}] [expr {$cy - 7.0}]]
+    set y_drain(A) [expr {$cy + 3.0}]
+    set y_drain(B) [expr {$cy - 3.0}]
+
+    # sources on VSS, each pair's drain and both of its gates on its device
+    foreach y $y_vss {
+        for {set i 0} {$i <= $nf} {incr i} {
+            if {$i % 2 == 1 || $i == 0 || $i == $nf} { via1 [expr {$strip0 + $i * $p}] $y v }
+        }
+        rect metal2 [expr {$strip0 - 0.2}] [expr {$y - 0.5}] [expr {$strip0 + $nf * $p + 0.2}] [expr {$y + 0.5}]
+    }
+    set k 1
+    foreach side $pair_pattern {
+        via1 [expr {$strip0 + (2 * $k) * $p}] $y_drain($side) v
+        set yg [expr {$side eq "A" ? $y_top_gate : $y_bottom_gate}]
+        foreach f [list [expr {2 * $k - 1}] [expr {2 * $k}]] { via1 [expr {$gate0 + $f * $p}] $yg h }
+        incr k
+    }
+    foreach {side yg} [list A $y_top_gate B $y_bottom_gate] {
+        rect metal2 [expr {$strip0 + 2 * $p - 0.2}] [expr {$y_drain($side) - 0.3}] \
+            [expr {$strip0 + ($nf - 2) * $p + 0.2}] [expr {$y_drain($side) + 0.3}]
+        rect metal2 [expr {$gate0 + $p - 0.2}] [expr {$yg - 0.19}] [expr {$gate0 + ($nf - 2) * $p + 0.2}] [expr {$yg + 0.19}]
+    }
+
+    # dummy gates to the ring
+    foreach f [list 0 [expr {$nf - 1}]] {
+        set gx [expr {$gate0 + $f * $p}]
+        rect metal1 [expr {$gx - [pad_half $lp]}] [expr {$y_top_gate - 0.115}] [expr {$gx + [pad_half $lp]}] [expr {$y_ring + 0.115}]
+    }
+
+    # pins in groups along the row, the ring's at both ends
+    lassign [dict get $pair_nets A] drainA gateA
+    lassign [dict get $pair_nets B] drainB gateB
+    for {set group 0} {$group < 5} {incr group} {
+        set gx [expr {$strip0 + 3.0 + $group * 16.0}]
+        pin $gateA $gx $y_top_gate m2
+        pin $drainA [expr {$gx + 0.8}] $y_drain(A) m2
+        pin VSS [expr {$gx + 1.6}] [lindex $y_vss 0] m2
+        pin $drainB [expr {$gx + 2.4}] $y_drain(B) m2
+        pin $gateB [expr {$gx + 3.2}] $y_bottom_gate m2
+        pin VSS [expr {$gx + 4.0}] [lindex $y_vss 1] m2
+    }
+    foreach rx [list [expr {$strip0 - 0.2}] [expr {$strip0 + $nf * $p + 0.2}]] { pin VSS $rx $y_ring m1 }
+    return [expr {$cx + $half_w}]
+}
+
+# matched array at one pitch with tops aligned; returns the right edge
+proc matched_array {x} {
+    global matched local_nets lower_top
+    set pitch 2.5
+    set previous {}
+    foreach {name l top bottom} $matched {
+        lassign [strip $name $l $x $lower_top] ytop ybottom
+        lassign $previous px ptop pbottom
+        foreach {net y dx neighbour} [list $top $ytop -0.4 $ptop $bottom $ybottom 0.4 $pbottom] {
+            if {$net eq $neighbour} {
+                rect metal1 $px [expr {$y - 0.5}] $x [expr {$y + 0.5}]
+            } elseif {$net ni $local_nets} {
+                pin $net [expr {$x + $dx}] $y m1
+            }
+        }
+        set previous [list $x $top $bottom]
+        lappend ::deep [list [expr {$x - 0.7}] [expr {$x + 0.7}] [expr {$ybottom - 1.1}]]
+        set x [expr {$x + $pitch}]
+    }
+    return [expr {$x - $pitch + 0.7}]
+}
+
+# a straight strip or a snake with its left edge at x; returns the right edge
+proc resistor {name length nx first second x} {
+    global lower_top deep
+    if {$nx == 1} {
+        lassign [strip $name $length [expr {$x + 0.7}] $lower_top] ytop ybottom
+        pin $second [expr {$x + 0.3}] $ytop m1
+        pin $first [expr {$x + 1.1}] $ybottom m1
+        lappend deep [list $x [expr {$x + 1.4}] [expr {$ybottom - 1.1}]]
+        return [expr {$x + 1.4}]
+    }
+    lassign [snake $name $length $nx [expr {$x + 0.7}] $lower_top] ax ay bx by
+    pin $first [expr {$ax + 0.4}] $ay m1
+    pin $second [expr {$bx + ($nx % 2 ? -0.4 : 0.4)}] $by m1
+    lappend deep [list $x [expr {$bx + 0.7}] [expr {min($ay, $by) - 1.1}]]
+    return [expr {$bx + 0.7}]
 }
 
 load tersa_frontend -force
 snap internal
 
-# lower band: input pair, cascodes, sinks, followers, tap switches, resistors
+# lower band: tap switches at the attenuator, the matched array, the input pair with its
+# cascodes beside it, followers with their loads, sinks and the bias filters
 set x 0.0
-set fw [dict get $pair_finger w]
-set lp [dict get $pair_finger l]
-set nf [expr {2 * [llength $pair_pattern] + 2}]
-set p [mos_pitch $lp]
-set half_w [expr {$nf * $p / 2.0 + 0.835}]
-set half_h [expr {$fw / 2.0 + 0.785 + 0.265}]
-set cx [expr {$x + $half_w}]
-set cy [expr {$lower_top - $half_h}]
-gen sky130_fd_pr__nfet_01v8 pairM1 [list w $fw l $lp nf $nf viagt 100] $cx $cy
-set strip0 [expr {$cx - $nf * $p / 2.0}]
-set gate0 [expr {$strip0 + $p / 2.0}]
-set y_top_gate [expr {$cy + $fw / 2.0 + 0.275}]
-set y_bottom_gate [expr {$cy - $fw / 2.0 - 0.275}]
-set y_ring [expr {$cy + $fw / 2.0 + 0.785}]
-set y_vss {}
-lappend y_vss [expr {$cy + 7.0}] [expr {$cy - 7.0}]
-set y_drain(A) [expr {$cy + 3.0}]
-set y_drain(B) [expr {$cy - 3.0}]
-
-# pair straps: sources on VSS, each pair's drain and both of its gates on its device
-foreach y $y_vss {
-    for {set i 0} {$i <= $nf} {incr i} {
-        if {$i % 2 == 1 || $i == 0 || $i == $nf} { via1 [expr {$strip0 + $i * $p}] $y v }
-    }
-    rect metal2 [expr {$strip0 - 0.2}] [expr {$y - 0.5}] [expr {$strip0 + $nf * $p + 0.2}] [expr {$y + 0.5}]
-}
-set k 1
-foreach side $pair_pattern {
-    via1 [expr {$strip0 + (2 * $k) * $p}] $y_drain($side) v
-    set yg [expr {$side eq "A" ? $y_top_gate : $y_bottom_gate}]
-    foreach f [list [expr {2 * $k - 1}] [expr {2 * $k}]] { via1 [expr {$gate0 + $f * $p}] $yg h }
-    incr k
-}
-foreach {side yg} [list A $y_top_gate B $y_bottom_gate] {
-    rect metal2 [expr {$strip0 + 2 * $p - 0.2}] [expr {$y_drain($side) - 0.3}] \
-        [expr {$strip0 + ($nf - 2) * $p + 0.2}] [expr {$y_drain($side) + 0.3}]
-    rect metal2 [expr {$gate0 + $p - 0.2}] [expr {$yg - 0.19}] [expr {$gate0 + ($nf - 2) * $p + 0.2}] [expr {$yg + 0.19}]
-}
-# dummy gates to the ring
-foreach f [list 0 [expr {$nf - 1}]] {
-    set gx [expr {$gate0 + $f * $p}]
-    rect metal1 [expr {$gx - [pad_half $lp]}] [expr {$y_top_gate - 0.115}] [expr {$gx + [pad_half $lp]}] [expr {$y_ring + 0.115}]
-}
-
-# pair pins, in groups along the row
-lassign [dict get $pair_nets A] drainA gateA
-lassign [dict get $pair_nets B] drainB gateB
-for {set group 0} {$group < 5} {incr group} {
-    set gx [expr {$strip0 + 3.0 + $group * 16.0}]
-    pin $gateA $gx $y_top_gate m2
-    pin $drainA [expr {$gx + 0.8}] $y_drain(A) m2
-    pin VSS [expr {$gx + 1.6}] [lindex $y_vss 0] m2
-    pin $drainB [expr {$gx + 2.4}] $y_drain(B) m2
-    pin $gateB [expr {$gx + 3.2}] $y_bottom_gate m2
-    pin VSS [expr {$gx + 4.8}] [lindex $y_vss 1] m2
-}
-foreach rx [list [expr {$strip0 - 0.2}] [expr {$strip0 + $nf * $p + 0.2}]] { pin VSS $rx $y_ring m1 }
-set x [expr {$cx + $half_w + 2.0}]
-
-foreach {name kind w l nf d g s b} $cascodes {
-    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x up] + 2.0}]
-}
-set x [expr {$x + 4.0}]
-foreach {name kind w l nf d g s b} $followers {
-    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x up 1] + 7.0}]
-}
 foreach {name kind w l nf d g s b} $tap_switches {
     set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x up] + 1.0}]
 }
-
-# matched array: one pitch, tops aligned, the series strips of R_F joined end to end
-set x [expr {$x + 3.0}]
-set res_pitch 2.5
-set previous {}
-foreach {name l top bottom} $matched {
-    lassign [strip $name $l $x $lower_top] ytop ybottom
-    lassign $previous px ptop pbottom
-    if {$top eq $ptop} {
-        rect metal1 $px [expr {$ytop - 0.5}] $x [expr {$ytop + 0.5}]
-    } else {
-        pin $top [expr {$x - 0.4}] $ytop m1
-    }
-    if {$bottom eq $pbottom} {
-        rect metal1 $px [expr {$ybottom - 0.5}] $x [expr {$ybottom + 0.5}]
-    } else {
-        pin $bottom [expr {$x + 0.4}] $ybottom m1
-    }
-    set previous [list $x $top $bottom]
-    set x [expr {$x + $res_pitch}]
+set x [expr {[matched_array [expr {$x + 2.0}]] + 3.0}]
+set pair_left $x
+set x [expr {[pair_array $x] + 2.0}]
+foreach {name kind w l nf d g s b} $cascodes {
+    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x up] + 2.0}]
 }
-
-set x [expr {$x + 3.0}]
+foreach {rname length nx first second} $load_resistors {name kind w l nf d g s b} $followers {
+    set x [expr {[resistor $rname $length $nx $first $second [expr {$x + 1.0}]] + 1.0}]
+    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x up 1] + 4.0}]
+}
+foreach {name kind w l nf d g s b} $sinks {
+    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x up] + 2.0}]
+}
 foreach {name length nx first second} $filters {
-    if {$nx == 1} {
-        lassign [strip $name $length [expr {$x + 0.7}] $lower_top] ytop ybottom
-        pin $second [expr {$x + 0.3}] $ytop m1
-        pin $first [expr {$x + 1.1}] $ybottom m1
-        set x [expr {$x + 4.0}]
-    } else {
-        lassign [snake $name $length $nx [expr {$x + 0.7}] $lower_top] ax ay bx by
-        pin $first [expr {$ax + 0.4}] $ay m1
-        pin $second [expr {$bx + ($nx % 2 ? -0.4 : 0.4)}] $by m1
-        set x [expr {$bx + 0.7 + 3.0}]
-    }
+    set x [expr {[resistor $name $length $nx $first $second [expr {$x + 1.0}]] + 2.0}]
 }
-set lower_right $x
 
-# upper band: bleeds and current sources, the node-C bank under its caps, filter caps above
-set x 0.0
+# filter caps under the lower row, their bars facing up
+set x $pair_left
+set cap_top [expr {$lower_top - 25.0}]
+foreach {name a nx ny top bottom space} $caps_low {
+    set x1 [expr {$x + $space}]
+    set x2 [caparray $name $a $nx $ny $x1 $cap_top 1 $top $bottom]
+    foreach item $deep {
+        lassign $item d1 d2 dy
+        if {$x1 < $d2 + 1.0 && $d1 < $x2 + 1.0 && $dy < $cap_top} { error "$name lies over a resistor at x=$d1" }
+    }
+    set x [expr {$x2 + 3.0}]
+}
+
+# upper band: the reference preamp's bleed and source, then over the pair the preamp's
+# and the node-C bank; above them the bank's caps and those of nodes C and OUTR
+set x [expr {$pair_left - 30.0}]
 foreach {name kind w l nf d g s b} $upper_mos {
+    if {$name eq "pMB"} { set x [expr {max($x, $pair_left)}] }
     set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x down] + 2.5}]
 }
 set cap_bottom [expr {$upper_bottom + 22.0}]
-set xc 0.0
-foreach {name a nx ny top bottom} $caps_over {
-    set xc [expr {[caparray $name $a $nx $ny $xc $cap_bottom $top $bottom] + 3.0}]
-}
-set x [expr {max($x, $xc)}]
 foreach {sw w l cap a cb gate} $bank {
     set right [mos $sw nfet $w $l 1 $cb $gate VSS VSS $x down]
-    set right [caparray $cap $a 1 1 [expr {$right + 0.6}] $cap_bottom C $cb]
+    set right [caparray $cap $a 1 1 [expr {$right + 0.6}] $cap_bottom -1 C $cb]
     set x [expr {$right + 2.5}]
 }
-foreach {name a nx ny top bottom} $caps {
-    set x [expr {[caparray $name $a $nx $ny $x $cap_bottom $top $bottom] + 3.0}]
+set x [expr {$pair_left + 8.0}]
+foreach {name a nx ny top bottom space} $caps_up {
+    set x [expr {[caparray $name $a $nx $ny [expr {$x + $space}] $cap_bottom -1 $top $bottom] + 3.0}]
 }
 
 foreach entry $channel {
