@@ -24,8 +24,6 @@ xob VDD VSS SHP SHN OUTP OUTN VBN VBP tersa_outbuf
 * wafer-probe test resistor
 xtr TRP VSS tersa_testres
 
-* wire estimate: strip pad to M1 gate
-cwin IN VSS 150f
 * wire estimate: front end to shaper, both inputs alike
 cwoutm OUTM VSS 40f
 cwoutr OUTR VSS 40f

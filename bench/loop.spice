@@ -21,10 +21,11 @@ set wr_vecnames
 .include wafer_probe.inc
 
 * preamp: voltage injection, then current injection
+* Node C is named as in the extracted front end, as in the pulse bench.
 alter vprobe acmag = 1
 ac dec 20 1k 10g
 let tv = -v(fbo) / v(fbi)
-let apre = v(xdut.xfe.xpre.c) / v(in)
+let apre = v(xdut.xfe.xpre_c) / v(in)
 set voltage_plot = $curplot
 alter vprobe acmag = 0
 alter iprobe acmag = 1

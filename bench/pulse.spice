@@ -16,8 +16,10 @@ set wr_vecnames
 .include wafer_probe.inc
 
 * headroom of node C and of the shaper's tail sources
+* Node C is named as in the extracted front end (xpre_c), because signoff renames only the nets
+* of cells that the deck itself instantiates; a run with --schematic needs xpre.c here.
 op
-let headroom_c_v = v(vdd) - v(xdut.xch.xfe.xpre.c)
+let headroom_c_v = v(vdd) - v(xdut.xch.xfe.xpre_c)
 let tail_p = v(vdd) - v(xdut.xch.xsh.sp)
 let tail_n = v(vdd) - v(xdut.xch.xsh.sn)
 let headroom_tail_v = (tail_p + tail_n - abs(tail_p - tail_n)) / 2

@@ -116,8 +116,6 @@ set channel {
 set supplies {VDD VSS}
 set split_nets {VDD VSS TB0 TB1 TB2 TB3}
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-
 # geometry
 set pin_pitch 0.8
 set track_pitch 1.0
@@ -600,8 +598,8 @@ foreach net $ports {
 }
 
 # write
-file mkdir $out_dir
-cd $out_dir
+file mkdir build/layout
+cd build/layout
 select top cell
 writeall force
 gds write tersa_frontend.gds

@@ -71,13 +71,16 @@ datasheet is in `doc/datasheet.md`; the design review and its coverage in `doc/d
 
 | command | what it does |
 |---|---|
-| `make` | builds the decoder's netlist from its RTL and runs the sign-off of the channel |
+| `make` | builds the decoder's netlist from its RTL and the front end's layout, and runs the sign-off of the channel and of the front end |
 | `make test` | the tests of the trim procedure and of the bench measurements, then `signoff run` on every configuration in `signoff/` |
 | `make pulse CORNER=ss_hot` | one bench at one corner (also noise, loop, startup, startup_slow, startup_zero, linearity, offset, logic) |
 | `make results` | copies the last run's table into this file |
+| `make layout` | draws the front end into `build/layout` (`doc/layout.md`) |
+| `make picture` | renders the front end's layout into `doc/tersa_frontend.png` |
 
 The project needs `signoff`, the sign-off command of this machine, besides ngspice, Yosys (with
-`read_slang`), Icarus Verilog, Tcl, Python 3 with pytest, and the sky130A kit under `$PDK_ROOT`.
+`read_slang`), Icarus Verilog, Magic, Tcl, Python 3 with pytest, and the sky130A kit under `$PDK_ROOT`;
+the picture of the layout needs the klayout module of `$PYTHON_EXE`.
 `.ci/run` installs what a fresh runner lacks and runs `make test`. Only a run whose last line reads
 SIGNOFF PASS is signed off; until every row is met the run ends SIGNOFF OPEN, with the open items
 printed from `signoff/pending`.
@@ -89,9 +92,10 @@ printed from `signoff/pending`.
 | folder | contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and the top level `tersa_channel` |
+| `layout/` | the front end's layout script and the script that renders its picture |
 | `rtl/` | the trim decoder in SystemVerilog, its testbenches, its synthesis and SPICE scripts |
 | `bench/` | the ngspice decks and their measurement script |
 | `trim/` | the production trim procedure and the offset bench that drives it |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the trim procedure and of the measurements, known-answer cases and planted faults |
-| `doc/` | datasheet, design review, design failures |
+| `doc/` | datasheet, front-end layout, design review, design failures |

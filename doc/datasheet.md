@@ -34,6 +34,7 @@ can ring, and the search would then store a wrong code. `trim/tersa_trim.py` ref
 
 ## Characteristics
 
-The figures of the last sign-off run are in the results table of the README. They come from the
-schematic with estimated wire loads; nothing is extracted from layout yet, and no figure comes from a
-model.
+The figures of the last sign-off run are in the results table of the README, and that table says
+what they come from. The front end is now drawn, so the channel's rows run on its extracted netlist
+(capacitance only) with the other blocks still schematics with estimated wire loads; its effect on
+gain and peaking is in `doc/layout.md`. No figure comes from a model.

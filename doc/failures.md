@@ -111,3 +111,55 @@ saturated at ss_cold.
 
 Followers at L = 0.15 um gave a gain of 0.84 at ff because of their output conductance. They are
 L = 0.17 um, W = 240 um.
+
+## Metal2 slots between the input pair's gate pads
+
+The first front-end layout had 0.05 um slots of metal2 between the via pads on the pair's gate
+fingers and the stubs' landing pads, because the gate strap was narrower than the pads. The gate
+straps are now as tall as the pads.
+
+## Lone gate pads under the metal1 area rule
+
+A single finger of L = 0.15 um leaves a gate pad of 0.067 um², under the 0.083 um² rule. The
+script paints a bar over each row of gate pads and grows it 0.06 um away from the fingers.
+
+## Straps against the gate pins on 1 um fingers
+
+On the 1 um switches of the reference preamp the drain strap, the ring's via and the gate pins came
+within 0.12 um of each other in metal2. The ring is now reached at the end of its own metal1, and the
+drain strap sits 0.25 um from the finger's centre, nearer the gate bar than the source strap.
+
+## Snake contacts without a metal1 margin
+
+The kit's snake resistor stops its end contacts at local interconnect. The script adds the contact to
+metal1, with 0.06 um of metal1 beyond it in one direction (met1.5).
+
+## Snake length after extraction
+
+Magic extracts a snake of nx strips as nx strip lengths plus 0.27 um less 0.93 um for each strip past
+the second, so the 433 um filters first came out at 432.1 um and R_C of the reference at 134.9 um.
+The script cuts the strips by that amount, and every snake now extracts within 0.03% of its
+schematic length.
+
+## Filter caps over the load resistors
+
+With R_C drawn as long snakes, the first floorplan put the VCASF cap's bottom plate over the end of
+R_C, which would have joined their metal3. The load resistors are now short snakes (2 and 8 strips)
+that end above the caps, and the script refuses a cap that lies over a resistor.
+
+## Node-C pole low on the extracted front end
+
+The extracted front end puts the node-C pole at 25.9 MHz against 38.9 MHz on the schematic (block
+loop bench at tt). About 126 fF of wiring and contact coupling sits on node C and 455 fF on D1, most
+of it between the contact strips and the gates inside the finger devices. Regrouping the devices on
+node C cut its track from 260 um to about 80 um but moved the pole by only 0.5 MHz. The channel's
+gain at tt fell from 19.66 to 18.26 mV/fC and its peaking time rose from 9.92 to 10.72 ns, and the
+gain at ff_cold (16.97 mV/fC) and the peaking time at ff_hot (12.02 ns) now miss their rows. Node C
+and D1 each cost about half of it. This is still open: the node-C cap has not been retuned.
+
+## Channel benches could not probe node C on the extracted front end
+
+signoff turns xdut.x1.n into xdut.x1_n only where the deck itself instantiates the extracted cell.
+The pulse and loop benches reach the front end through tersa_channel, so v(xdut.xch.xfe.xpre.c) was
+not found and both benches stopped. They now probe the extracted name (xpre_c); a run with
+--schematic needs xpre.c there.
