@@ -46,15 +46,16 @@ layout: build/layout/tersa_frontend.mag
 build/layout/tersa_frontend.mag: layout/tersa_frontend.tcl
 	rm -rf build/layout
 	mkdir -p build
-	$(MAGIC) layout/tersa_frontend.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
-	@grep -i "error" build/layout.log && exit 1 || true
+	$(MAGIC) layout/tersa_frontend.tcl > build/layout.log 2>&1 || true
+	@if grep -i error build/layout.log; then rm -rf build/layout; exit 1; fi
+	@test -f $@
 
 # the committed picture of the layout; KLayout renders it from Python, having no Tcl
 picture: build/layout/tersa_frontend.mag
 	$(PYTHON_EXE) layout/render.py build/layout/tersa_frontend.gds doc/tersa_frontend.png
 
 # one bench at one corner, while designing: make pulse CORNER=ss_hot, make loop AT=cdet=1.5p
-$(BENCHES): trimdec
+$(BENCHES): trimdec layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(AT),--at $(AT))
 
 clean:
