@@ -524,7 +524,8 @@ foreach {name a nx ny top bottom space} $caps_low {
 }
 
 # upper band: the reference preamp's bleed and source, then over the pair the preamp's
-# and the node-C bank; above them the bank's caps and those of nodes C and OUTR
+# and the node-C bank; above them the bank's caps, the node-C cap, the reference's
+# Miller cap and the OUTR filter
 set x [expr {$pair_left - 30.0}]
 foreach {name kind w l nf d g s b} $upper_mos {
     if {$name eq "pMB"} { set x [expr {max($x, $pair_left)}] }
@@ -541,6 +542,7 @@ foreach {name a nx ny top bottom space} $caps_up {
     set x [expr {[caparray $name $a $nx $ny [expr {$x + $space}] $cap_bottom -1 $top $bottom] + 3.0}]
 }
 
+# nets that share a track must not overlap on it
 foreach entry $channel {
     if {[llength $entry] < 2 || [lindex $entry 0] eq [lindex $entry 1]} continue
     set spans {}
@@ -558,7 +560,7 @@ foreach entry $channel {
     }
 }
 
-# supply tracks joined at both ends of the channel
+# the two tracks of a split net joined at the channel's ends
 set left 1e9
 set right -1e9
 foreach net [array names track_span] {
