@@ -60,7 +60,7 @@ $(BENCHES): trimdec layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(AT),--at $(AT))
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: trimdec
+crossings: trimdec layout
 	signoff sim bench/crossings.toml pulse loop ofsdac_loop bias_loop startup --out build/crossings | tee build/crossings.log
 
 clean:

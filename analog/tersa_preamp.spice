@@ -42,16 +42,16 @@ XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=29.1 $ R_C 7.0k
 
 * node-C cap bank
 * Cap i is in while TB[i] is high, so bin 0 (resistors 15% low) has all four and
-* bin 4 none. That puts 524, 439, 387, 339 and 286 fF of MIM on node C in bins 0
-* to 4. The steps take out about 6% more than the resistor spread, because the kit
-* pairs high resistors with high capacitors and the pole then sat lowest, with the
-* least phase margin, hot or at 1.89 V in bin 4. The switches hang below the caps,
-* so an open one leaves its drain junction in series with the cap, not on node C.
-XCC C VSS sky130_fd_pr__cap_mim_m3_1 w=11.77 l=11.77 $ 286 fF, fixed part
-XCB0 C CB0 sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33 $ 85 fF
-XCB1 C CB1 sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91 $ 52 fF
-XCB2 C CB2 sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71 $ 48 fF
-XCB3 C CB3 sky130_fd_pr__cap_mim_m3_1 w=4.96 l=4.96 $ 53 fF
+* bin 4 none. That puts 275, 215, 178, 144 and 106 fF of MIM on node C in bins 0
+* to 4. The drawn block adds wiring and per-finger device capacitance that acts like
+* about 240 fF more on node C, so the MIM and its steps are set on the extracted
+* netlist, for a pole of 41 to 43 MHz at every corner. The switches hang below the
+* caps, so an open one leaves its drain junction in series with the cap, not on node C.
+XCC C VSS sky130_fd_pr__cap_mim_m3_1 w=7.09 l=7.09 $ 106 fF, fixed part
+XCB0 C CB0 sky130_fd_pr__cap_mim_m3_1 w=5.29 l=5.29 $ 60 fF
+XCB1 C CB1 sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12 $ 37 fF
+XCB2 C CB2 sky130_fd_pr__cap_mim_m3_1 w=3.94 l=3.94 $ 34 fF
+XCB3 C CB3 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 $ 38 fF
 XSC0 CB0 TB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 200 Ohm, zero far above the pole
 XSC1 CB1 TB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSC2 CB2 TB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -2,12 +2,15 @@
 .param cdet=20p
 vdd vdd 0 {vdd}
 
-xdut vdd 0 in outm fbo fbi outr vref rfbo rfbi t0 t1 t2 t3 tb0 tb1 tb2 tb3 vbn vbp vcas tersa_frontend
+xdut vdd 0 in outm fbo fbi outr vref rfbo rfbi t0 t1 t2 t3 tb0 tb1 tb2 tb3 vbn vbm vcas tersa_frontend
 
 * detector
 cdet in 0 {cdet}
 
-* bias: the bias core's reference diodes and bypass caps, each fed 20 uA
+* bias: the reference diodes and bypass caps of both cores, at their currents at tt
+ibm vbm 0 17u
+xmpg2 vbm vbm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcbm vdd vbm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 ibn vdd vbn 20u
 xmn1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ibp vbp 0 20u
@@ -63,6 +66,8 @@ let ti = -(1 + i(vprobe)) / i(vprobe)
 let tpre = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 let apre = {$voltage_plot}.apre
 wrdata loop_pre.txt tpre apre
+* the bench runs at bin 2, so the trimmed and the bin-2 pole are the same
+wrdata loop_bin2.txt apre
 alter iprobe acmag = 0
 
 * reference preamp

@@ -53,7 +53,7 @@ alter irprobe acmag = 0
 .include bin2.inc
 alter vprobe acmag = 1
 ac dec 20 1k 10g
-let apre = v(xdut.xfe.xpre.c) / v(in)
+let apre = v(xdut.xfe.xpre_c) / v(in)
 wrdata loop_bin2.txt apre
 .endc
 .end

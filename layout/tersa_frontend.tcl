@@ -1,29 +1,29 @@
 # tersa_frontend: preamp and reference preamp, drawn from the kit's device generators
 
 # ports of the top cell
-set ports {VDD VSS IN OUTM FBO FBI OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBP VCAS}
+set ports {VDD VSS IN OUTM FBO FBI OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBM VCAS}
 
 # Nets of the reference preamp carry an r in front (rIN is its M1 gate), those of the
 # preamp keep their schematic names. w is the total width, as in the schematic.
 
 # transistors: name kind w l nf drain gate source body
 set upper_mos {
-    rMB   pfet   272   1     16  rD1   VBP    VDD   VDD
-    rMP   pfet   20    1     2   rC    VBP    VDD   VDD
-    pMB   pfet   1088  1     64  D1    VBPF   VDD   VDD
-    pMP   pfet   80    1     8   C     VBPF   VDD   VDD
+    rMB   pfet   272   1     16  rD1   VBM    VDD   VDD
+    rMP   pfet   20    1     2   rC    VBM    VDD   VDD
+    pMB   pfet   1088  1     64  D1    VBMF   VDD   VDD
+    pMP   pfet   80    1     8   C     VBMF   VDD   VDD
 }
 set cascodes {
-    pM2   nfet   40    0.15  4   C     VCASF  D1    VSS
-    rM2   nfet   10    0.15  1   rC    VCAS   rD1   VSS
+    pM2   nfet   80    0.5   8   C     VCASF  D1    VSS
+    rM2   nfet   20    0.5   2   rC    VCAS   rD1   VSS
 }
 set sinks {
     pM4   nfet   72    1     8   OUTM  VBN    VSS   VSS
     rM4   nfet   18    1     2   VREF  VBNF   VSS   VSS
 }
 set followers {
-    pM3   lvt    120   0.15  12  VDD   C      OUTM  OUTM
-    rM3   lvt    30    0.15  3   VDD   rC     VREF  VREF
+    pM3   lvt    200   0.3   20  VDD   C      OUTM  OUTM
+    rM3   lvt    50    0.3   5   VDD   rC     VREF  VREF
 }
 set tap_switches {
     rST0  nfet   1     0.15  1   VREF  TB0    RFBO  VSS
@@ -46,10 +46,10 @@ set tap_switches {
 
 # node-C bank: switch name w l, cap name side, bottom-plate net, gate
 set bank {
-    pSC0  2  0.15  pCB0  6.18  CB0  TB0
-    pSC1  2  0.15  pCB1  4.59  CB1  TB1
-    pSC2  2  0.15  pCB2  4.31  CB2  TB2
-    pSC3  2  0.15  pCB3  4.66  CB3  TB3
+    pSC0  2  0.15  pCB0  5.29  CB0  TB0
+    pSC1  2  0.15  pCB1  4.12  CB1  TB1
+    pSC2  2  0.15  pCB2  3.94  CB2  TB2
+    pSC3  2  0.15  pCB3  4.15  CB3  TB3
 }
 
 # input pair: 20 um fingers of L = 0.5 um, in drain-sharing pairs, a dummy finger at each end
@@ -80,11 +80,11 @@ set local_nets {rF1 rF2 rF3}
 
 # other resistors: name l strips first-end second-end
 set load_resistors {
-    pRC   32.64   2  VDD   C
-    rRC   134.07  8  VDD   rC
+    pRC   29.1    2  VDD   C
+    rRC   119.9   8  VDD   rC
 }
 set filters {
-    pRFP  433     5  VBP   VBPF
+    pRFP  433     5  VBM   VBMF
     pRFC  433     5  VCAS  VCASF
     rRFN  433     5  VBN   VBNF
     rRO   433     5  VREF  OUTR
@@ -93,14 +93,16 @@ set filters {
 # MIM caps: name unit-side nx ny top bottom, and the space left before each, which
 # puts its two stubs clear of the pins of the row they cross
 set caps_low {
-    pCFP  23.44   3  3  VDD    VBPF   0
-    pCFC  15.68   2  2  VCASF  VSS    4
+    pCFP  23.44   3  3  VDD    VBMF   0
+    pCFC  15.68   2  2  VCASF  VSS    7
     rCFN  15.68   2  2  VBNF   VSS    4.5
 }
+# The upper caps are placed by the x of their top-plate pin from the pair's left edge, so a
+# cap that is resized keeps its stubs where they clear the row below.
 set caps_up {
-    pCC   13.24   1  1  C      VSS    1
-    rCM   24      1  1  rC     rIN    0
-    rCO   19.23   2  2  OUTR   VSS    7
+    pCC   7.09    1  1  C      VSS    15.085
+    rCM   24      1  1  rC     rIN    40.83
+    rCO   19.23   2  2  OUTR   VSS    93.995
 }
 
 # channel tracks from the top: nets of the upper band only, nets of both bands, nets of
@@ -108,7 +110,7 @@ set caps_up {
 # at the ends. A group shares one track where its pieces do not overlap.
 set channel {
     VDD@up VDD@up VSS@up VSS@up TB0@up TB1@up TB2@up TB3@up {CB0 CB1 CB2 CB3}
-    VBP VBPF D1 rD1 C rC rIN
+    VBM VBMF D1 rD1 C rC rIN
     VCASF VCAS VBNF OUTR T0 T1 T2 T3 IN FBI RFBI FBO RFBO {N1 N2 N3 rN1 rN2 rN3}
     A4 A3 A2 A1 A0 OUTM VREF VBN TB0@low TB1@low TB2@low TB3@low
     VDD@low VDD@low VSS@low VSS@low
@@ -532,14 +534,16 @@ foreach {name kind w l nf d g s b} $upper_mos {
     set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x down] + 2.5}]
 }
 set cap_bottom [expr {$upper_bottom + 22.0}]
+# the bank starts clear of the follower's gate stub below
+set x [expr {$x + 1.0}]
 foreach {sw w l cap a cb gate} $bank {
     set right [mos $sw nfet $w $l 1 $cb $gate VSS VSS $x down]
     set right [caparray $cap $a 1 1 [expr {$right + 0.6}] $cap_bottom -1 C $cb]
     set x [expr {$right + 2.5}]
 }
-set x [expr {$pair_left + 8.0}]
-foreach {name a nx ny top bottom space} $caps_up {
-    set x [expr {[caparray $name $a $nx $ny [expr {$x + $space}] $cap_bottom -1 $top $bottom] + 3.0}]
+foreach {name a nx ny top bottom pin} $caps_up {
+    set left [expr {$pair_left + $pin - ($nx - 1) * ($a + 1.86) - $a / 2.0 - 0.2}]
+    caparray $name $a $nx $ny $left $cap_bottom -1 $top $bottom
 }
 
 # nets that share a track must not overlap on it
