@@ -38,7 +38,7 @@ XMP C VBMF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.3
 * load of node C
 * R_C is not trimmed. gm1 follows 1/R through the gm core, so A0 holds across the
 * bins and the bank below only has to hold the pole.
-XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=29.1 $ R_C 7.0k
+XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=30.1 $ R_C 7.2k
 
 * node-C cap bank
 * Cap i is in while TB[i] is high, so bin 0 (resistors 15% low) has all four and

@@ -9,7 +9,7 @@ XM2 C VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58
 * bleed and load of node C
 XMB D1 VBM VDD VDD sky130_fd_pr__pfet_01v8 w=272 l=1 nf=16 ad=39.44 as=44.37 pd=276.64 ps=311.22 $ 34x the VBM diode
 XMP C VBM VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2.5x the VBM diode
-XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=119.9 $ 4x R_C
+XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=123.9 $ 4x R_C
 
 * Miller cap
 * The loop has unity feedback and its input pole sits near 3 MHz, so we make it a

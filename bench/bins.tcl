@@ -14,6 +14,9 @@ namespace eval bins {
 
     variable columns {corner point sheet_ohm_sq trp_v trp_pct bin gain_mv_fc tpeak_ns
         gain_untrimmed_mv_fc tpeak_untrimmed_ns}
+
+    # ngspice runs at once, each on one thread
+    variable parallel 4
 }
 
 source [file join $bins::root bench measure.tcl]
@@ -226,15 +229,37 @@ proc bins::log_values {text names} {
     return $values
 }
 
-proc bins::simulate {folder deck names} {
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck >& run.log} message]
-    cd $here
-    if {$status} {
-        error "ngspice failed in $folder: $message"
+# Runs each {folder deck} in its folder, at most $parallel at a time; any failure fails all.
+proc bins::run_all {jobs} {
+    variable parallel
+    variable running
+    variable failures
+    set running 0
+    set failures {}
+    foreach job $jobs {
+        while {$running >= $parallel} { vwait bins::running }
+        lassign $job folder deck
+        set pipe [open [list | sh -c "cd '$folder' && exec ngspice -b '$deck' > run.log 2>&1"] r]
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list bins::finished $pipe $folder]
+        incr running
     }
-    return [log_values [slurp [file join $folder run.log]] $names]
+    while {$running > 0} { vwait bins::running }
+    if {[llength $failures] > 0} {
+        error "ngspice failed in [join $failures {, }]"
+    }
+}
+
+proc bins::finished {pipe folder} {
+    variable running
+    variable failures
+    read $pipe
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe}]} {
+        lappend failures $folder
+    }
+    incr running -1
 }
 
 # checks and table
@@ -306,25 +331,30 @@ proc bins::point_header {folder header kit sheet} {
     return $path
 }
 
-# One point's deck from the pulse bench, run once, with its reading, bin and pulse figures.
-proc bins::run_point {folder name sheet header kit netlist} {
+# One point's deck from the pulse bench; returns its folder.
+proc bins::point_job {folder name sheet header kit netlist} {
     variable root
     set point [file join $folder $name]
     set bench [file join $root bench]
     set title [format "TERSA bin bench, point %s: the pulse deck at %.3f ohm/sq" $name $sheet]
     spill [file join $point bins.spice] [point_deck $title [slurp [file join $bench pulse.spice]] $bench \
         [point_header $point $header $kit $sheet] $netlist]
-    set values [simulate $point bins.spice {trp_v trim_bin}]
+    return $point
+}
+
+# A point's reading, bin and pulse figures, once its deck has run.
+proc bins::point_figures {point} {
+    set values [log_values [slurp [file join $point run.log]] {trp_v trim_bin}]
     set figures [measure::pulse_run $point]
     return [dict merge $figures [dict create trp_v [dict get $values trp_v] bin [dict get $values trim_bin]]]
 }
 
-proc bins::probe {folder sheet header kit netlist procedure} {
+proc bins::probe_job {folder sheet header kit netlist procedure} {
     set point [file join $folder [format probe_%.3f $sheet]]
     set path [point_header $point $header $kit $sheet]
     spill [file join $point probe.spice] \
         [probe_deck $path $netlist [dict get $procedure current] [dict get $procedure temperature]]
-    return [dict get [simulate $point probe.spice trp_v] trp_v]
+    return $point
 }
 
 proc bins::main {} {
@@ -354,9 +384,15 @@ proc bins::main {} {
     }
     set points {}
     if {$guard ne {}} {
+        set sheets [list [sheet_at $low 1] [sheet_at $high 1]]
+        set jobs {}
+        foreach sheet $sheets {
+            lappend jobs [list [probe_job $folder $sheet $header $kit $netlist $procedure] probe.spice]
+        }
+        run_all $jobs
         set probes {}
-        foreach sheet [list [sheet_at $low 1] [sheet_at $high 1]] {
-            lappend probes $sheet [probe $folder $sheet $header $kit $netlist $procedure]
+        foreach sheet $sheets job $jobs {
+            lappend probes $sheet [dict get [log_values [slurp [file join [lindex $job 0] run.log]] trp_v] trp_v]
         }
         foreach pair [edge_points [dict get $procedure edges] [expr {$guard / 100.0}] $span] {
             lassign $pair share bin
@@ -368,11 +404,18 @@ proc bins::main {} {
         lappend points [list res_high [sheet_at $high $factor] {} {}]
     }
 
+    set jobs {}
+    foreach point $points {
+        lassign $point name sheet
+        lappend jobs [list [point_job $folder $name $sheet $header $kit $netlist] bins.spice]
+    }
+    run_all $jobs
+
     set rows {}
     set problems {}
-    foreach point $points {
+    foreach point $points job $jobs {
         lassign $point name sheet target expected
-        set figures [run_point $folder $name $sheet $header $kit $netlist]
+        set figures [point_figures [lindex $job 0]]
         set reading [dict get $figures trp_v]
         set share [expr {100.0 * ($reading / $nominal - 1.0)}]
         dict set figures trp_pct $share

@@ -80,8 +80,8 @@ set local_nets {rF1 rF2 rF3}
 
 # other resistors: name l strips first-end second-end
 set load_resistors {
-    pRC   29.1    2  VDD   C
-    rRC   119.9   8  VDD   rC
+    pRC   30.1    2  VDD   C
+    rRC   123.9   8  VDD   rC
 }
 set filters {
     pRFP  433     5  VBM   VBMF

@@ -32,8 +32,9 @@ under the caps, and the caps of node C, of the reference's node C and of OUTR.
 Every device, with its size and its nets, is in a table at the top of the script. A new net must be
 added to the channel list among the nets of both bands or of one band, as it is used; a net missing
 from the list still gets a track at the bottom of the channel. The script stops when two stubs would
-touch, and names both nets. A cap whose stubs land on the pins of the row they cross is moved with the
-space figure of its table row.
+touch, and names both nets. A lower cap whose stubs land on the pins of the row they cross is moved
+with the space figure of its table row; an upper cap is placed by the x of its top-plate pin, so a
+resized cap keeps its stubs where they were.
 
 ## Checks and figures
 
