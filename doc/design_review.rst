@@ -7,8 +7,9 @@ first landing was then run again at the crossings of the specification's ranges 
 which found T1 to T9. Each row gives the failing case, its severity, what was done, and the test or
 run that covers it now.
 "Project row" means a row of our own in ``signoff/tersa.toml``; rows of the specification are named
-as they are there. Figures come from the schematic, in the sign-off run of 2026-12-23 (A0, the node-C
-pole) or in ``make loop AT=cdet=1.5p`` at tt and ss_hot on the same day (S1).
+as they are there. Figures come from the sign-off run of 2026-12-23 with the front end extracted
+(T rows), from ``make crossings`` on the same day (T1, T6), or from ``make loop AT=cdet=1.5p`` at tt and ss_hot on the
+first landing (S1).
 
 .. list-table::
    :header-rows: 1
@@ -24,11 +25,11 @@ pole) or in ``make loop AT=cdet=1.5p`` at tt and ss_hot on the same day (S1).
        reaches only about 7.8 mV/fC.
      - serious
      - Budget on pulse peaks (0.7 Q A0 / C_in). A0 of at least 140 from R_C with a PMOS bleed
-       (on the cascode's source, so that it adds nothing to node C), R_F/k near 46 kOhm. A0 is 252
-       to 266. The node-C pole sits near 39 MHz, not 80 MHz, because 80 MHz peaks the channel near
-       4 ns; the margin carries the loop.
+       (on the cascode's source, so that it adds nothing to node C), R_F/k near 46 kOhm. A0 is 236
+       to 268. The node-C pole sits near 40 MHz, not 80 MHz, because 80 MHz peaks the channel near
+       4 ns (see T3).
      - ``gain``, ``function``; loop bench prints ``a0`` and ``pole_c_mhz`` (project rows
-       ``open_loop_gain``, met, and ``pole_c``, pending)
+       ``open_loop_gain`` and ``pole_c``, both met)
    * - R2
      - Reference preamp with feedback factor 1 and no detector: margin between -23 and +9 degrees;
        a wrapped phase could print 346 degrees and pass.
@@ -133,8 +134,8 @@ pole) or in ``make loop AT=cdet=1.5p`` at tt and ss_hot on the same day (S1).
        follower L = 0.3 um, because their output conductance moved A0 by 20% over the corners. The
        output followers are L = 0.2 um. The pulse bench prints the OUTM and shaper peaks and the
        followers' gain at every corner.
-     - ``gain`` at five corners (19.3 to 21.2 mV/fC); project row ``gain_ss_cold_high_supply``;
-       ``make crossings``
+     - ``gain`` at the six sign-off corners (18.65 to 21.56 mV/fC, front end extracted); project
+       row ``gain_ss_cold_high_supply``; ``make crossings``
    * - T2
      - Slow went with hot and fast with cold, so no corner saw fast transistors hot at low supply.
      - serious
@@ -170,7 +171,7 @@ pole) or in ``make loop AT=cdet=1.5p`` at tt and ss_hot on the same day (S1).
      - gm1 times the whole conductance of node C is held (the long cascode), the followers'
        losses are cut, and the gain is centred on its window over the corners and crossings
        rather than on 20.0 mV/fC at tt, because fast and hot still sits 14% under typical.
-     - ``gain``; ``make crossings`` (18.0 to 22.05 mV/fC over twelve crossings); the corner
+     - ``gain``; ``make crossings`` (17.90 to 21.90 mV/fC over twelve crossings); the corner
        ``ss_cold_hv_high`` added to the sign-off corners after its margin at 15 pF was found short
    * - T7
      - A bias fix on the preamp alone would move the reference preamp 0.9 to 1.5% against it and

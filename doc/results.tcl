@@ -36,7 +36,10 @@ if {$first < 0 || $last < $first} {
     puts stderr "results.tcl: $readme has no results markers"
     exit 1
 }
-set body "$begin\n\nFrom `signoff run signoff/tersa.toml` on $when (verdict $verdict), the front end from\nits extracted layout (capacitance only) and every other block from its schematic with\nestimated wire loads. Worst is the worst value over the corners, seeds and\ndetector loads of the row.\n\n[string trim [slurp $table]]\n\n"
+# The table words each status "on the schematic", while the channel's benches run the front end
+# from its layout (the run's notes name every other block as simulated with no layout extracted).
+set rows [string map {" on the schematic" ", front end extracted"} [string trim [slurp $table]]]
+set body "$begin\n\nFrom `signoff run signoff/tersa.toml` on $when (verdict $verdict), the front end from\nits extracted layout (capacitance only) and every other block from its schematic with\nestimated wire loads. Worst is the worst value over the corners, seeds and\ndetector loads of the row.\n\n$rows\n\n"
 set text "[string range $text 0 [expr {$first - 1}]]$body[string range $text $last end]"
 set stream [open $readme w]
 puts -nonewline $stream $text

@@ -4,7 +4,8 @@ TERSA turns the charge of one silicon strip into a differential voltage pulse. A
 flowing into IN raises V(OUTP) - V(OUTN) by about 20 mV/fC, with the peak 10 ns after the charge
 arrives. The channel runs from one 1.71 to 1.89 V supply between -20 and 85 C and draws about 9 mW
 at typical. These figures, and the DC levels of IN and the outputs in the table below (pulse bench,
-`in_dc_v` and `out_cm_v` at tt), come from the schematic in the sign-off run of 2026-12-23.
+`in_dc_v` and `out_cm_v` at tt), come from the sign-off run of 2026-12-23, with the front end from
+its extracted layout.
 
 ## Pins
 
@@ -51,34 +52,32 @@ corner moves the poly width.
 
 | corner | TRP reading | sheet value (ohm/sq) | bin | gain, trimmed (mV/fC) | peak, trimmed (ns) | gain at bin 2 (mV/fC) | peak at bin 2 (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | -15.0% | 275.1 | 0 | 19.52 | 9.82 | 20.13 | 8.52 |
-| tt | -9.5% | 293.4 | 0 | 19.35 | 10.42 | 19.96 | 9.02 |
-| tt | -8.5% | 296.7 | 1 | 19.69 | 9.62 | 19.93 | 9.12 |
-| tt | -3.5% | 313.4 | 1 | 19.52 | 10.12 | 19.77 | 9.52 |
-| tt | -2.5% | 316.7 | 2 | 19.74 | 9.62 | 19.74 | 9.62 |
-| tt | +2.5% | 333.3 | 2 | 19.58 | 10.12 | 19.58 | 10.12 |
-| tt | +3.5% | 336.6 | 3 | 19.69 | 9.72 | 19.55 | 10.22 |
-| tt | +8.5% | 353.2 | 3 | 19.54 | 10.12 | 19.39 | 10.62 |
-| tt | +9.5% | 356.6 | 4 | 19.58 | 9.52 | 19.36 | 10.72 |
-| tt | +15.0% | 374.8 | 4 | 19.42 | 10.02 | 19.21 | 11.32 |
-| ff_hot | -13.5% | 277.0 | 0 | 15.48 | 11.02 | 15.97 | 9.52 |
-| ff_hot | +14.7% | 370.0 | 4 | 15.86 | 11.02 | 15.66 | 12.52 |
-| ss_cold | -15.4% | 277.0 | 0 | 19.87 | 9.12 | 20.41 | 7.92 |
-| ss_cold | +12.4% | 370.0 | 4 | 20.87 | 9.22 | 20.67 | 10.32 |
+| tt | -15.0% | 275.1 | 0 | 20.28 | 9.72 | 20.59 | 8.52 |
+| tt | -9.5% | 293.4 | 0 | 20.24 | 10.22 | 20.56 | 8.92 |
+| tt | -8.5% | 296.7 | 1 | 20.46 | 9.52 | 20.56 | 9.02 |
+| tt | -3.5% | 313.4 | 1 | 20.40 | 9.92 | 20.51 | 9.42 |
+| tt | -2.5% | 316.7 | 2 | 20.50 | 9.52 | 20.50 | 9.52 |
+| tt | +2.5% | 333.3 | 2 | 20.44 | 10.02 | 20.44 | 10.02 |
+| tt | +3.5% | 336.6 | 3 | 20.49 | 9.52 | 20.43 | 10.02 |
+| tt | +8.5% | 353.2 | 3 | 20.44 | 10.02 | 20.38 | 10.52 |
+| tt | +9.5% | 356.6 | 4 | 20.42 | 9.42 | 20.37 | 10.52 |
+| tt | +15.0% | 374.8 | 4 | 20.36 | 9.82 | 20.30 | 11.02 |
+| ff_hot | -13.5% | 277.0 | 0 | 17.96 | 10.72 | 18.27 | 9.32 |
+| ff_hot | +14.7% | 370.0 | 4 | 18.65 | 10.52 | 18.56 | 11.92 |
+| ss_cold | -15.4% | 277.0 | 0 | 20.00 | 9.12 | 20.24 | 8.12 |
+| ss_cold | +12.4% | 370.0 | 4 | 20.30 | 9.32 | 20.28 | 10.32 |
 
-At typical the trimmed gain stays within 19.35 to 19.74 mV/fC and the peak within 9.52 to 10.42 ns
-at every point. Inside a bin the peak time rises by 0.4 to 0.6 ns as the resistance rises, and each
-edge takes back 0.4 to 0.8 ns. At ff_hot both points miss the gain limit of 17.6 mV/fC, in bin 0
-as in bin 4, because the channel does not yet hold its gain hot at low supply (the pulse bench shows
-the same there). Peak times are read on the transient's 0.1 ns grid.
+At typical the trimmed gain stays within 20.24 to 20.50 mV/fC and the peak within 9.42 to 10.22 ns
+at every point, while at bin 2 the peak would run from 8.52 to 11.02 ns. Inside a bin the peak time
+rises by about 0.5 ns as the resistance rises, and each edge takes it back. At ff_hot the low sheet
+value gives the least gain of the channel, 17.96 mV/fC in bin 0, against 17.6. Peak times are read on
+the transient's 0.1 ns grid.
 
-The figures come from the schematic, in `make bins` at tt, ff_hot and ss_cold on 2026-12-23. Each run
-also writes its points to `bins.tsv` in its folder, and the edge points at ff_hot and ss_cold landed
-in their bins as well.
+The figures come from the bins rows of the sign-off run of 2026-12-23, with the front end from its
+extracted layout. Each run also writes its points to `bins.tsv` in its folder.
 
 ## Characteristics
 
-The figures of the last sign-off run are in the results table of the README, and that table says
-what they come from. The front end is now drawn, so the channel's rows run on its extracted netlist
-(capacitance only) with the other blocks still schematics with estimated wire loads; its effect on
-gain and peaking is in `doc/layout.md`. No figure comes from a model.
+The figures of the last sign-off run are in the results table of the README. The front end
+(`tersa_frontend`) comes from its extracted layout (capacitance only) in every row of the channel, and
+the other blocks from their schematics with estimated wire loads. No figure comes from a model yet.

@@ -208,7 +208,11 @@ of it between the contact strips and the gates inside the finger devices. Regrou
 node C cut its track from 260 um to about 80 um but moved the pole by only 0.5 MHz. The channel's
 gain at tt fell from 19.66 to 18.26 mV/fC and its peaking time rose from 9.92 to 10.72 ns, and the
 gain at ff_cold (16.97 mV/fC) and the peaking time at ff_hot (12.02 ns) now miss their rows. Node C
-and D1 each cost about half of it. This is still open: the node-C cap has not been retuned.
+and D1 each cost about half of it. The node-C MIM was then set on the extracted netlist: the fixed
+cap went from 286 to 106 fF and the bank steps from 238 to 169 fF in all, because the drawn block
+acts like about 240 fF more on node C and shows relatively more of each step. The pole is now 38 to
+42 MHz at every corner and crossing, R_C and the shaper's degeneration were set to centre the gain
+again (20.4 mV/fC at tt), and every row is met on the extracted front end.
 
 ## Channel benches could not probe node C on the extracted front end
 
@@ -216,3 +220,11 @@ signoff turns xdut.x1.n into xdut.x1_n only where the deck itself instantiates t
 The pulse and loop benches reach the front end through tersa_channel, so v(xdut.xch.xfe.xpre.c) was
 not found and both benches stopped. They now probe the extracted name (xpre_c); a run with
 --schematic needs xpre.c there.
+
+## Resized devices clash in the layout script
+
+Drawing the channel's new sizes (a longer cascode and follower, other node-C caps) moved the pins
+of every device after them, and the script stopped on stubs that would touch (VCASF against OUTM,
+rC against the pair's drain pins, OUTR against the reference cascode). The lower caps' space figures
+were set again, the bank starts 1 um further right, and the upper caps are now placed by the x of
+their top-plate pin, so resizing one of them moves none of the others.

@@ -39,12 +39,14 @@ resized cap keeps its stubs where they were.
 ## Checks and figures
 
 `signoff run signoff/tersa_frontend.toml` runs DRC (KLayout and Magic), LVS, extraction, the block's
-loop bench at tt, ss_hot and ff_cold, and the planted layout fault. The block is 73,046 um² and its
-preamp loop keeps 60.3 to 67.3 degrees of margin at 20 pF on the extracted netlist.
+loop bench at tt, ss_hot and ff_cold, and the planted layout fault. In its run of 2026-12-23 DRC
+found nothing, LVS matched, the fault failed LVS as it must, and the block (75,558 um²) kept 62.0 to
+65.2 degrees of margin at 20 pF on its extracted netlist.
 
-On the extracted front end the channel's pulse bench gives, at tt, 18.26 mV/fC peaking at 10.72 ns,
-against 19.66 mV/fC and 9.92 ns on the schematic (`signoff sim signoff/tersa.toml pulse --corner tt`,
-both runs). The loop bench gives 63.4 degrees at 20 pF and a node-C pole of 25.9 MHz. The drawn block
-puts about 126 fF of wiring and contact coupling on node C and 455 fF on D1, most of it between the
-contact strips and the gates inside the finger devices, and the node-C cap has not been retuned for
-it.
+The drawn block puts about 136 fF of wiring and coupling on node C and 459 fF on D1, most of it
+between the contact strips and the gates inside the finger devices, and its per-finger devices show
+more of node C's capacitance than the schematic's. On the first draw this moved the node-C pole at tt
+from 38.9 to 25.9 MHz and the gain from 19.66 to 18.26 mV/fC. The node-C MIM and its bank steps are
+therefore set on the extracted netlist. In the sign-off run of 2026-12-23 the channel, with the front
+end extracted, holds the pole at 39.1 to 41.2 MHz, the gain at 18.65 to 21.56 mV/fC and the peak at
+8.92 to 10.62 ns over its six corners.
