@@ -8,8 +8,8 @@ which found T1 to T9. Each row gives the failing case, its severity, what was do
 run that covers it now.
 "Project row" means a row of our own in ``signoff/tersa.toml``; rows of the specification are named
 as they are there. Figures come from the sign-off run of 2026-12-23 with the front end extracted
-(T rows), from ``make crossings`` on the same day (T1, T6), or from ``make loop AT=cdet=1.5p`` at tt and ss_hot on the
-first landing (S1).
+(T rows), from ``make crossings`` on the same day (T1, T6), or from ``make loop AT=cdet=1.5p`` at
+tt and ss_hot on the first landing (S1).
 
 .. list-table::
    :header-rows: 1
