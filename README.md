@@ -103,7 +103,8 @@ the picture of the layout needs the klayout module of `$PYTHON_EXE`.
 SIGNOFF PASS is signed off; until every row is met the run ends SIGNOFF OPEN, with the open items
 printed from `signoff/pending`.
 
-`.ci/run` took 64 s on a clean clone on 8 cores (2026-12-23), most of it in `signoff run`.
+`.ci/run` took 7 min 9 s on a clean clone on 8 cores (2026-12-23), 427 s of it in `make test`, most of
+that in `signoff run signoff/tersa.toml`.
 
 ## Layout of the repository
 
