@@ -25,15 +25,15 @@ XCFC2 VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
 XCFC3 VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
 
 * input device and cascode
-XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1600 l=0.5 nf=80 ad=232 as=237.8 pd=1623.2 ps=1663.78 $ about 50 mS at 2.9 mA, L for flicker
+XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1600 l=0.5 nf=80 ad=232 as=237.8 pd=1623.2 ps=1663.78 $ about 44 mS at 2.45 mA, L for flicker
 XM2 C VCASF D1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ long, its output conductance would load node C
 
 * The bleed feeds the cascode's source, not node C. Hung on node C, its drain-gate
 * overlap coupled C into VBM and cost a third of A0 above 1 MHz.
-XMB D1 VBMF VDD VDD sky130_fd_pr__pfet_01v8 w=1088 l=1 nf=64 ad=157.76 as=162.69 pd=1106.56 ps=1141.14 $ 136x the VBM diode, 2.7 mA
+XMB D1 VBMF VDD VDD sky130_fd_pr__pfet_01v8 w=1088 l=1 nf=64 ad=157.76 as=162.69 pd=1106.56 ps=1141.14 $ 136x the VBM diode, 2.2 mA
 
 * current source on node C
-XMP C VBMF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 10x the VBM diode, 0.2 mA for gm of M2
+XMP C VBMF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 10x the VBM diode, 0.16 mA for gm of M2
 
 * load of node C
 * R_C is not trimmed. gm1 follows 1/R through the gm core, so A0 holds across the
@@ -45,7 +45,7 @@ XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=30.1 $ R_C 7.2k
 * bin 4 none. That puts 275, 215, 178, 144 and 106 fF of MIM on node C in bins 0
 * to 4. The drawn block adds wiring and per-finger device capacitance that acts like
 * about 240 fF more on node C, so the MIM and its steps are set on the extracted
-* netlist, for a pole of 41 to 43 MHz at every corner. The switches hang below the
+* netlist, for a pole of 39 to 42 MHz at every corner. The switches hang below the
 * caps, so an open one leaves its drain junction in series with the cap, not on node C.
 XCC C VSS sky130_fd_pr__cap_mim_m3_1 w=7.09 l=7.09 $ 106 fF, fixed part
 XCB0 C CB0 sky130_fd_pr__cap_mim_m3_1 w=5.29 l=5.29 $ 60 fF

@@ -48,8 +48,8 @@ XRLN1 SHN IDN VSS sky130_fd_pr__res_high_po w=1.41 l=4 $ SHN near 0.46 V at tt
 XRLN2 IDN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.37 $ tap for the DAC, sets the 8 mV step
 
 * pole caps
-* XCLP and XCLN set the shaper pole, 4.0 ns at bin 2 together with about 0.43 pF of device load on
-* each output. Retune the channel peak time with these two only, because the bank just follows R_L.
+* XCLP and XCLN set the shaper pole together with the device load on each output, the followers'
+* gates among it. The bank below only follows R_L, so a shift of the shaper's pole is made here.
 XCLP SHP VSS sky130_fd_pr__cap_mim_m3_1 w=19.48 l=19.48 $ pole cap, 0.77 pF
 XCLN SHN VSS sky130_fd_pr__cap_mim_m3_1 w=19.48 l=19.48 $ pole cap, 0.77 pF
 

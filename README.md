@@ -23,8 +23,9 @@ trim.
 
 The preamps' gain follows gm1 R_C, so the bleeds that set M1's current take their gate from a gm core
 of their own: a beta multiplier whose diode is a slice of M1 at M1's length and current density. It
-holds gm1 R_C within about 2% over process, supply and temperature, where the main core, built for
-devices at L = 1 um, let the gain fall 20% with fast transistors hot at low supply.
+holds gm1 R_C within about 2% over process, supply and temperature (operating points at the
+crossings, schematic), where the main core, built for devices at L = 1 um, let the gain fall 20%
+with fast transistors hot at low supply.
 
 ## Results
 

@@ -228,3 +228,18 @@ of every device after them, and the script stopped on stubs that would touch (VC
 rC against the pair's drain pins, OUTR against the reference cascode). The lower caps' space figures
 were set again, the bank starts 1 um further right, and the upper caps are now placed by the x of
 their top-plate pin, so resizing one of them moves none of the others.
+
+## Degeneration trim legs over-correcting
+
+Once the preamps were on the gm core, the bins bench showed the trimmed gain at tt rising 5.6% from
+bin 0 to bin 4 while the gain at bin 2 stayed within 1%: the shaper's trim legs still took out a
+resistor dependence that the preamp no longer had. The legs are now four equal, weak ones
+(l = 120 um, about 0.26% each), and the trimmed gain at tt spans 1.3% over all bin-edge points.
+
+## Larger gm-core step against the supply dependence
+
+The gain rises about 6% from 1.71 V to 1.89 V at ss and -20 C, and the gm core's current 2.6% of it.
+Raising the core's ratio from 8:1 to 16:1, to shrink the effect of XMG2's DIBL, cut the rise only
+from 6.5% to 6.2%; the rest comes from R_C's current through M1 and from the output conductance of
+XMP near the edge of saturation. The 16:1 core is kept, and the supply dependence is covered by the
+ss_cold_hv_high corner rather than removed.
