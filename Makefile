@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity offset logic bins
 export TMPDIR ?= /tmp
 
-.PHONY: all signoff test check-trim check-measure cases results trimdec logic layout picture crossings $(BENCHES) clean
+.PHONY: all signoff test check-trim check-measure cases results trimdec flow logic layout picture crossings $(BENCHES) clean
 
 # sign-off of the whole channel at every corner
 all: signoff
@@ -38,6 +38,10 @@ build/trimdec/tersa_trimdec.v: rtl/tersa_trimdec.sv rtl/synth.tcl
 
 analog/tersa_trimdec.spice: build/trimdec/tersa_trimdec.v rtl/spice.tcl
 	tclsh rtl/spice.tcl build/trimdec/tersa_trimdec.v $@
+
+# decoder through the stock OpenROAD flow, from its RTL into build/flow
+flow:
+	tclsh flow/tersa_trimdec.tcl
 
 # front-end layout from the kit's generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -27,6 +27,29 @@ holds gm1 R_C within about 2% over process, supply and temperature (operating po
 crossings, schematic), where the main core, built for devices at L = 1 um, let the gain fall 20%
 with fast transistors hot at low supply.
 
+## Decoder
+
+The trim decoder `tersa_trimdec` is static logic with no clock and no state. `make trimdec` maps it
+with Yosys into the SPICE subcircuit that the channel's benches simulate. `make flow` takes the same
+RTL through the stock OpenROAD-flow-scripts flow on sky130hd, from synthesis to a routed GDS in
+`build/flow`, in under a minute on 2 cores. The routed block holds 11 logic cells and the 23 port
+buffers that the flow adds. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty corners together, with a 5% derate (1.05 late, 0.95 early) and a hold margin
+of 0.1 ns. Its constraints time every input-to-output path against a 100 ns virtual clock, with 20 ns
+of input delay, 20 ns of output delay and 0.1 pF on each output. The code is written once at wafer
+probe and then held, so nothing needs a faster period.
+
+| Worst slack | Slow corner | Fast corner |
+|---|---|---|
+| Setup | 57.87 ns | 59.33 ns |
+| Hold | 40.87 ns | 40.31 ns |
+
+These figures come from the stock flow's final reports, in `signoff sim signoff/tersa.toml flow --out
+build/flowsim` on 2026-12-23. The stock final report gives only the worst slack over both corners,
+so the flow's last step also writes each corner's own. The router's DRC and antenna checks and the
+final report's slew, capacitance and fanout checks found no violation. Hold is the tighter check at
+both corners because the output delay also sets the hold requirement (-20 ns).
+
 ## Results
 
 <!-- results: written by doc/results.tcl from the last signoff run -->
@@ -93,6 +116,7 @@ datasheet is in `doc/datasheet.md`; the design review and its coverage in `doc/d
 | `make test` | the tests of the trim procedure and of the bench measurements, then `signoff run` on every configuration in `signoff/` |
 | `make pulse CORNER=ss_hot` | one bench at one corner (also noise, loop, ofsdac_loop, bias_loop, startup, startup_slow, startup_zero, linearity, offset, logic, bins) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
+| `make flow` | the decoder through the stock OpenROAD flow, in `build/flow`, printing its violations and each corner's worst slack |
 | `make results` | copies the last run's table into this file |
 | `make layout` | draws the front end into `build/layout` (`doc/layout.md`) |
 | `make picture` | renders the front end's layout into `doc/tersa_frontend.png` |
