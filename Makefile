@@ -3,9 +3,11 @@ CONFIG := signoff/tersa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity offset logic bins
+# each curve is a figure:: procedure in doc/plots.tcl and a rule below
+CURVES := curve-pulse curve-bins
 export TMPDIR ?= /tmp
 
-.PHONY: all signoff test check-trim check-measure cases results trimdec logic layout picture crossings $(BENCHES) clean
+.PHONY: all signoff test check-trim check-measure cases results trimdec logic layout picture crossings datasheet gnuplot $(CURVES) $(BENCHES) clean
 
 # sign-off of the whole channel at every corner
 all: signoff
@@ -15,13 +17,14 @@ signoff: trimdec layout
 
 test: check-trim check-measure signoff
 
-# trim procedure and bench measurements
+# trim procedure, bench measurements and datasheet plots
 check-trim:
 	python3 -m pytest -q tests
 
 check-measure:
 	tclsh tests/measure.test
 	tclsh tests/bins.test
+	tclsh tests/plots.test
 
 cases:
 	tclsh tests/cases/make_cases.tcl
@@ -54,6 +57,31 @@ build/layout/tersa_frontend.mag: layout/tersa_frontend.tcl
 # the committed picture of the layout; KLayout renders it from Python, having no Tcl
 picture: build/layout/tersa_frontend.mag
 	$(PYTHON_EXE) layout/render.py build/layout/tersa_frontend.gds doc/tersa_frontend.png
+
+# datasheet curves, each rebuilt from its own run into doc/
+DATASHEET_RUNS := build/datasheet
+PULSE_CORNERS := tt,ss_hot,ff_cold,ss_cold,ff_hot,ss_cold_hv_high
+PLOT := tclsh doc/plots.tcl
+
+datasheet: picture $(CURVES)
+
+# one run at a time, each within two cores
+.NOTPARALLEL: datasheet
+
+gnuplot:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+
+curve-pulse: trimdec layout gnuplot
+	signoff sim $(CONFIG) pulse --corner $(PULSE_CORNERS) -j 2 --out $(DATASHEET_RUNS)/pulse
+	$(PLOT) pulse_corners doc/pulse_corners.png $(DATASHEET_RUNS)/pulse $(PULSE_CORNERS)
+
+# The bins rows run at their own corners and points, the edge sweep at tt and the kit's sheet values
+# at ff_hot and ss_cold. signoff sim would add a --at to every row's own, and a run that gets both
+# edge_guard_pct and res_factor fails. The bench itself runs four ngspice at once, hence -j 1.
+curve-bins: trimdec layout gnuplot
+	signoff sim $(CONFIG) bins -j 1 --out $(DATASHEET_RUNS)/bins
+	$(PLOT) bins doc/bins.png $(addprefix $(DATASHEET_RUNS)/bins/spec/bins/,\
+		tt_edge_guard_pct_0.5/bins.tsv ff_hot_res_factor_1/bins.tsv ss_cold_res_factor_1/bins.tsv)
 
 # one bench at one corner, while designing: make pulse CORNER=ss_hot, make loop AT=cdet=1.5p
 $(BENCHES): trimdec layout
