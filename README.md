@@ -83,23 +83,26 @@ detector loads of the row.
 <!-- end of results -->
 
 Rows named in `signoff/pending` are not met yet, and the parts listed there are not built yet. The
-datasheet is in `doc/datasheet.md`; the design review and its coverage in `doc/design_review.rst`.
+datasheet is in `doc/datasheet.md`, with curves that `make datasheet` rebuilds from their own runs
+(front end extracted, the rest schematic); the design review and its coverage in `doc/design_review.rst`.
 
 ## Running
 
 | command | what it does |
 |---|---|
 | `make` | builds the decoder's netlist from its RTL and the front end's layout, and runs the sign-off of the channel and of the front end |
-| `make test` | the tests of the trim procedure and of the bench measurements, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the tests of the trim procedure, of the bench measurements and of the plotting script, then `signoff run` on every configuration in `signoff/` |
 | `make pulse CORNER=ss_hot` | one bench at one corner (also noise, loop, ofsdac_loop, bias_loop, startup, startup_slow, startup_zero, linearity, offset, logic, bins) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
 | `make results` | copies the last run's table into this file |
 | `make layout` | draws the front end into `build/layout` (`doc/layout.md`) |
 | `make picture` | renders the front end's layout into `doc/tersa_frontend.png` |
+| `make datasheet` | reruns the pulse bench at the six corners and the bins bench, and redraws the datasheet's curves and the layout picture in `doc/` |
 
 The project needs `signoff`, the sign-off command of this machine, besides ngspice, Yosys (with
 `read_slang`), Icarus Verilog, Magic, Tcl, Python 3 with pytest, and the sky130A kit under `$PDK_ROOT`;
-the picture of the layout needs the klayout module of `$PYTHON_EXE`.
+the picture of the layout needs the klayout module of `$PYTHON_EXE`, and the datasheet's curves need
+gnuplot, which `make datasheet` installs from Debian's gnuplot-nox where it is missing.
 `.ci/run` installs what a fresh runner lacks and runs `make test`. Only a run whose last line reads
 SIGNOFF PASS is signed off; until every row is met the run ends SIGNOFF OPEN, with the open items
 printed from `signoff/pending`.

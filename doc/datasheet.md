@@ -18,6 +18,48 @@ its extracted layout.
 | OFS[3:0] | static input | CMOS | offset code, offset binary; code 8 applies no correction |
 | TRP | analog | about 0.5 V at 50 uA | test resistor to VSS, for wafer probe only |
 
+## Characteristics
+
+Every figure below comes from the channel as the sign-off configuration simulates it, with the
+front end (`tersa_frontend`) from its extracted layout (capacitance only) and the other blocks from
+their schematics with estimated wire loads. No figure comes from a model yet. Each is given at tt
+and as the range over the six corners of the sign-off.
+
+| corner | transistors | VDD (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 | 27 | typical |
+| ss_hot | slow | 1.71 | 85 | high |
+| ff_cold | fast | 1.89 | -20 | low |
+| ss_cold | slow | 1.71 | -20 | low |
+| ff_hot | fast | 1.71 | 85 | high |
+| ss_cold_hv_high | slow | 1.89 | -20 | high |
+
+The pulse figures are for 4 fC into 20 pF on IN, with the trim that the deck reads from TRP, unless
+the row says bin 2 (untrimmed, offset code 8).
+
+| characteristic | tt | over the corners | unit | source |
+|---|---|---|---|---|
+| differential peak | 81.89 | 74.58 to 86.26 | mV | extracted front end, pulse run |
+| charge gain | 20.47 | 18.65 to 21.56 | mV/fC | extracted front end, pulse run |
+| peak time from charge arrival | 9.72 | 8.92 to 10.62 | ns | extracted front end, pulse run |
+| largest deviation from baseline from 60 ns after arrival | 0.58 | 0.36 to 0.89 | % of the peak | extracted front end, pulse run |
+| charge gain at bin 2 | 20.47 | 18.56 to 21.49 | mV/fC | extracted front end, pulse run |
+| peak time at bin 2 | 9.72 | 7.92 to 11.92 | ns | extracted front end, pulse run |
+| DC level of IN | 0.670 | 0.622 to 0.716 | V | extracted front end, pulse run |
+| output common mode | 1.327 | 1.193 to 1.420 | V | extracted front end, pulse run |
+| supply power, idle | 9.08 | 7.51 to 10.28 | mW | extracted front end, pulse run |
+| equivalent noise charge at 20 pF, from .noise | 1715 | 1498 to 1950 | e rms | extracted front end, sign-off run |
+| preamp loop phase margin, detector 15 to 25 pF | | 55.2 to 69.7 | deg | extracted front end, sign-off run |
+| output DC offset, trim set at 27 C and 1.8 V and held, 20 mismatch seeds | | 0.01 to 6.22 | mV | extracted front end, sign-off run |
+| gain error at 16 fC against 2 fC | | 2.2 to 5.8 | % | extracted front end, sign-off run |
+| time from a 1 us supply ramp until the supply current exceeds 2 mA | | 0.83 to 0.95 | us | extracted front end, sign-off run |
+
+The pulse run is the one that `make datasheet` makes for the curves (see Curves), and its figures
+are the `name = number` lines that it prints for each corner. They equal those of the sign-off run,
+which runs the same deck. The sign-off run is `signoff run signoff/tersa.toml` of 2026-12-23, whose
+rows are listed in "TERSA readout channel", section Results. The rows without a tt value have only
+their range there.
+
 ## Trim at wafer probe
 
 The trim is set once, at 27 C and 1.8 V, and then held over supply and temperature.
@@ -74,10 +116,36 @@ value gives the least gain of the channel, 17.96 mV/fC in bin 0, against 17.6. P
 the transient's 0.1 ns grid.
 
 The figures come from the bins rows of the sign-off run of 2026-12-23, with the front end from its
-extracted layout. Each run also writes its points to `bins.tsv` in its folder.
+extracted layout. The bins run of `make datasheet` (see Curves) printed the same figures. Each run
+also writes its points to `bins.tsv` in its folder.
 
-## Characteristics
+## Curves
 
-The figures of the last sign-off run are in the results table of the README. The front end
-(`tersa_frontend`) comes from its extracted layout (capacitance only) in every row of the channel, and
-the other blocks from their schematics with estimated wire loads. No figure comes from a model yet.
+`make datasheet` reruns the benches below and redraws each curve from the tables of its own run.
+The curves are drawn by `doc/plots.tcl` with gnuplot, and the runs are kept in `build/datasheet`.
+As in the sign-off, the front end is simulated from its extracted layout and every other block from
+its schematic.
+
+![4 fC pulse at every corner](pulse_corners.png)
+
+The 4 fC pulse into 20 pF, trimmed, at each of the six corners, as V(OUTP) - V(OUTN) against the
+time from charge arrival (t0 = 100 ns in the deck). The run is
+`signoff sim signoff/tersa.toml pulse --corner tt,ss_hot,ff_cold,ss_cold,ff_hot,ss_cold_hv_high -j 2 --out build/datasheet/pulse`
+(`make curve-pulse`), and the curves are the `pulse_trim.txt` tables in its corner folders. The
+figures it printed are the pulse rows under Characteristics.
+
+![Gain and peak time against the TRP reading](bins.png)
+
+Gain and peak time at 4 fC against the TRP reading at wafer probe, trimmed and at bin 2. The lines
+are the edge sweep at tt, and the single points are the kit's low and high sheet values of
+res_high_po at ff_hot and ss_cold. The dotted lines mark the bin edges, halfway between the sweep's
+points on either side. Trimmed, each edge takes the peak time back, while at bin 2 it climbs with
+the resistance across the whole sweep. The run is
+`signoff sim signoff/tersa.toml bins -j 1 --out build/datasheet/bins` (`make curve-bins`), which
+runs the three bins rows at their own corners and points. The points are those of its `bins.tsv`
+tables, listed under Trim bins at their edges.
+
+![Front-end layout](tersa_frontend.png)
+
+The front end's layout, rendered by KLayout (`layout/render.py`, `make picture`) from the GDS that
+`make layout` draws. "Front-end layout" describes its floorplan.
