@@ -2,10 +2,10 @@
 CONFIG := signoff/tersa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity offset logic bins
+BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity offset logic bins model
 export TMPDIR ?= /tmp
 
-.PHONY: all signoff test check-trim check-measure cases results trimdec logic layout picture crossings $(BENCHES) clean
+.PHONY: all signoff test check-trim check-measure cases results trimdec logic layout picture crossings osdi $(BENCHES) clean
 
 # sign-off of the whole channel at every corner
 all: signoff
@@ -22,6 +22,7 @@ check-trim:
 check-measure:
 	tclsh tests/measure.test
 	tclsh tests/bins.test
+	tclsh tests/model.test
 
 cases:
 	tclsh tests/cases/make_cases.tcl
@@ -38,6 +39,13 @@ build/trimdec/tersa_trimdec.v: rtl/tersa_trimdec.sv rtl/synth.tcl
 
 analog/tersa_trimdec.spice: build/trimdec/tersa_trimdec.v rtl/spice.tcl
 	tclsh rtl/spice.tcl build/trimdec/tersa_trimdec.v $@
+
+# Verilog-A model of the channel for ngspice; the model bench compiles its own copy
+osdi: build/model/tersa_channel.osdi
+
+build/model/tersa_channel.osdi: model/tersa_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # front-end layout from the kit's generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
