@@ -5,9 +5,10 @@ CORNER ?= tt
 BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity offset logic bins
 # each curve is a figure:: procedure in doc/plots.tcl and a rule below
 CURVES := curve-pulse curve-bins
+RECORDS := build/records
 export TMPDIR ?= /tmp
 
-.PHONY: all signoff test check-trim check-measure cases results trimdec flow logic layout picture crossings datasheet gnuplot $(CURVES) $(BENCHES) clean
+.PHONY: all signoff test check-trim check-measure cases results trimdec flow model records logic layout picture crossings datasheet gnuplot $(CURVES) $(BENCHES) clean
 
 # sign-off of the whole channel at every corner
 all: signoff
@@ -25,6 +26,7 @@ check-measure:
 	tclsh tests/measure.test
 	tclsh tests/bins.test
 	tclsh tests/plots.test
+	tclsh tests/model.test
 
 cases:
 	tclsh tests/cases/make_cases.tcl
@@ -45,6 +47,23 @@ analog/tersa_trimdec.spice: build/trimdec/tersa_trimdec.v rtl/spice.tcl
 # decoder through the stock OpenROAD flow, from its RTL into build/flow
 flow:
 	tclsh flow/tersa_trimdec.tcl
+
+# Verilog-A model of the channel for ngspice; the model bench compiles its own copy
+model: build/model/tersa_channel.osdi
+
+build/model/tersa_channel.osdi: model/tersa_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Records on the model, outside CI: the linearity sweep at tt and ss_cold with the transistors'
+# 2, 16 and 40 fC beside it, and a 200-hit pile-up record at tt. The model bench's run at each
+# corner leaves the card that the records use.
+records: trimdec layout
+	rm -rf $(RECORDS)
+	signoff sim $(CONFIG) model --corner tt,ss_cold -j 1 --out $(RECORDS)/model
+	signoff sim $(CONFIG) pulse --corner tt,ss_cold --at qin=2f,16f,40f -j 2 --out $(RECORDS)/pulse
+	for corner in tt ss_cold; do tclsh model/records.tcl linearity $(RECORDS) $$corner || exit 1; done
+	tclsh model/records.tcl pileup $(RECORDS) tt | tee $(RECORDS)/pileup_tt.txt
 
 # front-end layout from the kit's generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
