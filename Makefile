@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity offset logic bins
 # each curve is a figure:: procedure in doc/plots.tcl and a rule below
-CURVES := curve-pulse curve-bins
+CURVES := curve-pulse curve-bins curve-model
 RECORDS := build/records
 export TMPDIR ?= /tmp
 
@@ -57,11 +57,10 @@ build/model/tersa_channel.osdi: model/tersa_channel.va
 
 # Records on the model, outside CI: the linearity sweep at tt and ss_cold with the transistors'
 # 2, 16 and 40 fC beside it, and a 200-hit pile-up record at tt. The model bench's run at each
-# corner leaves the card that the records use.
+# corner leaves the card, header and cells that the records use.
 records: trimdec layout
 	rm -rf $(RECORDS)
 	signoff sim $(CONFIG) model --corner tt,ss_cold -j 1 --out $(RECORDS)/model
-	signoff sim $(CONFIG) pulse --corner tt,ss_cold --at qin=2f,16f,40f -j 2 --out $(RECORDS)/pulse
 	for corner in tt ss_cold; do tclsh model/records.tcl linearity $(RECORDS) $$corner || exit 1; done
 	tclsh model/records.tcl pileup $(RECORDS) tt | tee $(RECORDS)/pileup_tt.txt
 
@@ -101,6 +100,10 @@ curve-pulse: trimdec layout gnuplot
 # The bins rows run at their own corners and points, the edge sweep at tt and the kit's sheet values
 # at ff_hot and ss_cold. signoff sim would add a --at to every row's own, and a run that gets both
 # edge_guard_pct and res_factor fails. The bench itself runs four ngspice at once, hence -j 1.
+curve-model: records gnuplot
+	$(PLOT) linearity doc/linearity.png $(RECORDS)/linearity_tt.tsv $(RECORDS)/linearity_ss_cold.tsv
+	$(PLOT) pileup doc/pileup.png $(RECORDS)/pileup_tt.tsv
+
 curve-bins: trimdec layout gnuplot
 	signoff sim $(CONFIG) bins -j 1 --out $(DATASHEET_RUNS)/bins
 	$(PLOT) bins doc/bins.png $(addprefix $(DATASHEET_RUNS)/bins/spec/bins/,\

@@ -153,12 +153,12 @@ proc plot::style {series} {
 }
 
 # Writes the gnuplot script of a chart and runs it. Options: -title, -xlabel, -xrange {low high},
-# -marks (x values drawn as dotted vertical lines) and -key (a gnuplot key position).
+# -marks (x values drawn as dotted vertical lines), -key (a gnuplot key position) and -logx.
 proc plot::draw {png panels args} {
     variable scripts
     variable size
     variable panel_height
-    set options [dict merge {-title {} -xlabel {} -xrange {} -marks {} -key {top right}} $args]
+    set options [dict merge {-title {} -xlabel {} -xrange {} -marks {} -key {top right} -logx 0} $args]
     if {[llength $panels] == 0} {
         fail "$png has no panels"
     }
@@ -189,6 +189,9 @@ proc plot::draw {png panels args} {
     if {[dict get $options -xrange] ne {}} {
         lassign [dict get $options -xrange] low high
         append text "set xrange \[$low:$high\]\n"
+    }
+    if {[dict get $options -logx]} {
+        append text "set logscale x\n"
     }
     foreach mark [dict get $options -marks] {
         append text "set arrow from $mark, graph 0 to $mark, graph 1 nohead dt 3 lc rgb \"gray50\"\n"
@@ -299,6 +302,62 @@ proc figure::bins {png sweep args} {
     plot::draw $png [list [plot::panel "Gain (mV/fC)" {*}$gain] [plot::panel "Peak time (ns)" {*}$peak]] \
         -title "4 fC into 20 pF, front end extracted" \
         -xlabel "TRP reading against nominal (%)" -xrange {-17 17} -marks $edges -key "bottom center"
+}
+
+# Gain against charge, each corner's as a share of its own gain at 2 fC: the model's sweep as a
+# curve and the transistors' pulses as points.
+proc figure::linearity {png args} {
+    set series {}
+    foreach path $args {
+        set table [plot::tsv $path]
+        set corners [lsort -unique [plot::column $table corner $path]]
+        if {[llength $corners] != 1} {
+            plot::fail "$path holds corners $corners, not one"
+        }
+        set colour [plot::corner_colour $corners]
+        set charge [plot::column $table charge_fc $path]
+        lappend series [plot::series "$corners, model" $charge [plot::column $table model_error_pct $path] line $colour]
+        set xs {}
+        set ys {}
+        foreach q $charge error [plot::column $table transistor_error_pct $path] {
+            if {$error ne "-"} {
+                lappend xs $q
+                lappend ys $error
+            }
+        }
+        lappend series [plot::series "$corners, transistors" $xs $ys points $colour]
+    }
+    plot::draw $png [list [plot::panel "Gain against 2 fC (%)" {*}$series]] \
+        -title "Linearity, trimmed, front end extracted" -xlabel "Charge (fC)" -xrange {0 41} -key "bottom left"
+}
+
+# Amplitude error of each hit of the pile-up record against a lone hit of the same charge,
+# against the time since the hit before, split by whether the next hit comes before the peak.
+proc figure::pileup {png path} {
+    set table [plot::tsv $path]
+    set before {}
+    set after {}
+    foreach gap [plot::column $table gap_ns $path] next [plot::column $table next_ns $path] \
+            error [plot::column $table error_pct $path] tpeak [plot::column $table tpeak_ns $path] {
+        if {$gap eq "-"} continue
+        if {$next ne "-" && $next < $tpeak} {
+            lappend before $gap $error
+        } else {
+            lappend after $gap $error
+        }
+    }
+    set series {}
+    foreach {title pairs style} [list "next hit later than the peak" $after points "next hit before the peak" $before open] {
+        set xs {}
+        set ys {}
+        foreach {x y} $pairs {
+            lappend xs $x
+            lappend ys $y
+        }
+        lappend series [plot::series $title $xs $ys $style 1]
+    }
+    plot::draw $png [list [plot::panel "Amplitude against a lone hit (%)" {*}$series]] \
+        -title "200 hits at 5 MHz, model at tt" -xlabel "Time since the hit before (ns)" -logx 1 -key "top right"
 }
 
 if {[info script] eq $argv0} {

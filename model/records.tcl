@@ -32,13 +32,35 @@ proc records::model_run {folder corner} {
     return $run
 }
 
-# peak_mv of the pulse bench at one corner and charge, from its own figures
-proc records::transistor_peak {folder corner charge_fc} {
-    set log [file join $folder pulse spec pulse ${corner}_qin_${charge_fc}f post.log]
-    if {![file readable $log]} {
-        error "no pulse run at $corner and $charge_fc fC ($log)"
+# The channel's own pulses on transistors at each charge, run with the header and cells of the model
+# bench's run at the corner; returns {charge peak_mv ...}.
+proc records::transistor_peaks {folder corner charges} {
+    set cells [file join $folder model spec model $corner]
+    foreach name {header.spice cells.spice} {
+        if {![file exists [file join $cells $name]]} {
+            error "no $name in $cells: run the model bench at $corner first"
+        }
     }
-    return [dict get [bins::log_values [bins::slurp $log] peak_mv] peak_mv]
+    set bench [file join $model::root bench]
+    set text [bins::slurp [file join $bench pulse.spice]]
+    set jobs {}
+    foreach charge $charges {
+        set deck [regsub -line {^(\.param\s.*\m)qin=\S+} $text "\\1qin=${charge}f"]
+        if {$deck eq $text} {
+            error "the pulse deck sets no qin"
+        }
+        set point [file join $folder transistors $corner q$charge]
+        file mkdir $point
+        bins::spill [file join $point pulse.spice] [bins::point_deck "TERSA model record: the channel at $charge fC" \
+            $deck $bench [file join $cells header.spice] [file join $cells cells.spice]]
+        lappend jobs [list $point pulse.spice]
+    }
+    bins::run_all $jobs
+    set peaks [dict create]
+    foreach charge $charges {
+        dict set peaks $charge [dict get [measure::pulse_run [file join $folder transistors $corner q$charge]] peak_mv]
+    }
+    return $peaks
 }
 
 # Runs the model's pulse deck at one charge in its own folder; returns the peak in V.
@@ -74,7 +96,8 @@ proc records::linearity {folder corner} {
         error "the sweep has no $reference_fc fC point"
     }
     set reference [expr {[dict get $peaks $reference_fc] / $reference_fc}]
-    set transistor_reference [expr {[transistor_peak $folder $corner $reference_fc] / $reference_fc}]
+    set measured [transistor_peaks $folder $corner $transistor_charges_fc]
+    set transistor_reference [expr {[dict get $measured $reference_fc] / $reference_fc}]
 
     set text "corner\tcharge_fc\tmodel_mv\tmodel_tpeak_ns\tmodel_gain_mv_fc\tmodel_error_pct\ttransistor_mv\ttransistor_gain_mv_fc\ttransistor_error_pct\n"
     foreach charge $charges_fc {
@@ -82,9 +105,9 @@ proc records::linearity {folder corner} {
         set gain [expr {$peak / $charge}]
         set row [list $corner $charge [format %.3f $peak] [format %.2f [dict get $times $charge]] [format %.4f $gain] [format %.3f [expr {100.0 * ($gain / $reference - 1.0)}]]]
         if {$charge in $transistor_charges_fc} {
-            set measured [transistor_peak $folder $corner $charge]
-            set measured_gain [expr {$measured / $charge}]
-            lappend row [format %.3f $measured] [format %.4f $measured_gain] \
+            set peak_mv [dict get $measured $charge]
+            set measured_gain [expr {$peak_mv / $charge}]
+            lappend row [format %.3f $peak_mv] [format %.4f $measured_gain] \
                 [format %.3f [expr {100.0 * ($measured_gain / $transistor_reference - 1.0)}]]
         } else {
             lappend row - - -
@@ -176,7 +199,7 @@ proc records::pileup {folder corner} {
     set quiet [measure::mean $time $out 100e-9 [expr {[lindex $train 0 0] - 10e-9}]]
 
     # Each hit is read where a lone hit of its charge peaks, as a peak-sampling readout would.
-    set text "hit\ttime_us\tcharge_fc\tgap_ns\tamplitude_mv\tlone_mv\terror_pct\tbaseline_mv\n"
+    set text "hit\ttime_us\tcharge_fc\tgap_ns\tnext_ns\ttpeak_ns\tamplitude_mv\tlone_mv\terror_pct\tbaseline_mv\n"
     set previous {}
     set errors {}
     set isolated_errors {}
@@ -202,7 +225,10 @@ proc records::pileup {folder corner} {
             lappend isolated_errors $error
             lappend isolated_shifts $baseline
         }
-        append text [format "%d\t%.4f\t%.3f\t%.1f\t%.3f\t%.3f\t%.3f\t%.4f\n" $index [expr {1e6 * $at}] $charge $gap $amplitude $lone $error $baseline]
+        set gap_text [expr {$previous eq {} ? "-" : [format %.1f $gap]}]
+        set after_text [expr {$next eq {} ? "-" : [format %.1f $after]}]
+        append text [format "%d\t%.4f\t%.3f\t%s\t%s\t%.2f\t%.3f\t%.3f\t%.3f\t%.4f\n" $index [expr {1e6 * $at}] $charge \
+            $gap_text $after_text $tpeak $amplitude $lone $error $baseline]
         set previous $at
         incr index
     }

@@ -50,6 +50,32 @@ so the flow's last step also writes each corner's own. The router's DRC and ante
 final report's slew, capacitance and fanout checks found no violation. Hold is the tighter check at
 both corners because the output delay also sets the hold requirement (-20 ns).
 
+## Model
+
+`model/tersa_channel.va` is a Verilog-A model of the channel for OpenVAF and ngspice, written with
+`ddt` only. It takes the detector current on IN and gives OUTP and OUTN. The preamp is a
+transimpedance loop: the input node carries the amplifier's own capacitance beside the detector's,
+the open loop from IN to node C has the gain A0 and a pole pair (node C and the cascode node), the
+follower drives OUTM, and the attenuator tap returns k V(OUTM) through R_F with the tap's own pole.
+The shaper has its gain, a pole pair and a soft output limit, and the followers their gain, pole and
+limit about the output common mode. One more term carries a coupling that the blocks' schematics
+don't show at a glance: above the corner of the OUTR filter (about 380 kHz), the shaper pair's gate
+capacitance moves OUTR with about 17% of OUTM, which takes the same share off the pulse. Every
+parameter is given for each of the five trim bins, and the parameter `bin` picks one.
+
+The `model` bench (`bench/model.tcl`) takes every parameter from block benches on transistors at the
+corner, with the front end extracted. `bench/model_blocks.spice` runs at each bin: an AC analysis with
+the detector current driving the closed loop, one with 1 V in the loop break (the tap ratio with no
+current in R_F), and a DC sweep of the detector current for the large-signal limits. The lowpass
+blocks are fitted from 2 to 100 MHz, where the pulse lies, and OUTR's share from 10 kHz to 3 MHz.
+The bench then runs the model's 4 fC pulse at the corner's bin and at bin 2 beside the channel's own
+pulse bench on transistors, and prints `peak_error_pct` and the model's gain and peak time. `make
+model` compiles the model into `build/model`; the bench compiles its own copy.
+
+`make records` runs the model's linearity sweep (0.5 to 40 fC at tt and ss_cold, with the
+transistors' 2, 16 and 40 fC beside it) and a 200-hit pile-up record at tt, outside CI. Their
+results are in the datasheet, misses included.
+
 ## Results
 
 <!-- results: written by doc/results.tcl from the last signoff run -->
@@ -118,13 +144,16 @@ datasheet is in `doc/datasheet.md`, with curves that `make datasheet` rebuilds f
 | `make pulse CORNER=ss_hot` | one bench at one corner (also noise, loop, ofsdac_loop, bias_loop, startup, startup_slow, startup_zero, linearity, offset, logic, bins) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
 | `make flow` | the decoder through the stock OpenROAD flow, in `build/flow`, printing its violations and each corner's worst slack |
+| `make model` | compiles the Verilog-A model into `build/model` |
+| `make records` | the model's linearity sweep and pile-up record, with the transistors' pulses beside them, in `build/records` |
 | `make results` | copies the last run's table into this file |
 | `make layout` | draws the front end into `build/layout` (`doc/layout.md`) |
 | `make picture` | renders the front end's layout into `doc/tersa_frontend.png` |
-| `make datasheet` | reruns the pulse bench at the six corners and the bins bench, and redraws the datasheet's curves and the layout picture in `doc/` |
+| `make datasheet` | reruns the pulse bench at the six corners, the bins bench and the records, and redraws the datasheet's curves and the layout picture in `doc/` |
 
-The project needs `signoff`, the sign-off command of this machine, besides ngspice, Yosys (with
-`read_slang`), Icarus Verilog, Magic, Tcl, Python 3 with pytest, and the sky130A kit under `$PDK_ROOT`;
+The project needs `signoff`, the sign-off command of this machine, besides ngspice, OpenVAF, Yosys
+(with `read_slang`), OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, Magic, Tcl, Python 3
+with pytest, and the sky130A kit under `$PDK_ROOT`;
 the picture of the layout needs the klayout module of `$PYTHON_EXE`, and the datasheet's curves need
 gnuplot, which `make datasheet` installs from Debian's gnuplot-nox where it is missing.
 `.ci/run` installs what a fresh runner lacks and runs `make test`. Only a run whose last line reads

@@ -75,6 +75,14 @@ The offset search must see 15 to 25 pF on IN, from the probe card or from the bo
 only the bare pad on IN (about 1.5 pF) the preamp's loop crosses unity far above its design point and
 can ring, and the search would then store a wrong code. `trim/tersa_trim.py` refuses any other load.
 
+BIN[2:0] and OFS[3:0] are static inputs, and the decoder between them and the trim switches holds
+no state. Its paths are timed in the stock OpenROAD flow against a 100 ns virtual clock, with 20 ns
+of input delay, 20 ns of output delay and 0.1 pF on each output, at the slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. The worst setup slack is 57.87 ns at the
+slow corner, so a new code reaches every switch within about 2 ns (`signoff sim signoff/tersa.toml
+flow` of 2026-12-23). The channel itself then needs a few microseconds to settle, mostly in the
+OUTR filter, before the offset search reads the output.
+
 ## Trim bins at their edges
 
 The kit's own resistor corners read near -15% and +14% at typical, so they land only in bins 0, 2 and

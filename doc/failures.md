@@ -243,3 +243,33 @@ Raising the core's ratio from 8:1 to 16:1, to shrink the effect of XMG2's DIBL, 
 from 6.5% to 6.2%; the rest comes from R_C's current through M1 and from the output conductance of
 XMP near the edge of saturation. The 16:1 core is kept, and the supply dependence is covered by the
 ss_cold_hv_high corner rather than removed.
+
+## First model 20% above the transistors
+
+The first cut of the model took each block's gain at 1 kHz and one pole at its -3 dB point, and its
+4 fC peak at tt came out at 98.5 mV against the channel's 81.9 mV. OUTR, the shaper's reference
+input, sits on the reference preamp's 100 kOhm, 3 pF filter, and above that filter's corner the
+shaper pair's gate capacitance moves it with about 17% of OUTM (the same on the schematic as on the
+extracted front end), which takes that share off the pulse. The model now carries OUTR's share of
+OUTM as a highpass term, and the shaper's gain is taken against OUTM - OUTR, where it has a clean
+pole pair. The coupling is left in the circuit: the gain rows hold with it, and it only adds the slow
+positive tail that the tail row already measures (0.58% at tt).
+
+## Preamp open loop lower in the band than at 1 kHz
+
+V(C)/V(IN) reads 254 at 1 kHz and about 210 from 1 to 30 MHz at tt. Above about 100 kHz, where the
+VBMF filter's 10 pF holds the bleed's gate, XMP's gate-drain capacitance couples node C into VBMF,
+and the 20 mS bleed answers it, so the open loop loses about 17% in a doublet between 100 kHz and
+1 MHz. A one-pole fit of the band then put the node-C pole near 64 MHz and left the model's pulse
+9% low and 1.2 ns early, because the cascode node (near 280 MHz) and the tap's own parasitics (a
+pole near 280 MHz in the feedback network) add phase that a single pole lacks. The model bench now
+fits the open loop and the shaper each with a pole pair, and the feedback network with a pole, all
+from 2 to 100 MHz, and the model's closed-loop transimpedance follows the transistors' within about
+1% up to 100 MHz. Note that the pole_c row reads the -3 dB point against the 1 kHz gain, so its
+39 to 41 MHz sits below the doublet, not at node C's own pole.
+
+## Pole pair fit refused a peaking shaper
+
+With the planted slip in the shaper's pole caps, the shaper's two poles came out just complex
+(Q = 0.53), and a fit that asked for two real poles stopped the bench instead of moving its
+figures. The model writes each pole pair as a natural frequency and a Q, which covers both cases.
