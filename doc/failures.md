@@ -273,3 +273,82 @@ from 2 to 100 MHz, and the model's closed-loop transimpedance follows the transi
 With the planted slip in the shaper's pole caps, the shaper's two poles came out just complex
 (Q = 0.53), and a fit that asked for two real poles stopped the bench instead of moving its
 figures. The model writes each pole pair as a natural frequency and a Q, which covers both cases.
+## ENC at typical against the stretch row
+
+At tt the channel gives 1715 e with the front end extracted (`signoff sim` noise bench at tt), against
+the 1600 e of the stretch row. Split by device on that extracted netlist, M1 gives 76% of the output
+noise power (64% channel noise, 13% flicker), the bleed 15%, R_F 3%, XMP 2% and the cascode 1%, and
+everything after the preamp stays under 1%. Almost all of it is series noise at IN, so the power must
+fall 13% through more gm1 against the input capacitance or through longer shaping.
+
+Changes to the front end were run on its schematic (`signoff sim --schematic`, which gives 1790 e at
+tt because the schematic lacks the wiring that puts node C at 40 MHz when extracted) and as an
+estimate on the sign-off run's extracted netlist, with the added fingers copied into it and the
+coupling on D1 scaled with them (scratch ngspice runs of the noise, pulse and loop decks). The
+estimate lacks the wiring of the added fingers.
+
+Attempt 1 made M1 and the bleed 1.5 times wider in both preamps (M1 2400 um in 120 fingers, the
+bleed 96 fingers), so that M1 keeps the gm core's current density at 3.6 mA, with R_C and the node-C
+MIM set again for A0 and the pole. The schematic gave 1628 e at tt. The estimate, with R_C at 0.9
+of its length and the node-C MIM at 0.7 of its area, gave 1589 e at tt with 20.27 mV/fC, 9.22 ns,
+a 40.5 MHz pole and 11.57 mW. At the other corners it gave 18.30 mV/fC and 1800 e at ff_hot, 8.32 ns
+at ff_cold and 59.5 degrees at ss_cold_hv_high with 15 pF. It was not kept, because 11 e under the
+row is less than the wiring of 40 more fingers on IN and D1 would add, and the 2% of gain lost at
+ff_hot would take the bins bench's low-sheet point there (17.96 mV/fC in the sign-off run) to about
+17.6 mV/fC.
+
+Attempt 2 lowered the shaper's pole with larger pole caps (XCLP and XCLN 0.96 pF, w = l = 21.78 um),
+a change to the shaper alone, run with the front end extracted. The ENC at tt fell to 1685 e, while
+the peak moved to 10.12 ns at tt and 10.92 ns at ss_hot and the gain at tt fell from 20.47 to 19.47
+mV/fC. Reaching 1600 e this way would take the slow corners past 12 ns, so it was not kept.
+
+Attempt 3 made only the bleed 1.5 times wider in both preamps, so that M1 carries 3.6 mA at its
+present width, with R_C at 0.8 of its length and the node-C MIM at 1.25 of its area. The schematic
+gave 1644 e at tt, with IN 22 mV higher. The estimate gave 1573 e at tt with 20.21 mV/fC, 9.52 ns, a
+40.0 MHz pole, 60.9 degrees at 15 pF and 11.58 mW. At ff_hot the gain was 18.36 mV/fC, at ss_cold
+19.72 mV/fC (21.66 mV/fC at 1.89 V), and node C kept 0.349 V at ss_cold. It was not kept, because
+M1 no longer runs at the density of the gm core's slice, which would have to be narrowed 1.5 times
+to hold gm1 R_C over the corners (not simulated), and its 27 e of margin is again within the
+estimate's error. The row stays unmet at 1715 e. Whether the wider bleed holds under 1600 e can
+only be shown on a drawn layout.
+
+## Linearity at ss_cold against the stretch row
+
+At ss_cold (bin 0) the channel gives 20.07 mV/fC at 2 fC and 18.91 mV/fC at 16 fC, a gain error of
+5.77% with the front end extracted (`signoff sim` linearity bench at ss_cold). A copy of that deck
+with the stage outputs probed shows OUTM expanding by 1.6% at 16 fC, the shaper's differential output
+compressing by about 5% against OUTM, and the followers by a further 2.4%. The loss sits on the rising
+side. SHP loses 7.2% and OUTP another 6.5%, while SHN and OUTN gain 1 to 2%. The 16 fC pulse moves
+the shaper pair's currents by about 40% of the 0.22 mA tails, and OUTP, which rests at 1.42 V at
+ss_cold, rises to 1.56 V and leaves the follower's current source (XMCP) 0.15 V.
+
+Every attempt below changed only blocks that sign-off simulates from their schematics, and was run
+with the front end extracted.
+
+Attempt 1 raised the shaper's tails from 0.22 to 0.33 mA (XMTP and XMTN w = 132 um in 12 fingers)
+and doubled the bleed sinks (w = 44 um in 4 fingers), so that R_L carries the same current, and held
+the gain with four fixed degeneration legs of l = 7.8 um in place of six of l = 7.3 um. The gain error
+at ss_cold fell to 4.39%. The pulse bench gave 19.11 (ff_hot) to 22.21 mV/fC (ss_cold_hv_high) and
+8.82 to 10.42 ns at the six corners, 0.326 V for the tails at ss_cold and 9.47 mW at tt. The ENC at tt
+was 1725 e and the offset at ss_cold 5.37 mV, worst of 20 seeds. It meets the row on every binding
+row that was run, but the gain at ss_cold_hv_high rose 3.0% towards its 22.4 mV/fC limit because the
+weak trim legs now move a larger share of the degeneration, and the bins bench was not run. It was
+not kept, since attempt 3 does the same with a smaller change.
+
+Attempt 2 raised the degeneration instead of the current, with four fixed legs of l = 7.3 um, R_L
+raised by a longer top segment (XRLP1 and XRLN1 l = 6.3 um), the sinks widened to 25 um to hold SHP,
+and the pole caps cut to 0.61 pF (w = l = 17.42 um). The gain error at ss_cold was 4.68%, with 19.76
+mV/fC and 9.12 ns at ss_cold and 21.46 mV/fC at 1.89 V. Only ss_cold was run, because attempt 3 gave
+more margin.
+
+Attempt 3 made the output followers twice as wide (XMFP and XMFN w = 960 um in 96 fingers), which
+lowers OUTP by about 40 mV at ss_cold and gives XMCP more room. A first cut that also cut the pole
+caps to 0.61 pF to hold the peak time gave 4.59%, but raised the gain at ss_cold and 1.89 V to 22.57
+mV/fC, over the 22.4 mV/fC limit. With the pole caps left as they are, the gain error was 4.32% at
+ss_cold and 1.91 to 3.40% at the other five corners. The pulse bench gave 18.52 (ff_hot) to 21.82
+mV/fC (ss_cold at 1.89 V) and 9.02 to 10.72 ns at the six corners, with the output common mode at
+least 1.14 V. The ENC at tt was 1706 e, the offset at ss_cold 6.17 mV (worst of 20 seeds), and the
+power at tt 9.09 mW. This attempt meets the stretch row with every binding row that was run held.
+The loop, start-up and bins benches were not run, since the followers sit outside both loops and the
+trim does not reach them. The circuits are unchanged, so the row stays at 5.77% until the change is
+adopted.
