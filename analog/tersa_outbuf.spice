@@ -8,8 +8,10 @@ XMCN OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=2
 
 * followers
 * L is 0.2 to hold the gain near 0.96 against output conductance. At L = 0.3 the higher V_SG
-* pushed OUTP up until the current source above left saturation at ss and 85 C.
-XMFP VSS SHP OUTP OUTP sky130_fd_pr__pfet_01v8 w=480 l=0.2 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ OUTP near 1.33 V at tt
-XMFN VSS SHN OUTN OUTN sky130_fd_pr__pfet_01v8 w=480 l=0.2 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ OUTP near 1.33 V at tt
+* pushed OUTP up until the current source above left saturation at ss and 85 C. The width is
+* doubled for the same reason at large pulses: at 480 um a 16 fC pulse at ss and -20 C took OUTP
+* to 1.56 V and left the source 0.15 V, which cost 2.4% of the gain.
+XMFP VSS SHP OUTP OUTP sky130_fd_pr__pfet_01v8 w=960 l=0.2 nf=96 ad=139.2 as=142.1 pd=987.84 ps=1008.42 $ OUTP near 1.28 V at tt
+XMFN VSS SHN OUTN OUTN sky130_fd_pr__pfet_01v8 w=960 l=0.2 nf=96 ad=139.2 as=142.1 pd=987.84 ps=1008.42 $ OUTN near 1.28 V at tt
 
 .ends tersa_outbuf

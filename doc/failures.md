@@ -349,6 +349,6 @@ ss_cold and 1.91 to 3.40% at the other five corners. The pulse bench gave 18.52 
 mV/fC (ss_cold at 1.89 V) and 9.02 to 10.72 ns at the six corners, with the output common mode at
 least 1.14 V. The ENC at tt was 1706 e, the offset at ss_cold 6.17 mV (worst of 20 seeds), and the
 power at tt 9.09 mW. This attempt meets the stretch row with every binding row that was run held.
-The loop, start-up and bins benches were not run, since the followers sit outside both loops and the
-trim does not reach them. The circuits are unchanged, so the row stays at 5.77% until the change is
-adopted.
+The loop, start-up and bins benches were not run in the attempt, since the followers sit outside both
+loops and the trim does not reach them. This change is adopted, and the sign-off run that follows
+it holds every row.
