@@ -357,9 +357,8 @@ proc bins::probe_job {folder sheet header kit netlist procedure} {
     return $point
 }
 
-proc bins::main {} {
-    variable span
-    variable tolerance
+# The command bench's run folder, made if missing, once signoff has set what a command bench needs.
+proc bins::run_folder {} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
@@ -367,6 +366,13 @@ proc bins::main {} {
     }
     set folder [file normalize $::env(SIGNOFF_DIR)]
     file mkdir $folder
+    return $folder
+}
+
+proc bins::main {} {
+    variable span
+    variable tolerance
+    set folder [run_folder]
     set header [slurp $::env(SIGNOFF_HEADER)]
     set netlist [file normalize $::env(SIGNOFF_NETLIST)]
     set kit [resistor_include $header]

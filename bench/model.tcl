@@ -358,13 +358,7 @@ proc model::pulse_peak {path} {
 proc model::main {} {
     variable root
     variable bins
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-    set folder [file normalize $::env(SIGNOFF_DIR)]
-    file mkdir $folder
+    set folder [bins::run_folder]
     set header [file normalize $::env(SIGNOFF_HEADER)]
     set netlist [file normalize $::env(SIGNOFF_NETLIST)]
     set bench [file join $root bench]

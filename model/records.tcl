@@ -265,13 +265,25 @@ proc records::worst {values} {
     return $result
 }
 
+# The records run ngspice outside signoff, so they bring their start-up file: the kit's models need
+# HSPICE compatibility, and their parameter checks stop a run at ss and -20 C on a negative Pclm.
+proc records::startup_file {folder} {
+    set init [file join $folder spiceinit]
+    file mkdir $init
+    bins::spill [file join $init .spiceinit] "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
+    set ::env(SPICE_USERINIT_DIR) $init
+}
+
 if {[info script] eq $argv0} {
     lassign $argv record folder corner
     if {$record ni {linearity pileup} || $folder eq {} || $corner eq {}} {
         puts stderr "usage: records.tcl linearity|pileup FOLDER CORNER"
         exit 1
     }
-    if {[catch {records::$record [file normalize $folder] $corner} message]} {
+    if {[catch {
+        records::startup_file [file normalize $folder]
+        records::$record [file normalize $folder] $corner
+    } message]} {
         puts stderr "records: $message"
         exit 1
     }

@@ -80,54 +80,57 @@ results are in the datasheet, misses included.
 
 <!-- results: written by doc/results.tcl from the last signoff run -->
 
-From `signoff run signoff/tersa.toml` on 2026-12-23 (verdict OPEN), the front end from
+From `signoff run signoff/tersa.toml` on 2026-12-23 (verdict PASS), the front end from
 its extracted layout (capacitance only) and every other block from its schematic with
 estimated wire loads. Worst is the worst value over the corners, seeds and
 detector loads of the row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential peak at 4 fC, after trim, at typical | at least 40 | 81.89 | mV | tt | 81.89 | 81.89 | met, front end extracted |
-| Differential peak at 4 fC, after trim | at least 40 | 74.58 | mV | ff_hot | 74.58 | 86.26 | met, front end extracted |
-| Equivalent noise charge at 20 pF, from .noise | at most 2200 | 1950 | e | ff_hot | 1498 | 1950 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim | at least 17.6, at most 22.4 | 21.56 | mV/fC | ss_cold_hv_high | 18.65 | 21.56 | met, front end extracted |
-| Differential charge gain at 4 fC, bin 2 and offset code 8 (reported) | no limit | 20.47 | mV/fC | tt | 18.56 | 21.49 | measured, front end extracted (stretch) |
-| Peaking time from charge arrival at 4 fC, after trim | at least 8, at most 12 | 8.92 | ns | ff_cold | 8.92 | 10.62 | met, front end extracted |
-| Largest deviation from baseline from 60 ns after arrival, share of the peak | at most 5 | 0.8902 | % | ss_cold | 0.3578 | 0.8902 | met, front end extracted |
-| Preamp loop phase margin, detector 15 to 25 pF, trim applied | at least 50 | 55.17 | deg | ss_cold_hv_high cdet=15p | 55.17 | 69.73 | met, front end extracted |
-| Differential output DC offset, trim set for each seed at 27 C and 1.8 V and held | at most 8 | 6.223 | mV | ss_cold sample 2 | 0.009647 | 6.223 | met, front end extracted |
-| Differential output DC offset, bin 2 and offset code 8 (reported) | no limit | 7.24 | mV | tt sample 1 | 2.009 | 14.95 | measured, front end extracted (stretch) |
-| Supply power, idle | at most 14 | 9.083 | mW | tt | 9.083 | 9.083 | met, front end extracted |
+| Differential peak at 4 fC, after trim, at typical | at least 40 | 81.49 | mV | tt | 81.49 | 81.49 | met, front end extracted |
+| Differential peak at 4 fC, after trim | at least 40 | 74.1 | mV | ff_hot | 74.1 | 85.74 | met, front end extracted |
+| Equivalent noise charge at 20 pF, from .noise | at most 2200 | 1937 | e | ff_hot | 1488 | 1937 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim | at least 17.6, at most 22.4 | 18.52 | mV/fC | ff_hot | 18.52 | 21.43 | met, front end extracted |
+| Differential charge gain at 4 fC, bin 2 and offset code 8 (reported) | no limit | 20.37 | mV/fC | tt | 18.45 | 21.36 | measured, front end extracted (stretch) |
+| Peaking time from charge arrival at 4 fC, after trim | at least 8, at most 12 | 9.02 | ns | ff_cold | 9.02 | 10.72 | met, front end extracted |
+| Largest deviation from baseline from 60 ns after arrival, share of the peak | at most 5 | 0.8703 | % | ss_cold | 0.3593 | 0.8703 | met, front end extracted |
+| Preamp loop phase margin, detector 15 to 25 pF, trim applied | at least 50 | 55.17 | deg | ss_cold_hv_high cdet=15p | 55.17 | 69.72 | met, front end extracted |
+| Differential output DC offset, trim set for each seed at 27 C and 1.8 V and held | at most 8 | 6.161 | mV | ss_cold sample 2 | 0.006928 | 6.161 | met, front end extracted |
+| Differential output DC offset, bin 2 and offset code 8 (reported) | no limit | 7.15 | mV | tt sample 1 | 1.62 | 14.5 | measured, front end extracted (stretch) |
+| Supply power, idle | at most 14 | 9.089 | mW | tt | 9.089 | 9.089 | met, front end extracted |
 | Reference preamp loop phase margin, trim applied | at least 50 | 89.27 | deg | ss_cold | 89.27 | 89.46 | met, front end extracted |
-| Time from the start of a 1 us supply ramp until the supply current exceeds 2 mA | at most 5 | 0.946 | us | ss_hot | 0.8342 | 0.946 | met, front end extracted |
-| Verilog-A model against transistors, peak at 4 fC | at most 5 |  | % |  |  |  | not measured |
+| Time from the start of a 1 us supply ramp until the supply current exceeds 2 mA | at most 5 | 0.9472 | us | ss_hot | 0.8337 | 0.9472 | met, front end extracted |
+| Verilog-A model against transistors, peak at 4 fC | at most 5 | 2.649 | % | ff_cold | 0.02838 | 2.649 | met, front end extracted |
 | Decoder self-checking bench, all inputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Decoder power-up test in Icarus, outputs still unknown | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing and DRC violations of the decoder's stock flow | at most 0 |  |  |  |  |  | not measured |
-| Worst slack of the decoder at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst slack of the decoder at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Gain error at 16 fC against 2 fC | at most 5 | 5.769 | % | ss_cold | 2.212 | 5.769 | missed, front end extracted (stretch) |
-| Equivalent noise charge at 20 pF, typical | at most 1600 | 1715 | e | tt | 1715 | 1715 | missed, front end extracted (stretch) |
-| Differential output DC offset, trim set at 27 C and 1.8 V and held, slow and cold at 1.89 V with high passives | at most 8 | 5.322 | mV | ss_cold_hv_high sample 13 | 0.2828 | 5.322 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, slow and cold at 1.89 V | at least 17.6, at most 22.4 | 21.9 | mV/fC | ss_cold vdd=1.89 | 21.9 | 21.9 | met, front end extracted |
+| Routing and DRC violations of the decoder's stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst slack of the decoder at the slow corner, 5% derate | at least 0 | 40.868 | ns | tt | 40.868 | 40.868 | met |
+| Worst slack of the decoder at the fast corner, 5% derate | at least 0 | 40.306 | ns | tt | 40.306 | 40.306 | met |
+| Gain error at 16 fC against 2 fC | at most 5 | 4.333 | % | ss_cold | 1.909 | 4.333 | met, front end extracted (stretch) |
+| Equivalent noise charge at 20 pF, typical | at most 1600 | 1706 | e | tt | 1706 | 1706 | missed, front end extracted (stretch) |
+| Differential output DC offset, trim set at 27 C and 1.8 V and held, slow and cold at 1.89 V with high passives | at most 8 | 5.505 | mV | ss_cold_hv_high sample 13 | 0.1079 | 5.505 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, slow and cold at 1.89 V | at least 17.6, at most 22.4 | 21.82 | mV/fC | ss_cold vdd=1.89 | 21.82 | 21.82 | met, front end extracted |
 | VDD - V(C) of the preamp, bleed saturated | at least 0.3 | 0.36978 | V | ss_cold | 0.36978 | 0.64147 | met, front end extracted |
 | VDD less the shaper's source nodes, the smaller of the two | at least 0.25 | 0.35032 | V | ss_cold | 0.35032 | 0.81035 | met, front end extracted |
 | Preamp open-loop gain V(C)/V(IN) at 1 kHz | at least 140 | 236.4 |  | ss_cold | 236.4 | 267.8 | met, front end extracted |
-| Preamp node-C pole after trim | at least 35, at most 44 | 41.18 | MHz | ss_cold_hv_high | 39.13 | 41.18 | met, front end extracted |
-| Preamp node-C pole at bin 2 (reported) | no limit | 39.78 | MHz | tt | 32.54 | 48.42 | measured, front end extracted (stretch) |
-| Peaking time from charge arrival at 4 fC, bin 2 and offset code 8 (reported) | no limit | 9.72 | ns | tt | 7.92 | 11.92 | measured, front end extracted (stretch) |
+| Preamp node-C pole after trim | at least 35, at most 44 | 41.17 | MHz | ss_cold_hv_high | 39.12 | 41.17 | met, front end extracted |
+| Preamp node-C pole at bin 2 (reported) | no limit | 39.78 | MHz | tt | 32.54 | 48.41 | measured, front end extracted (stretch) |
+| Peaking time from charge arrival at 4 fC, bin 2 and offset code 8 (reported) | no limit | 9.92 | ns | tt | 8.02 | 12.12 | measured, front end extracted (stretch) |
 | Current of both start-up branches 20 us after a 1 us ramp | at most 1 | 3.2368e-06 | uA | ff_hot | 3.9197e-10 | 3.2368e-06 | met, front end extracted |
-| Supply current over the last 1 us of the 1 us ramp bench | at least 3.5, at most 9 | 3.971 | mA | ss_cold_hv_high | 3.971 | 5.455 | met, front end extracted |
-| Supply current at the end of a 10 ms ramp | at least 3.5, at most 9 | 3.9737 | mA | ss_cold_hv_high | 3.9737 | 5.4553 | met, front end extracted |
-| Output common mode at the end of a 10 ms ramp | at least 0.9, at most 1.5 | 1.4199 | V | ss_cold | 1.1927 | 1.4199 | met, front end extracted |
-| Supply current 40 us after a start from the zero-current state | at least 3.5, at most 9 | 3.9737 | mA | ss_cold_hv_high | 3.9737 | 5.4553 | met, front end extracted |
-| Output common mode 40 us after a start from the zero-current state | at least 0.9, at most 1.5 | 1.4199 | V | ss_cold | 1.1927 | 1.4199 | met, front end extracted |
-| Offset DAC unit reference loop phase margin, return ratio from two current injections | at least 50 | 81.44 | deg | ff_cold | 81.44 | 110.2 | met, front end extracted |
+| Supply current over the last 1 us of the 1 us ramp bench | at least 3.5, at most 9 | 3.972 | mA | ss_cold_hv_high | 3.972 | 5.465 | met, front end extracted |
+| Supply current at the end of a 10 ms ramp | at least 3.5, at most 9 | 3.9752 | mA | ss_cold_hv_high | 3.9752 | 5.4651 | met, front end extracted |
+| Output common mode at the end of a 10 ms ramp | at least 0.9, at most 1.5 | 1.3802 | V | ss_cold | 1.1416 | 1.3802 | met, front end extracted |
+| Supply current 40 us after a start from the zero-current state | at least 3.5, at most 9 | 3.9752 | mA | ss_cold_hv_high | 3.9752 | 5.4651 | met, front end extracted |
+| Output common mode 40 us after a start from the zero-current state | at least 0.9, at most 1.5 | 1.3802 | V | ss_cold | 1.1416 | 1.3802 | met, front end extracted |
+| Offset DAC unit reference loop phase margin, return ratio from two current injections | at least 50 | 81.43 | deg | ff_cold | 81.43 | 109.6 | met, front end extracted |
 | Bias core positive-feedback loop gain, largest magnitude from 10 Hz to 10 GHz | at most 0.8 | 0.5163 |  | ss_cold | 0.4841 | 0.5163 | met, front end extracted |
 | Preamp gm core positive-feedback loop gain, largest magnitude from 10 Hz to 10 GHz | at most 0.8 | 0.3275 |  | ss_cold | 0.3063 | 0.3275 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 17.6, at most 22.4 | 20.5 | mV/fC | tt edge_guard_pct=0.5 | 20.24 | 20.5 | met, front end extracted |
-| Peaking time from charge arrival at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 8, at most 12 | 9.42 | ns | tt edge_guard_pct=0.5 | 9.42 | 10.22 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, res_high_po at the kit's low and high sheet values | at least 17.6, at most 22.4 | 17.96 | mV/fC | ff_hot res_factor=1 | 17.96 | 20.3 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 17.6, at most 22.4 | 20.4 | mV/fC | tt edge_guard_pct=0.5 | 20.16 | 20.4 | met, front end extracted |
+| Peaking time from charge arrival at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 8, at most 12 | 9.62 | ns | tt edge_guard_pct=0.5 | 9.62 | 10.32 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, res_high_po at the kit's low and high sheet values | at least 17.6, at most 22.4 | 17.95 | mV/fC | ff_hot res_factor=1 | 17.95 | 20.23 | met, front end extracted |
+| Model's differential charge gain at 4 fC, parameters from the corner's block benches | at least 17.6, at most 22.4 | 18.52 | mV/fC | ff_hot | 18.52 | 21.34 | met, front end extracted |
+| Model's peaking time from charge arrival at 4 fC | at least 8, at most 12 | 9.22 | ns | ff_cold | 9.22 | 10.72 | met, front end extracted |
+| Verilog-A model against transistors, peak at 4 fC, bin 2 and offset code 8 | at most 5 | 2.067 | % | ff_cold | 0.3033 | 2.067 | met, front end extracted |
 
 <!-- end of results -->
 

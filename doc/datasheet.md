@@ -13,7 +13,7 @@ its extracted layout.
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | one supply, one ground |
 | IN | input | about 0.67 V DC | strip input, DC coupled; positive charge flows into IN |
-| OUTP, OUTN | output | about 1.33 V common mode | differential pulse, each side into 2 pF |
+| OUTP, OUTN | output | about 1.28 V common mode | differential pulse, each side into 2 pF |
 | BIN[2:0] | static input | CMOS | trim bin 0 to 4 read from the test resistor; 5 to 7 act as 4 |
 | OFS[3:0] | static input | CMOS | offset code, offset binary; code 8 applies no correction |
 | TRP | analog | about 0.5 V at 50 uA | test resistor to VSS, for wafer probe only |
@@ -22,8 +22,8 @@ its extracted layout.
 
 Every figure below comes from the channel as the sign-off configuration simulates it, with the
 front end (`tersa_frontend`) from its extracted layout (capacitance only) and the other blocks from
-their schematics with estimated wire loads. No figure comes from a model yet. Each is given at tt
-and as the range over the six corners of the sign-off.
+their schematics with estimated wire loads. Each is given at tt and as the range over the six
+corners of the sign-off. The model's own figures are under Model.
 
 | corner | transistors | VDD (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -39,19 +39,19 @@ the row says bin 2 (untrimmed, offset code 8).
 
 | characteristic | tt | over the corners | unit | source |
 |---|---|---|---|---|
-| differential peak | 81.89 | 74.58 to 86.26 | mV | extracted front end, pulse run |
-| charge gain | 20.47 | 18.65 to 21.56 | mV/fC | extracted front end, pulse run |
-| peak time from charge arrival | 9.72 | 8.92 to 10.62 | ns | extracted front end, pulse run |
-| largest deviation from baseline from 60 ns after arrival | 0.58 | 0.36 to 0.89 | % of the peak | extracted front end, pulse run |
-| charge gain at bin 2 | 20.47 | 18.56 to 21.49 | mV/fC | extracted front end, pulse run |
-| peak time at bin 2 | 9.72 | 7.92 to 11.92 | ns | extracted front end, pulse run |
+| differential peak | 81.49 | 74.10 to 85.74 | mV | extracted front end, pulse run |
+| charge gain | 20.37 | 18.52 to 21.43 | mV/fC | extracted front end, pulse run |
+| peak time from charge arrival | 9.92 | 9.02 to 10.72 | ns | extracted front end, pulse run |
+| largest deviation from baseline from 60 ns after arrival | 0.58 | 0.36 to 0.87 | % of the peak | extracted front end, pulse run |
+| charge gain at bin 2 | 20.37 | 18.45 to 21.36 | mV/fC | extracted front end, pulse run |
+| peak time at bin 2 | 9.92 | 8.02 to 12.12 | ns | extracted front end, pulse run |
 | DC level of IN | 0.670 | 0.622 to 0.716 | V | extracted front end, pulse run |
-| output common mode | 1.327 | 1.193 to 1.420 | V | extracted front end, pulse run |
-| supply power, idle | 9.08 | 7.51 to 10.28 | mW | extracted front end, pulse run |
-| equivalent noise charge at 20 pF, from .noise | 1715 | 1498 to 1950 | e rms | extracted front end, sign-off run |
+| output common mode | 1.282 | 1.142 to 1.380 | V | extracted front end, pulse run |
+| supply power, idle | 9.09 | 7.51 to 10.29 | mW | extracted front end, pulse run |
+| equivalent noise charge at 20 pF, from .noise | 1706 | 1488 to 1937 | e rms | extracted front end, sign-off run |
 | preamp loop phase margin, detector 15 to 25 pF | | 55.2 to 69.7 | deg | extracted front end, sign-off run |
-| output DC offset, trim set at 27 C and 1.8 V and held, 20 mismatch seeds | | 0.01 to 6.22 | mV | extracted front end, sign-off run |
-| gain error at 16 fC against 2 fC | | 2.2 to 5.8 | % | extracted front end, sign-off run |
+| output DC offset, trim set at 27 C and 1.8 V and held, 20 mismatch seeds | | 0.01 to 6.16 | mV | extracted front end, sign-off run |
+| gain error at 16 fC against 2 fC | 2.1 | 1.9 to 4.3 | % | extracted front end, sign-off run |
 | time from a 1 us supply ramp until the supply current exceeds 2 mA | | 0.83 to 0.95 | us | extracted front end, sign-off run |
 
 The pulse run is the one that `make datasheet` makes for the curves (see Curves), and its figures
@@ -127,6 +127,35 @@ The figures come from the bins rows of the sign-off run of 2026-12-23, with the 
 extracted layout. The bins run of `make datasheet` (see Curves) printed the same figures. Each run
 also writes its points to `bins.tsv` in its folder.
 
+## Model
+
+The Verilog-A model (`model/tersa_channel.va`) takes its parameters at each corner from block benches
+on transistors with the front end extracted, and is compared with the channel's own 4 fC pulse.
+These figures come from the model rows of the sign-off run of 2026-12-23.
+
+| corner | bin | model peak (mV) | transistors (mV) | error (%) | error at bin 2 (%) | model peak time (ns) |
+|---|---|---|---|---|---|---|
+| tt | 2 | 82.39 | 81.49 | 1.11 | 1.11 | 10.02 |
+| ss_hot | 4 | 81.45 | 81.54 | 0.11 | 0.42 | 10.72 |
+| ff_cold | 0 | 82.26 | 80.14 | 2.65 | 2.07 | 9.22 |
+| ss_cold | 0 | 82.64 | 80.57 | 2.57 | 1.92 | 9.42 |
+| ff_hot | 4 | 74.08 | 74.10 | 0.03 | 0.58 | 10.72 |
+| ss_cold_hv_high | 4 | 85.37 | 85.74 | 0.43 | 0.30 | 9.92 |
+
+The linearity sweep and the pile-up record run on the model through `make records` (outside CI),
+with the card that the model bench writes at the corner. In the sweep of 2026-12-23 the model's gain
+against 2 fC is -0.9% at 16 fC and -20.0% at 40 fC at tt, where the transistors give -2.1% and
+-16.1%, and -3.0% and -27.1% at ss_cold, where the transistors give -4.3% and -25.9%. The model
+therefore misses the transistors by 1 to 4 points of gain error at the large charges, because its
+limits come from DC sweeps and it lacks the preamp's slight expansion at large pulses.
+
+The pile-up record puts 200 hits at a mean rate of 5 MHz (seed 1, charges of 2.5 fC plus an
+exponential tail of mean 2 fC) through the model at tt, and reads each hit where a lone hit of its
+charge peaks. The 85 hits with no other hit within 100 ns on either side read within 1.2% rms (2.5%
+at worst) of a lone hit, and sit on a baseline 0.89 mV above the quiet one on average (1.84 mV at
+worst), from the slow tail of OUTR's filter. Hits closer than about 15 ns to the one before, or with
+the next hit before their own peak, are read tens of percent high (up to 222%).
+
 ## Curves
 
 `make datasheet` reruns the benches below and redraws each curve from the tables of its own run.
@@ -152,6 +181,17 @@ the resistance across the whole sweep. The run is
 `signoff sim signoff/tersa.toml bins -j 1 --out build/datasheet/bins` (`make curve-bins`), which
 runs the three bins rows at their own corners and points. The points are those of its `bins.tsv`
 tables, listed under Trim bins at their edges.
+
+![Linearity of the model and the transistors](linearity.png)
+
+Gain against charge as a share of the gain at 2 fC, the model's sweep as lines and the transistors'
+pulses at 2, 16 and 40 fC as points, at tt and ss_cold (`make curve-model`, from the tables of
+`make records`).
+
+![Pile-up record](pileup.png)
+
+The amplitude error of each hit of the pile-up record against the time since the hit before (`make
+curve-model`).
 
 ![Front-end layout](tersa_frontend.png)
 

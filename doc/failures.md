@@ -352,3 +352,12 @@ power at tt 9.09 mW. This attempt meets the stretch row with every binding row t
 The loop, start-up and bins benches were not run in the attempt, since the followers sit outside both
 loops and the trim does not reach them. This change is adopted, and the sign-off run that follows
 it holds every row.
+
+## Transient peaks that moved with the order of the cells
+
+The model record's transistor pulses, run with the model bench's header and cells, read 41.29 mV at
+2 fC at tt where the pulse bench read 41.00 mV, with the same netlist whose subcircuits were only
+listed in another order. At the default relative tolerance of 1e-3 the solver's steps, and with them
+the shaper's peak, depended on the matrix order by 0.7%. At 1e-4 both orders give 41.00 mV, and the
+pulse, noise, loop, start-up and linearity benches at tt printed the same figures as before in the same
+time, so every configuration now runs with reltol = 1e-4.
