@@ -134,7 +134,7 @@ tt and ss_hot on the first landing (S1).
        follower L = 0.3 um, because their output conductance moved A0 by 20% over the corners. The
        output followers are L = 0.2 um. The pulse bench prints the OUTM and shaper peaks and the
        followers' gain at every corner.
-     - ``gain`` at the six sign-off corners (18.65 to 21.56 mV/fC, front end extracted); project
+     - ``gain`` at the six sign-off corners (18.52 to 21.43 mV/fC, front end extracted); project
        row ``gain_ss_cold_high_supply``; ``make crossings``
    * - T2
      - Slow went with hot and fast with cold, so no corner saw fast transistors hot at low supply.

@@ -102,25 +102,25 @@ corner moves the poly width.
 
 | corner | TRP reading | sheet value (ohm/sq) | bin | gain, trimmed (mV/fC) | peak, trimmed (ns) | gain at bin 2 (mV/fC) | peak at bin 2 (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | -15.0% | 275.1 | 0 | 20.28 | 9.72 | 20.59 | 8.52 |
-| tt | -9.5% | 293.4 | 0 | 20.24 | 10.22 | 20.56 | 8.92 |
-| tt | -8.5% | 296.7 | 1 | 20.46 | 9.52 | 20.56 | 9.02 |
-| tt | -3.5% | 313.4 | 1 | 20.40 | 9.92 | 20.51 | 9.42 |
-| tt | -2.5% | 316.7 | 2 | 20.50 | 9.52 | 20.50 | 9.52 |
-| tt | +2.5% | 333.3 | 2 | 20.44 | 10.02 | 20.44 | 10.02 |
-| tt | +3.5% | 336.6 | 3 | 20.49 | 9.52 | 20.43 | 10.02 |
-| tt | +8.5% | 353.2 | 3 | 20.44 | 10.02 | 20.38 | 10.52 |
-| tt | +9.5% | 356.6 | 4 | 20.42 | 9.42 | 20.37 | 10.52 |
-| tt | +15.0% | 374.8 | 4 | 20.36 | 9.82 | 20.30 | 11.02 |
-| ff_hot | -13.5% | 277.0 | 0 | 17.96 | 10.72 | 18.27 | 9.32 |
-| ff_hot | +14.7% | 370.0 | 4 | 18.65 | 10.52 | 18.56 | 11.92 |
-| ss_cold | -15.4% | 277.0 | 0 | 20.00 | 9.12 | 20.24 | 8.12 |
-| ss_cold | +12.4% | 370.0 | 4 | 20.30 | 9.32 | 20.28 | 10.32 |
+| tt | -15.0% | 275.1 | 0 | 20.22 | 9.82 | 20.52 | 8.62 |
+| tt | -9.5% | 293.4 | 0 | 20.16 | 10.32 | 20.48 | 9.12 |
+| tt | -8.5% | 296.7 | 1 | 20.37 | 9.62 | 20.47 | 9.22 |
+| tt | -3.5% | 313.4 | 1 | 20.31 | 10.12 | 20.41 | 9.62 |
+| tt | -2.5% | 316.7 | 2 | 20.40 | 9.72 | 20.40 | 9.72 |
+| tt | +2.5% | 333.3 | 2 | 20.34 | 10.12 | 20.34 | 10.12 |
+| tt | +3.5% | 336.6 | 3 | 20.39 | 9.72 | 20.33 | 10.22 |
+| tt | +8.5% | 353.2 | 3 | 20.33 | 10.12 | 20.27 | 10.62 |
+| tt | +9.5% | 356.6 | 4 | 20.30 | 9.62 | 20.26 | 10.72 |
+| tt | +15.0% | 374.8 | 4 | 20.24 | 10.02 | 20.20 | 11.22 |
+| ff_hot | -13.5% | 277.0 | 0 | 17.95 | 10.82 | 18.24 | 9.42 |
+| ff_hot | +14.7% | 370.0 | 4 | 18.52 | 10.72 | 18.45 | 12.12 |
+| ss_cold | -15.4% | 277.0 | 0 | 20.14 | 9.32 | 20.38 | 8.22 |
+| ss_cold | +12.4% | 370.0 | 4 | 20.23 | 9.52 | 20.22 | 10.52 |
 
-At typical the trimmed gain stays within 20.24 to 20.50 mV/fC and the peak within 9.42 to 10.22 ns
-at every point, while at bin 2 the peak would run from 8.52 to 11.02 ns. Inside a bin the peak time
+At typical the trimmed gain stays within 20.16 to 20.40 mV/fC and the peak within 9.62 to 10.32 ns
+at every point, while at bin 2 the peak would run from 8.62 to 11.22 ns. Inside a bin the peak time
 rises by about 0.5 ns as the resistance rises, and each edge takes it back. At ff_hot the low sheet
-value gives the least gain of the channel, 17.96 mV/fC in bin 0, against 17.6. Peak times are read on
+value gives the least gain of the channel, 17.95 mV/fC in bin 0, against 17.6. Peak times are read on
 the transient's 0.1 ns grid.
 
 The figures come from the bins rows of the sign-off run of 2026-12-23, with the front end from its

@@ -49,5 +49,5 @@ more of node C's capacitance than the schematic's. On the first draw, at the fir
 the node-C pole at tt from 38.9 to 25.9 MHz and the gain from 19.66 to 18.26 mV/fC (`signoff sim` of
 the loop and pulse benches at tt, schematic against extracted). The node-C MIM and its bank steps are
 therefore set on the extracted netlist. In the sign-off run of 2026-12-23 the channel, with the front
-end extracted, holds the pole at 39.1 to 41.2 MHz, the gain at 18.65 to 21.56 mV/fC and the peak at
-8.92 to 10.62 ns over its six corners.
+end extracted, holds the pole at 39.1 to 41.2 MHz, the gain at 18.52 to 21.43 mV/fC and the peak at
+9.02 to 10.72 ns over its six corners.
