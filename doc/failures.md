@@ -361,3 +361,13 @@ listed in another order. At the default relative tolerance of 1e-3 the solver's 
 the shaper's peak, depended on the matrix order by 0.7%. At 1e-4 both orders give 41.00 mV, and the
 pulse, noise, loop, start-up and linearity benches at tt printed the same figures as before in the same
 time, so every configuration now runs with reltol = 1e-4.
+
+## Records that ran outside signoff
+
+The first `make records` ran the transistors' 2, 16 and 40 fC pulses through `signoff sim` with
+`--at qin=...`, and the run exited 1 because the gain rows, which read their figure for 4 fC, missed
+at the other charges. The records now run the pulse deck themselves with the header and cells of the
+model bench's run at the corner. Run that way, ngspice found no start-up file, and at ss_cold the
+kit's parameter check stopped the operating point on a negative Pclm of the gm core's start-up
+device, so every deck failed. The records script now writes its own start-up file (HSPICE
+compatibility, one thread, no model checks) and points ngspice at it.
