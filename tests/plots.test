@@ -99,7 +99,7 @@ test bins-no-edge {a sweep inside one bin fails} -body {
 } -match glob -result {1 {*crosses no bin edge}}
 
 test unknown-figure {a figure the script does not draw fails} -body {
-    plot linearity $work/out.png
+    plot noise_spectrum $work/out.png
 } -match glob -result {1 {plots: usage: plots.tcl *}}
 
 test no-picture {no failed figure leaves a picture} -body {
