@@ -163,8 +163,8 @@ gnuplot, which `make datasheet` installs from Debian's gnuplot-nox where it is m
 SIGNOFF PASS is signed off; until every row is met the run ends SIGNOFF OPEN, with the open items
 printed from `signoff/pending`.
 
-`.ci/run` took 7 min 9 s on a clean clone on 8 cores (2026-12-23), 427 s of it in `make test`, most of
-that in `signoff run signoff/tersa.toml`.
+`.ci/run` took 13 min 54 s on a clean clone on 8 cores (2026-12-23), 832 s of it in `make test`, most
+of that in `signoff run signoff/tersa.toml`.
 
 ## Layout of the repository
 
