@@ -1,6 +1,6 @@
 * tersa_bias: constant-gm bias with start-up, VBN, VBP and VCAS
 
-.subckt tersa_bias VDD VSS VBN VBP VCAS VBM
+.subckt tersa_bias VDD VSS VBN VBP IBN IBM ICAS
 
 * beta multiplier core
 XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBN reference diode, 20 uA
@@ -16,31 +16,40 @@ XMS1 SU VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218
 XMS2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of MN1, holds SU near VSS once running
 xmstart VBP SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, 40 uA peak into 20 pF of mirror gates
 
-* cascode gate
-XMP3 VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA copy
-XMC1 VCAS VCAS NC VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two wide lvt diodes give 1.2 V
-XMC2 NC NC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two wide lvt diodes give 1.2 V
+* current outputs
+XMPN IBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA into the front end's VBN diode
+XMP4 ICAS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA into the front end's cascode diodes
+
+* the line's cascode gate
+XMP3 VCB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA copy
+XMCB VCB VCB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode, one VGS and a little above the sink
 
 * gm core of the preamps
 * A second beta multiplier whose diode is a slice of the preamps' M1, at M1's length and current
 * density. It holds gm x R of that slice constant, so M1, mirrored at the same density through
 * the bleeds, keeps gm1 x R_C and with it A0 over temperature and process.
 XMG1 VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ M1's length and current density
-XMG2 VBM VGM NG VSS sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=16 ad=25.52 as=28.71 pd=180.64 ps=203.22 $ 16x XMG1, a large step against its DIBL
+XMG2 VGP VGM NG VSS sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=16 ad=25.52 as=28.71 pd=180.64 ps=203.22 $ 16x XMG1, a large step against its DIBL
 XRG NG VSS VSS sky130_fd_pr__res_high_po w=1.41 l=26.7 $ 17 uA at tt
-XMPG1 VGM VBM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with XMPG2
-XMPG2 VBM VBM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VBM reference diode, same as the VBP diode
+XMPG1 VGM VGP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with XMPG2
+XMPG2 VGP VGP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the VBP diode
+
+* the line to the bleeds' diode
+* A cascoded copy of the slice, so the bleeds' current follows M1's density whatever the
+* drop on the rails between the bias and the front end.
+XMGS NL VGM VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=4 ad=6.38 as=7.975 pd=46.32 ps=57.9 $ 4x XMG1, 60 uA
+XMGK IBM VCB NL VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=4 ad=6.38 as=7.975 pd=46.32 ps=57.9
 
 * gm core start-up
 XMSG1 SUG VGM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, starved by VGM once running
 XMSG2 SUG VGM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds SUG near VSS once running
-xmstartg VBM SUG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector
+xmstartg VGP SUG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector
 
 * bypass
 XC1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 XC2 VDD VBP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, VBP follows VDD
-XC3 VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+XC3 VCB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 XC4 VGM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
-XC5 VDD VBM sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, VBM follows VDD
+XC5 VDD VGP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, VGP follows VDD
 
 .ends tersa_bias

@@ -9,10 +9,10 @@ xdec VDD VSS BIN0 BIN1 BIN2 OFS0 OFS1 OFS2 OFS3 T0 T1 T2 T3 TB0 TB1 TB2 TB3 O0 O
 + tersa_trimdec
 
 * bias
-xbias VDD VSS VBN VBP VCAS VBM tersa_bias
+xbias VDD VSS VBN VBP IBN IBM ICAS tersa_bias
 
 * preamp and reference preamp
-xfe VDD VSS IN OUTM FBO FBI OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBM VCAS tersa_frontend
+xfe VDD VSS IN OUTM FBO FBI OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 IBN IBM ICAS tersa_frontend
 
 * shaper with its offset DAC
 xsh VDD VSS OUTM OUTR SHP SHN T0 T1 T2 T3 TB0 TB1 TB2 TB3 IDP IDN VBN VBP tersa_shaper
@@ -32,9 +32,10 @@ cwshp SHP VSS 30f
 cwshn SHN VSS 30f
 * wire estimate: bias rails across the macro
 cwvbn VBN VSS 200f
+cwibn IBN VSS 100f
 cwvbp VBP VSS 200f
-cwvcas VCAS VSS 100f
-cwvbm VBM VSS 100f
+cwicas ICAS VSS 100f
+cwibm IBM VSS 100f
 .ends tersa_channel_open
 
 * The channel as shipped: both loops closed.

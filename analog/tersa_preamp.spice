@@ -8,15 +8,15 @@
 * (1.6 us) sets how fast the bleed comes up after power-up.
 XRFP VBM VBMF VSS sky130_fd_pr__res_high_po w=1.41 l=433 $ 100k
 * 10 pF (16 pF with the bleed's gate), drawn as three by three units
-XCFP0 VDD VBMF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
-XCFP1 VDD VBMF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
-XCFP2 VDD VBMF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
-XCFP3 VDD VBMF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
-XCFP4 VDD VBMF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
-XCFP5 VDD VBMF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
-XCFP6 VDD VBMF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
-XCFP7 VDD VBMF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
-XCFP8 VDD VBMF sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP0 VBMF VDD sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP1 VBMF VDD sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP2 VBMF VDD sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP3 VBMF VDD sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP4 VBMF VDD sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP5 VBMF VDD sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP6 VBMF VDD sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP7 VBMF VDD sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+XCFP8 VBMF VDD sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
 XRFC VCAS VCASF VSS sky130_fd_pr__res_high_po w=1.41 l=433 $ 100k
 * 2 pF, drawn as two by two units
 XCFC0 VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
@@ -25,20 +25,20 @@ XCFC2 VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
 XCFC3 VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
 
 * input device and cascode
-XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1600 l=0.5 nf=80 ad=232 as=237.8 pd=1623.2 ps=1663.78 $ about 44 mS at 2.45 mA, L for flicker
+XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=2080 l=0.5 nf=104 ad=301.6 as=307.4 pd=2110.16 ps=2150.74 $ about 44 mS at 2.45 mA, L for flicker
 XM2 C VCASF D1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ long, its output conductance would load node C
 
 * The bleed feeds the cascode's source, not node C. Hung on node C, its drain-gate
 * overlap coupled C into VBM and cost a third of A0 above 1 MHz.
-XMB D1 VBMF VDD VDD sky130_fd_pr__pfet_01v8 w=1088 l=1 nf=64 ad=157.76 as=162.69 pd=1106.56 ps=1141.14 $ 136x the VBM diode, 2.2 mA
+XMB D1 VBMF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=672 l=2 nf=48 ad=97.44 as=101.5 pd=686.96 ps=715.96 $ 136x the VBM diode, 2.2 mA
 
 * current source on node C
-XMP C VBMF VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 10x the VBM diode, 0.16 mA for gm of M2
+XMP C VBMF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ long, so it stays in saturation with 0.37 V at ss_cold
 
 * load of node C
 * R_C is not trimmed. gm1 follows 1/R through the gm core, so A0 holds across the
 * bins and the bank below only has to hold the pole.
-XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=30.1 $ R_C 7.2k
+XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=25.9 $ R_C 7.2k
 
 * node-C cap bank
 * Cap i is in while TB[i] is high, so bin 0 (resistors 15% low) has all four and

@@ -14,9 +14,9 @@ xdut vdd 0 in outp outn bin0 bin1 bin2 ofs0 ofs1 ofs2 ofs3 trp tersa_channel
 iprobe_n 0 xdut.xch.vbn dc 0 ac 0
 iprobe_p 0 xdut.xch.vbp dc 0 ac 0
 
-* the gm core of the preamps, the same way: VGM (diode XMG1) and VBM
+* the gm core of the preamps, the same way: VGM (diode XMG1) and VGP
 iprobe_gn 0 xdut.xch.xbias.vgm dc 0 ac 0
-iprobe_gp 0 xdut.xch.vbm dc 0 ac 0
+iprobe_gp 0 xdut.xch.xbias.vgp dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -45,12 +45,12 @@ alter iprobe_p acmag = 0
 * gm core
 alter iprobe_gn acmag = 1
 ac dec 20 10 10g
-let hpn = v(xdut.xch.vbm) / v(xdut.xch.xbias.vgm)
+let hpn = v(xdut.xch.xbias.vgp) / v(xdut.xch.xbias.vgm)
 set n_plot = $curplot
 alter iprobe_gn acmag = 0
 alter iprobe_gp acmag = 1
 ac dec 20 10 10g
-let hnp = v(xdut.xch.xbias.vgm) / v(xdut.xch.vbm)
+let hnp = v(xdut.xch.xbias.vgm) / v(xdut.xch.xbias.vgp)
 let lgm = {$n_plot}.hpn * hnp
 wrdata gm_loop.txt lgm
 alter iprobe_gp acmag = 0
