@@ -2,7 +2,7 @@
 CONFIG := signoff/tersa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity offset logic bins
+BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity leakage offset logic bins
 # each curve is a figure:: procedure in doc/plots.tcl and a rule below
 CURVES := curve-pulse curve-bins curve-model
 RECORDS := build/records
@@ -27,6 +27,7 @@ check-measure:
 	tclsh tests/bins.test
 	tclsh tests/plots.test
 	tclsh tests/model.test
+	tclsh tests/results.test
 
 cases:
 	tclsh tests/cases/make_cases.tcl
@@ -75,6 +76,7 @@ build/layout/tersa_frontend.mag: layout/tersa_frontend.tcl
 	$(MAGIC) layout/tersa_frontend.tcl > build/layout.log 2>&1 || true
 	@if grep -i error build/layout.log; then rm -rf build/layout; exit 1; fi
 	@test -f $@
+	@test -f build/layout/tersa_frontend_rgate.inc
 
 # the committed picture of the layout; KLayout renders it from Python, having no Tcl
 picture: build/layout/tersa_frontend.mag

@@ -1,6 +1,6 @@
-* tersa_bias: constant-gm bias with start-up, VBN, VBP and VCAS
+* tersa_bias: constant-gm bias cores with start-up, their voltages and current lines
 
-.subckt tersa_bias VDD VSS VBN VBP IBN IBM ICAS
+.subckt tersa_bias VDD VSS VBN VBP VBS VBNS IBN IBM IMP ICAS
 
 * beta multiplier core
 XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBN reference diode, 20 uA
@@ -18,27 +18,39 @@ xmstart VBP SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2
 
 * current outputs
 XMPN IBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA into the front end's VBN diode
-XMP4 ICAS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA into the front end's cascode diodes
+XMP4 ICAS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the front end's cascode diodes
 
-* the line's cascode gate
-XMP3 VCB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA copy
-XMCB VCB VCB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode, one VGS and a little above the sink
+* the lines' cascode gate
+XMP3 VCB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA copy
+XMCB VCB VCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ narrow diode, one VGS and about 0.2 V above the sinks
 
 * gm core of the preamps
 * A second beta multiplier whose diode is a slice of the preamps' M1, at M1's length and current
 * density. It holds gm x R of that slice constant, so M1, mirrored at the same density through
-* the bleeds, keeps gm1 x R_C and with it A0 over temperature and process.
+* the bleeds, keeps gm1 x R_C and with it A0 over temperature and process. XMG2 is cascoded
+* because its DIBL moved the core's current 2.7% over the supply range at ss_cold, and the lvt
+* mirror above leaves the cascode its headroom.
 XMG1 VGM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ M1's length and current density
-XMG2 VGP VGM NG VSS sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=16 ad=25.52 as=28.71 pd=180.64 ps=203.22 $ 16x XMG1, a large step against its DIBL
+XMGC VGP VCB NGC VSS sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=16 ad=25.52 as=28.71 pd=180.64 ps=203.22 $ holds XMG2's drain
+XMG2 NGC VGM NG VSS sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=16 ad=25.52 as=28.71 pd=180.64 ps=203.22 $ 16x XMG1, a large step against its DIBL
 XRG NG VSS VSS sky130_fd_pr__res_high_po w=1.41 l=26.7 $ 17 uA at tt
-XMPG1 VGM VGP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with XMPG2
-XMPG2 VGP VGP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the VBP diode
+XMPG1 VGM VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 with XMPG2, long against its output conductance
+XMPG2 VGP VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the core's PMOS diode
 
-* the line to the bleeds' diode
-* A cascoded copy of the slice, so the bleeds' current follows M1's density whatever the
-* drop on the rails between the bias and the front end.
+* current lines of the gm core
+* Cascoded copies of the slice, so the bleeds' and the current sources' currents follow M1's
+* density whatever the drop on the rails between the bias and the front end. The shaper's
+* tails and sinks take their gates from the same core, because its pair runs near gm/Id = 15,
+* where this core's law holds its gain over temperature and the main core's does not.
 XMGS NL VGM VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=4 ad=6.38 as=7.975 pd=46.32 ps=57.9 $ 4x XMG1, 60 uA
 XMGK IBM VCB NL VSS sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=4 ad=6.38 as=7.975 pd=46.32 ps=57.9
+XMGS2 NM VGM VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 1x XMG1, the current sources' line, 16 uA
+XMGK2 IMP VCB NM VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMGS3 NS3 VGM VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 1x XMG1, the shaper's line
+XMGK3 VBS VCB NS3 VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMPS VBS VBS VDD VDD sky130_fd_pr__pfet_01v8 w=4.3 l=1 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ VBS diode, sets the shaper's tails
+XMPS2 VBNS VBS VDD VDD sky130_fd_pr__pfet_01v8 w=10.9 l=1 nf=1 ad=3.161 as=3.161 pd=22.38 ps=22.38 $ into the VBNS diode, sets the shaper's sinks
+XMNS VBNS VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBNS diode
 
 * gm core start-up
 XMSG1 SUG VGM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, starved by VGM once running

@@ -9,13 +9,13 @@ xdec VDD VSS BIN0 BIN1 BIN2 OFS0 OFS1 OFS2 OFS3 T0 T1 T2 T3 TB0 TB1 TB2 TB3 O0 O
 + tersa_trimdec
 
 * bias
-xbias VDD VSS VBN VBP IBN IBM ICAS tersa_bias
+xbias VDD VSS VBN VBP VBS VBNS IBN IBM IMP ICAS tersa_bias
 
 * preamp and reference preamp
-xfe VDD VSS IN OUTM FBO FBI OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 IBN IBM ICAS tersa_frontend
+xfe VDD VSS IN OUTM FBO FBI OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 IBN IBM IMP ICAS tersa_frontend
 
 * shaper with its offset DAC
-xsh VDD VSS OUTM OUTR SHP SHN T0 T1 T2 T3 TB0 TB1 TB2 TB3 IDP IDN VBN VBP tersa_shaper
+xsh VDD VSS OUTM OUTR SHP SHN T0 T1 T2 T3 TB0 TB1 TB2 TB3 IDP IDN VBNS VBS tersa_shaper
 xdac VDD VSS O0 O1 O2 O3 OB0 OB1 OB2 OB3 IDP IDN VBN VBP tersa_ofsdac
 
 * output followers
@@ -36,6 +36,7 @@ cwibn IBN VSS 100f
 cwvbp VBP VSS 200f
 cwicas ICAS VSS 100f
 cwibm IBM VSS 100f
+cwimp IMP VSS 100f
 .ends tersa_channel_open
 
 * The channel as shipped: both loops closed.

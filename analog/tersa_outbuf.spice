@@ -3,8 +3,8 @@
 .subckt tersa_outbuf VDD VSS SHP SHN OUTP OUTN VBN VBP
 
 * current sources
-XMCP OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 25x the VBP diode, 0.5 mA
-XMCN OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 25x the VBP diode, 0.5 mA
+XMCP OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.22 ps=206.02 $ 22.5x the VBP diode, 0.45 mA, trimmed for the 11 mW budget
+XMCN OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.22 ps=206.02 $ 22.5x the VBP diode, 0.45 mA, trimmed for the 11 mW budget
 
 * followers
 * L is 0.2 to hold the gain near 0.96 against output conductance. At L = 0.3 the higher V_SG

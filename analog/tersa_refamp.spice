@@ -1,15 +1,15 @@
 * tersa_refamp: quarter-scale replica of the preamp that sets VREF and OUTR
 
-.subckt tersa_refamp VDD VSS OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBM VCAS
+.subckt tersa_refamp VDD VSS OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBM VMP VCAS
 
 * input device and cascode
 XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=520 l=0.5 nf=26 ad=75.4 as=81.2 pd=527.54 ps=568.12 $ quarter of the preamp's M1, same fingers
-XM2 C VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ quarter
+XM2 C VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ quarter of the preamp's, on the same VMP diode
 
 * bleed and load of node C
-XMB D1 VBM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=168 l=2 nf=12 ad=24.36 as=28.42 pd=171.48 ps=201.24 $ 34x the VBM diode
-XMP C VBM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=4 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ quarter
-XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=106.7 $ 4x R_C
+XMB D1 VBM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=168 l=2 nf=12 ad=24.36 as=28.42 pd=171.48 ps=201.24 $ 12x the VBM diode, a quarter of the preamp's bleed row
+XMP C VMP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ quarter of the preamp's, on the same VMP diode
+XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=103 $ 4x R_C
 
 * Miller cap
 * The loop has unity feedback and its input pole sits near 3 MHz, so we make it a

@@ -3,8 +3,8 @@
 .subckt tersa_shaper VDD VSS INM INR SHP SHN T0 T1 T2 T3 TB0 TB1 TB2 TB3 IDP IDN VBN VBP
 
 * tail sources
-XMTP SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 $ 11x the VBP diode, 0.22 mA
-XMTN SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 $ 11x the VBP diode, 0.22 mA
+XMTP SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 $ 20x the VBS diode, 0.25 mA
+XMTN SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 $ 20x the VBS diode, 0.25 mA
 
 * input pair
 XM1 SHP INM SP SP sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.7 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58 $ gm/Id near 15, long L for output resistance
@@ -38,8 +38,8 @@ XMTGP3 DG3 TB3 SN SN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.6
 * Each sink takes about half of its side past R_L, so R_L and the gain can be larger at the same
 * drain voltage. The drain is kept near 0.46 V because the drop on R_L grows about 30% from -20 C
 * to 85 C, and the pair must stay saturated at ff and 85 C.
-XMBP SHP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ 5.5x the VBN diode
-XMBN SHN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ 5.5x the VBN diode
+XMBP SHP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ 5.5x the VBNS diode, 0.18 mA
+XMBN SHN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ 5.5x the VBNS diode, 0.18 mA
 
 * loads
 XRLP1 SHP IDP VSS sky130_fd_pr__res_high_po w=1.41 l=4 $ SHP near 0.46 V at tt
@@ -50,8 +50,8 @@ XRLN2 IDN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.37 $ tap for the DAC, se
 * pole caps
 * XCLP and XCLN set the shaper pole together with the device load on each output, the followers'
 * gates among it. The bank below only follows R_L, so a shift of the shaper's pole is made here.
-XCLP SHP VSS sky130_fd_pr__cap_mim_m3_1 w=19.48 l=19.48 $ pole cap, 0.77 pF
-XCLN SHN VSS sky130_fd_pr__cap_mim_m3_1 w=19.48 l=19.48 $ pole cap, 0.77 pF
+XCLP SHP VSS sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 $ pole cap, 0.92 pF
+XCLN SHN VSS sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 $ pole cap, 0.92 pF
 
 * pole cap bank
 * Cap i is switched in while T[i] is low, so bin 0 gets all four. The steps cover only 86% of the

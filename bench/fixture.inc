@@ -1,7 +1,11 @@
 * TERSA bench fixture: detector, static pins, probe, loads (the deck brings the supply)
 
-* detector
+* detector and its leakage into IN
+* ileak is the leakage at 27 C, 0 unless a bench or --at sets it. A strip's leakage doubles every
+* 7 K, so the source follows the corner's temperature.
+.param ileak=0
 cdet in 0 {cdet}
+bleak 0 in i = {ileak} * pow(2, (temper - 27) / 7)
 
 * trim pins through a driver's output resistance; BIN is set by the probe step
 vbin0 bin0d 0 0

@@ -1,37 +1,45 @@
-* TERSA front-end loop bench: return ratios of both preamp loops on tersa_frontend alone, bin 2
+* TERSA front-end loop bench: return ratios of both preamp loops on tersa_frontend alone, trimmed from TRP
+.include ../analog/tersa_bias.spice
+.include ../analog/tersa_testres.spice
 .param cdet=20p
+
 vdd vdd 0 {vdd}
 
-xdut vdd 0 in outm fbo fbi outr vref rfbo rfbi t0 t1 t2 t3 tb0 tb1 tb2 tb3 vbn vbm vcas tersa_frontend
+xdut vdd 0 in outm fbo fbi outr vref rfbo rfbi t0 t1 t2 t3 tb0 tb1 tb2 tb3 ibn ibm imp icas tersa_frontend
+xbias vdd 0 vbn vbp vbs vbns ibn ibm imp icas tersa_bias
+xtest trp 0 tersa_testres
 
 * detector
 cdet in 0 {cdet}
 
-* bias: the reference diodes and bypass caps of both cores, at their currents at tt
-ibm vbm 0 17u
-xmpg2 vbm vbm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcbm vdd vbm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-ibn vdd vbn 20u
-xmn1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibp vbp 0 20u
-xmp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-icas vdd vcas 20u
-xmc1 vcas vcas nc 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmc2 nc nc 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbc vcas 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* wafer probe: the current into TRP and the BIN pins that the probe step sets
+itrp 0 trp 0
+vbin0 bin0 0 0
+vbin1 bin1 0 0
+vbin2 bin2 0 0
+btsense tsense 0 v = temper
 
-* trim pins at bin 2 (T = 0011), through a driver's output resistance
-vhigh high 0 {vdd}
-rt0 high t0 1k
-rt1 high t1 1k
-rt2 0 t2 1k
-rt3 0 t3 1k
-rtb0 0 tb0 1k
-rtb1 0 tb1 1k
-rtb2 high tb2 1k
-rtb3 high tb3 1k
+* decoder, as its RTL: T[i] is high while the bin exceeds i, so bins 5 to 7 act as 4
+* These sources stand in for the decoder's netlist because its kit cells are not in the
+* netlist that the front end's DC bench receives, and both benches must bin alike.
+bt0 t0d 0 v = (v(bin0) + 2 * v(bin1) + 4 * v(bin2) > 0.5 * v(vdd)) ? v(vdd) : 0
+bt1 t1d 0 v = (v(bin0) + 2 * v(bin1) + 4 * v(bin2) > 1.5 * v(vdd)) ? v(vdd) : 0
+bt2 t2d 0 v = (v(bin0) + 2 * v(bin1) + 4 * v(bin2) > 2.5 * v(vdd)) ? v(vdd) : 0
+bt3 t3d 0 v = (v(bin0) + 2 * v(bin1) + 4 * v(bin2) > 3.5 * v(vdd)) ? v(vdd) : 0
+btb0 tb0d 0 v = v(vdd) - v(t0d)
+btb1 tb1d 0 v = v(vdd) - v(t1d)
+btb2 tb2d 0 v = v(vdd) - v(t2d)
+btb3 tb3d 0 v = v(vdd) - v(t3d)
+
+* trim pins through a driver's output resistance
+rt0 t0d t0 1k
+rt1 t1d t1 1k
+rt2 t2d t2 1k
+rt3 t3d t3 1k
+rtb0 tb0d tb0 1k
+rtb1 tb1d tb1 1k
+rtb2 tb2d tb2 1k
+rtb3 tb3d tb3 1k
 
 * loads: one side of the shaper's input pair on each output, with its tail, bleed and R_L
 xlpm shp outm spm spm sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.7 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58
@@ -52,6 +60,7 @@ irprobe 0 rfbo dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
+.include wafer_probe.inc
 
 * preamp: voltage injection, then current injection
 alter vprobe acmag = 1
@@ -66,8 +75,6 @@ let ti = -(1 + i(vprobe)) / i(vprobe)
 let tpre = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 let apre = {$voltage_plot}.apre
 wrdata loop_pre.txt tpre apre
-* the bench runs at bin 2, so the trimmed and the bin-2 pole are the same
-wrdata loop_bin2.txt apre
 alter iprobe acmag = 0
 
 * reference preamp
@@ -81,5 +88,13 @@ ac dec 20 1k 10g
 let ti = -(1 + i(vrprobe)) / i(vrprobe)
 let tref = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 wrdata loop_ref.txt tref
+alter irprobe acmag = 0
+
+* node-C pole at bin 2, whatever TRP reads
+.include bin2.inc
+alter vprobe acmag = 1
+ac dec 20 1k 10g
+let apre = v(xdut.xpre.c) / v(in)
+wrdata loop_bin2.txt apre
 .endc
 .end

@@ -373,10 +373,57 @@ proc measure::linearity {folder} {
     say gain_error_pct [expr {100.0 * abs(($large / 16.0) / ($small / 2.0) - 1.0)}]
 }
 
+# Values that an ngspice log prints as "name = number", each exactly once.
+proc measure::log_values {path names} {
+    if {![file readable $path]} {
+        fail "no file $path"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set number {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
+    set values [dict create]
+    foreach name $names {
+        set found [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
+        if {[llength $found] != 2} {
+            fail "$path prints $name [expr {[llength $found] / 2}] times, not once"
+        }
+        set value [lindex $found 1]
+        if {![regexp "^$number\$" $value]} {
+            fail "$path: $name reads '$value', not a number"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Supply current and OUTM - VREF of the extracted block against its schematic. The current is
+# that of the block's own VDD pin, so it must be positive in both; a negative one means an
+# ammeter turned round, and zero in the schematic leaves nothing to compare with.
+proc measure::frontend_dc {folder} {
+    set log [file join $folder frontend_dc.log]
+    set values [log_values $log {trim_bin isup_extracted isup_schematic outm_vref_extracted outm_vref_schematic}]
+    foreach name [dict keys $values] {
+        set $name [dict get $values $name]
+    }
+    if {$trim_bin != round($trim_bin) || $trim_bin < 0 || $trim_bin > 4} {
+        fail "$log: bin $trim_bin"
+    }
+    if {$isup_extracted < 0 || $isup_schematic <= 0} {
+        fail "$log: the blocks draw $isup_extracted A (extracted) and $isup_schematic A (schematic) from VDD"
+    }
+    say trim_bin $trim_bin
+    say isup_extracted_ma [expr {1e3 * $isup_extracted}]
+    say isup_schematic_ma [expr {1e3 * $isup_schematic}]
+    say isup_dev_pct [expr {100.0 * ($isup_extracted / $isup_schematic - 1.0)}]
+    say outm_vref_mv [expr {1e3 * $outm_vref_extracted}]
+    say outm_vref_schematic_mv [expr {1e3 * $outm_vref_schematic}]
+}
+
 if {[info script] eq $argv0} {
     lassign $argv mode folder
-    if {$mode ni {pulse noise loop ofsdac_loop bias_loop startup linearity} || $folder eq {}} {
-        measure::fail "usage: measure.tcl pulse|noise|loop|ofsdac_loop|bias_loop|startup|linearity DIR"
+    if {$mode ni {pulse noise loop ofsdac_loop bias_loop startup linearity frontend_dc} || $folder eq {}} {
+        measure::fail "usage: measure.tcl pulse|noise|loop|ofsdac_loop|bias_loop|startup|linearity|frontend_dc DIR"
     }
     measure::$mode $folder
 }

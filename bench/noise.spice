@@ -3,9 +3,14 @@
 .param cdet=20p qin=4f t0=100n
 .include fixture.inc
 
+* Estimate: M1's gate resistance, which the kit's models leave out. The layout script computes it
+* from its own finger geometry and the kit's poly sheet resistance.
+.include ../build/layout/tersa_frontend_rgate.inc
+rgate in ing {rgate_in}
+
 vdd vdd 0 {vdd}
 
-xdut vdd 0 in outp outn bin0 bin1 bin2 ofs0 ofs1 ofs2 ofs3 trp tersa_channel
+xdut vdd 0 ing outp outn bin0 bin1 bin2 ofs0 ofs1 ofs2 ofs3 trp tersa_channel
 
 iq 0 in dc 0 ac 1 pulse(0 {qin/1n} {t0} 0.1n 0.1n 0.9n 1)
 

@@ -3,13 +3,13 @@ Design review
 
 The plan was reviewed twice before the circuits were built, by reading it against the specification
 and working concrete cases by hand. The first review found R1 to R12; the second found S1 to S3. The
-first landing was then run again at the crossings of the specification's ranges and read as netlists,
-which found T1 to T9. Each row gives the failing case, its severity, what was done, and the test or
+channel as first built was then run again at the crossings of the specification's ranges and read as
+netlists, which found T1 to T9. Each row gives the failing case, its severity, what was done, and the test or
 run that covers it now.
 "Project row" means a row of our own in ``signoff/tersa.toml``; rows of the specification are named
 as they are there. Figures come from the sign-off run of 2026-12-23 with the front end extracted
 (T rows), from ``make crossings`` on the same day (T1, T6), or from ``make loop AT=cdet=1.5p`` at
-tt and ss_hot on the first landing (S1).
+tt and ss_hot on the channel as first built (S1).
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,9 @@ tt and ss_hot on the first landing (S1).
      - The project row ``pole_c`` (at least 80 MHz) came from a wrong budget and said nothing about
        what the trim holds.
      - moderate
-     - The row now holds the node-C pole after trim within 35 to 44 MHz at every corner. The loop
+     - The row holds the node-C pole after trim within 10% of its nominal at every corner. The pole
+       was first placed near 40 MHz (window 35 to 44 MHz) and now sits near 60 MHz (window 54 to 66
+       MHz), with the shaper's pole lower, so that the loop keeps 60 degrees at 15 pF. The loop
        bench prints the pole at bin 2 beside it, and the pulse bench the untrimmed peak time.
      - project rows ``pole_c``, ``pole_c_untrimmed``, ``peaking_untrimmed``
    * - T4
@@ -190,3 +192,157 @@ tt and ss_hot on the first landing (S1).
      - moderate
      - No cascode there. The only new cascode is M2's length, which takes no headroom from node C.
      - project rows ``headroom_c``, ``headroom_tail``
+
+Drawn front end and four-channel row
+------------------------------------
+
+The drawn front end, its benches and the model were then read by reviewers who had no part in them,
+and so was the design of the four-channel row. The bias delivered as currents and the two supply
+domains were read once more after that. These ids restart at R and S, so they have a table of their
+own. Each figure is the review's and describes the design before its fix. The review says how each
+was simulated, with the front end extracted unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The preamp's 2.2 mA bleed leaves its 82.6 um metal2 strap through one pin and single via2
+       cuts, so with wire resistance the bleed's sources sit 43 to 62 mV below VDD, the 4:1 ratio
+       becomes 3.13 and OUTM - VREF is -17.9 mV at tt, while each cut carries 4.7 times the kit's
+       current rule at 90 C.
+     - serious
+     - A pin every few fingers, wide straps and via arrays, with the two bleeds drawn as one 4:1
+       row like M1.
+     - project rows ``frontend_dc_current`` and ``frontend_dc_offset`` of configuration
+       ``tersa_frontend``, extracted with wire resistance; the redrawn layout
+   * - L2
+     - VDD and VSS are 1.4 um metal2 tracks joined by single via2 cuts and the bias arrives as
+       voltages, so with wire resistance the front end draws 2.45 mA against 3.68 mA, and the
+       channel gives 15.58 mV/fC, 11.22 ns and 2192 e at tt against 20.37 mV/fC, 9.92 ns and
+       1706 e with capacitance only.
+     - serious
+     - Wide rails on upper metal with many drops, a return of its own for M1's sources, and bias
+       delivered as currents into diodes inside the block.
+     - ``frontend_dc_current``, ``frontend_dc_offset``; the redrawn layout
+   * - L3
+     - M1's 20 um gate fingers are contacted at one end, about 10 Ohm at IN that the kit's models
+       do not see, and 10 Ohm in series with IN raises the ENC at tt from 1706 to 1786 e.
+     - moderate
+     - Gates contacted at both ends. The gate resistance, estimated from the layout script's own
+       geometry, is placed in series with IN in the noise bench and marked as an estimate.
+     - ``enc``, ``enc_typical``
+   * - L4
+     - Both configurations extracted capacitance only, so every DC figure of the drawn front end
+       was the schematic's and L1 to L3 could not show.
+     - serious
+     - DC rows on the front end extracted with wire resistance, in its own configuration.
+     - ``frontend_dc_current``, ``frontend_dc_offset``; the redrawn layout
+   * - L5
+     - The 10 pF filter's bottom plate is on VBMF and carries about 106 fF to the substrate, so
+       substrate noise reaches the bleed's gate.
+     - moderate
+     - The top plate is on VBMF.
+     - the netlist (top plate first) and LVS
+   * - B1
+     - IN is DC coupled and the detector was a bare capacitor, yet 10 nA into IN moves
+       V(OUTP) - V(OUTN) by 2.9 mV at tt (schematic), and a strip's leakage doubles every 7 K.
+     - serious for use
+     - The bench fixture carries a leakage current into IN, stated at 27 C and following the 7 K
+       law, 0 in every row of the specification. The leakage bench gives the output's shift per nA
+       at every corner, and the datasheet states the leakage that the offset row allows. No
+       leakage compensation is built yet.
+     - project row ``leakage_shift``; Detector leakage in the datasheet
+   * - B2
+     - Every model parameter came from one AC run of the whole channel at the corner and bin of the
+       transistor pulse, so ``model_peak`` measured the fit itself.
+     - moderate
+     - Parameters from separate block benches (the preamp with its detector, the shaper driven
+       through OUTM's source impedance, the followers into 2 pF), and comparisons on figures the
+       fit does not see.
+     - the model's block benches: ``model_peak``, ``model_peak_untrimmed``, ``model_gain``,
+       ``model_peaking``
+   * - B3
+     - The front end's own loop bench ran at typical bias and bin 2 at every corner.
+     - low
+     - The block's loop bench is biased by ``tersa_bias`` and takes its bin from TRP, as the
+       channel's decks do.
+     - ``block_phase_margin`` (configuration ``tersa_frontend``)
+   * - R1
+     - With only the pad on IN the loop has about 44 degrees at tt and the OUTM peak is near three
+       times the 20 pF one, so a calibration pulse with no detector is not the specification's
+       pulse, and the MIM spread (about 13%) exceeds the gain window.
+     - serious
+     - Calibrate with 15 to 25 pF on IN and read the calibration charge as a relative figure. A
+       case of the row with one unbonded input checks that slice and its neighbours.
+     - the four-channel row's unbonded-input bench (not built yet)
+   * - R2
+     - With VBM dead each slice still draws about 2 mA from VBN and VBP, so four slices pass an
+       8 mA start-up threshold with every preamp unbiased.
+     - serious
+     - Every slice's currents held to windows of the channel's own, and a start of the row from the
+       zero-current state.
+     - ``row_startup`` and the row's slice rows (not built yet)
+   * - R3
+     - 1 mV of VDD between the bias core and a slice costs about 0.75% of gain against a 2% margin
+       at the kit's resistor corners, and two of the four slices were never pulsed.
+     - serious
+     - All four slices pulsed in one run, one microsecond apart, for every gain and the whole
+       crosstalk matrix, with bias reaching each slice as currents into local diodes.
+     - ``row_gain_low``, ``row_gain_high``, ``crosstalk`` (not built yet)
+   * - R4
+     - The interstrip detector (4 pF to the backplane, 8 pF to each neighbour) gives the loop modes
+       from 7 to 33 pF, outside the 15 to 25 pF where stability is shown.
+     - moderate
+     - The loop bench also at 7 and 33 pF, and the interstrip bench reports whether every output
+       settles.
+     - the four-channel row's interstrip bench, reported (not built yet)
+   * - R5
+     - A noiseless bleed still gives 1573 e at tt, and at ff_hot the 20% margin on the ENC
+       (1760 e) needs more than the bleed's whole share.
+     - moderate
+     - M1 30% wider at the gm core's density (about 3.1 mA and 55 mS at tt), and bleeds of
+       pfet_01v8_lvt at L = 2 um with about half the gm at the same current. The current source on
+       node C keeps a pfet_01v8 of its own on a second line. The channel draws about 10.9 mW at tt.
+     - ``enc`` at every corner, ``enc_typical``, project row ``enc_margin`` (at most 1760 e)
+   * - P1
+     - 10 mV on VDD at 10 MHz gives 47 mV at V(OUTP) - V(OUTN) (AC analysis at tt), so 1 mV of
+       supply noise in the signal band matters as much as the channel's own noise.
+     - serious for use
+     - In the row the front ends and bias sit on a supply domain of their own (VDDA) and the output
+       side on another (VDDO), each block biased from its own rails, and the datasheet gives the
+       gain from each domain to the output.
+     - the four-channel row's supply figures, reported (not built yet)
+   * - S1
+     - The bleed's local diode was a slice of M1, an NMOS diode that no PMOS bleed can mirror, and
+       a turnaround at L = 0.5 um would move the current 1.8% for each millivolt of DIBL.
+     - serious
+     - The gm core keeps its slice of M1, and its current leaves through a cascoded sink into one
+       PMOS diode drawn as a finger of the 4:1 bleed row, on the bleeds' source strap.
+     - ``offset``, ``offset_untrimmed``, ``frontend_dc_current``, ``frontend_dc_offset``
+   * - S2
+     - A bias line for each preamp adds 3.5 to 4.1% rms to the 4:1 ratio, 23 to 27 mV rms at the
+       output before trim, past the DAC's reach at the worst of 20 seeds.
+     - serious
+     - One line and one diode for both bleeds. The core's copy for the line is four times the
+       slice at L = 0.5 um and is not sized for 0.5% rms. Its mismatch moves both bleeds together,
+       so it moves the gain and not the 4:1 ratio, and no row runs the gain with mismatch yet.
+     - ``offset``, ``offset_untrimmed``, ``frontend_dc_current``, ``frontend_dc_offset``
+   * - S3
+     - With the decoders on VDDO, VDDO down and VDDA up, the attenuator taps open and a 6 nA
+       leakage walks IN by 0.24 V a millisecond.
+     - moderate
+     - The decoders sit on VDDA.
+     - the row's start-up with the domains in either order (not built yet)
+   * - S4
+     - A healthy slice draws about 3.6 mA from VDDA and 1.5 mA from VDDO, and four dead preamps
+       still draw about 8.2 mA, so a threshold on the two domains' sum passes them.
+     - moderate
+     - ``row_startup`` times VDDA alone against 8 mA (a healthy row draws at least 11 mA there,
+       dead preamps 2.3 mA), and each slice's two currents get windows of their own.
+     - ``row_startup`` and the row's slice rows (not built yet)

@@ -1,47 +1,56 @@
 # tersa_frontend: preamp and reference preamp, drawn from the kit's device generators
 
 # ports of the top cell
-set ports {VDD VSS IN OUTM FBO FBI OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBM VCAS}
+set ports {VDD VSS IN OUTM FBO FBI OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 IBN IBM IMP ICAS}
 
 # Nets of the reference preamp carry an r in front (rIN is its M1 gate), those of the
-# preamp keep their schematic names. w is the total width, as in the schematic.
+# preamp keep their schematic names. The bias lines keep their port names inside the
+# block: IBM is the preamps' VBM, IBN their VBN and ICAS their VCAS.
 
-# transistors: name kind w l nf drain gate source body
-set upper_mos {
-    rMB   pfet   272   1     16  rD1   VBM    VDD   VDD
-    rMP   pfet   20    1     2   rC    VBM    VDD   VDD
-    pMB   pfet   1088  1     64  D1    VBMF   VDD   VDD
-    pMP   pfet   80    1     8   C     VBMF   VDD   VDD
+# Currents are in mA: the tt operating point of the schematic (bias as in the block's
+# DC bench, bin 2) plus 25%. Every rail, strap, track and cut count is drawn for them.
+set margin 1.25
+
+# transistors: name kind w l nf drain gate source body mA
+# (w is the total width, as in the schematic)
+set sources {
+    rMP   pfet   20    1     2   rC     IMP    VDD   VDD   0.03
+    pMP   pfet   80    1     8   C      VMPF   VDD   VDD   0.12
 }
+# the current sources' diode, placed beside the preamp's
+set source_diode {MDP pfet 10 1 1 IMP IMP VDD VDD 0.016}
 set cascodes {
-    pM2   nfet   80    0.5   8   C     VCASF  D1    VSS
-    rM2   nfet   20    0.5   2   rC    VCAS   rD1   VSS
+    pM2   nfet   80    0.5   8   C      VCASF  D1    VSS   0.12
+    rM2   nfet   20    0.5   2   rC     ICAS   rD1   VSS   0.03
+    MDC1  nlvt   8     1     1   ICAS   ICAS   NC    VSS   0.01
+    MDC2  nlvt   8     1     1   NC     NC     VSS   VSS   0.01
 }
 set sinks {
-    pM4   nfet   72    1     8   OUTM  VBN    VSS   VSS
-    rM4   nfet   18    1     2   VREF  VBNF   VSS   VSS
+    pM4   nfet   72    1     8   OUTM   IBN    VSS   VSS   0.38
+    rM4   nfet   18    1     2   VREF   VBNF   VSS   VSS   0.095
+    MDN   nfet   4     1     1   IBN    IBN    VSS   VSS   0.02
 }
 set followers {
-    pM3   lvt    200   0.3   20  VDD   C      OUTM  OUTM
-    rM3   lvt    50    0.3   5   VDD   rC     VREF  VREF
+    pM3   nlvt   200   0.3   20  VDD    C      OUTM  OUTM  0.38
+    rM3   nlvt   50    0.3   5   VDD    rC     VREF  VREF  0.095
 }
 set tap_switches {
-    rST0  nfet   1     0.15  1   VREF  TB0    RFBO  VSS
-    rST1A nfet   2     0.15  1   VREF  T0     rN1   VSS
-    rST1B nfet   2     0.15  1   rN1   TB1    RFBO  VSS
-    rST2A nfet   2     0.15  1   VREF  T1     rN2   VSS
-    rST2B nfet   2     0.15  1   rN2   TB2    RFBO  VSS
-    rST3A nfet   2     0.15  1   VREF  T2     rN3   VSS
-    rST3B nfet   2     0.15  1   rN3   TB3    RFBO  VSS
-    rST4  nfet   1     0.15  1   VREF  T3     RFBO  VSS
-    pST4  nfet   4     0.15  1   A4    T3     FBO   VSS
-    pST3B nfet   8     0.15  1   N3    TB3    FBO   VSS
-    pST3A nfet   8     0.15  1   A3    T2     N3    VSS
-    pST2B nfet   8     0.15  1   N2    TB2    FBO   VSS
-    pST2A nfet   8     0.15  1   A2    T1     N2    VSS
-    pST1B nfet   8     0.15  1   N1    TB1    FBO   VSS
-    pST1A nfet   8     0.15  1   A1    T0     N1    VSS
-    pST0  nfet   4     0.15  1   A0    TB0    FBO   VSS
+    rST0  nfet   1     0.15  1   VREF  TB0    RFBO  VSS   0
+    rST1A nfet   2     0.15  1   VREF  T0     rN1   VSS   0
+    rST1B nfet   2     0.15  1   rN1   TB1    RFBO  VSS   0
+    rST2A nfet   2     0.15  1   VREF  T1     rN2   VSS   0
+    rST2B nfet   2     0.15  1   rN2   TB2    RFBO  VSS   0
+    rST3A nfet   2     0.15  1   VREF  T2     rN3   VSS   0
+    rST3B nfet   2     0.15  1   rN3   TB3    RFBO  VSS   0
+    rST4  nfet   1     0.15  1   VREF  T3     RFBO  VSS   0
+    pST4  nfet   4     0.15  1   A4    T3     FBO   VSS   0
+    pST3B nfet   8     0.15  1   N3    TB3    FBO   VSS   0
+    pST3A nfet   8     0.15  1   A3    T2     N3    VSS   0
+    pST2B nfet   8     0.15  1   N2    TB2    FBO   VSS   0
+    pST2A nfet   8     0.15  1   A2    T1     N2    VSS   0
+    pST1B nfet   8     0.15  1   N1    TB1    FBO   VSS   0
+    pST1A nfet   8     0.15  1   A1    T0     N1    VSS   0
+    pST0  nfet   4     0.15  1   A0    TB0    FBO   VSS   0
 }
 
 # node-C bank: switch name w l, cap name side, bottom-plate net, gate
@@ -52,11 +61,21 @@ set bank {
     pSC3  2  0.15  pCB3  4.15  CB3  TB3
 }
 
-# input pair: 20 um fingers of L = 0.5 um, in drain-sharing pairs, a dummy finger at each end
+# input pair: 20 um fingers of L = 0.5 um in drain-sharing pairs, a dummy finger at each
+# end; every gate is contacted at both ends
 set pair_finger {w 20 l 0.5}
-set pair_pattern {A A B A A  A A B A A  A A B A A  A A B A A  A A B A A
-                  A A B A A  A A B A A  A A B A A  A A B A A  A A B A A}
+set pair_pattern {A A B A A  A A B A A  A A B A A  A A B A A  A A B A A  A A B A A  A A B A A
+                  A A B A A  A A B A A  A A B A A  A A B A A  A A B A A  A A B A A}
 set pair_nets {A {D1 IN} B {rD1 rIN}}
+set pair_mA {A 3.03 B 0.76}
+
+# bleed row: two halves of drain-sharing finger pairs with a dummy at each end, and the
+# line's diode as one finger between them
+set bleed_finger {w 14 l 2}
+set bleed_half {A A B A A  A A B A A  A A B A A}
+set bleed_nets {A {D1 VBMF} B {rD1 IBM}}
+set bleed_mA {A 2.91 B 0.73 diode 0.06}
+set bleed_gap 1.0
 
 # matched resistor array, left to right: name l top bottom (w = 1.41 for every strip)
 # Neighbours with one net on the same end are joined there directly. The reference R_F
@@ -69,7 +88,7 @@ set matched {
     pRA3    1.92   A2    A3
     pRA4    2.87   A4    A3
     pRA5    26.3   A4    OUTM
-    pRF     96.8   FBI   IN
+    pRF     111.3  FBI   IN
     rRFd    97.75  rIN   rF3
     rRFc    97.75  rF2   rF3
     rRFb    97.75  rF2   rF1
@@ -78,55 +97,71 @@ set matched {
 }
 set local_nets {rF1 rF2 rF3}
 
-# other resistors: name l strips first-end second-end
+# other resistors: name l strips first-end second-end mA
 set load_resistors {
-    pRC   30.1    2  VDD   C
-    rRC   123.9   8  VDD   rC
+    pRC   24      2  VDD   C     0.1
+    rRC   103     8  VDD   rC    0.025
 }
 set filters {
-    pRFP  433     5  VBM   VBMF
-    pRFC  433     5  VCAS  VCASF
-    rRFN  433     5  VBN   VBNF
-    rRO   433     5  VREF  OUTR
+    pRFP  433     5  IBM   VBMF  0
+    pRFC  433     5  ICAS  VCASF 0
+    pRFM  433     5  IMP   VMPF  0
+    rRFN  433     5  IBN   VBNF  0
+    rRO   433     5  VREF  OUTR  0
 }
 
-# MIM caps: name unit-side nx ny top bottom, and the space left before each, which
-# puts its two stubs clear of the pins of the row they cross
+# MIM caps: name unit-side nx ny top bottom
 set caps_low {
-    pCFP  23.44   3  3  VDD    VBMF   0
-    pCFC  15.68   2  2  VCASF  VSS    7
-    rCFN  15.68   2  2  VBNF   VSS    4.5
+    pCFP  23.44   3  3  VBMF   VDD
+    pCFC  15.68   2  2  VCASF  VSS
+    pCFM  15.68   2  2  VMPF   VDD
+    rCFN  15.68   2  2  VBNF   VSS
 }
-# The upper caps are placed by the x of their top-plate pin from the pair's left edge, so a
-# cap that is resized keeps its stubs where they clear the row below.
 set caps_up {
-    pCC   7.09    1  1  C      VSS    15.085
-    rCM   24      1  1  rC     rIN    40.83
-    rCO   19.23   2  2  OUTR   VSS    93.995
+    rCO   19.23   2  2  OUTR   VSS
+    rCM   24      1  1  rC     rIN
+    pCC   6.0     1  1  C      VSS
 }
 
 # channel tracks from the top: nets of the upper band only, nets of both bands, nets of
 # the lower band only. Supplies and the bank's gates have a track on each side, joined
-# at the ends. A group shares one track where its pieces do not overlap.
+# at the ends. A group shares one track where its pieces do not overlap, and a net named
+# twice gets a track two pitches wide.
 set channel {
     VDD@up VDD@up VSS@up VSS@up TB0@up TB1@up TB2@up TB3@up {CB0 CB1 CB2 CB3}
-    VBM VBMF D1 rD1 C rC rIN
-    VCASF VCAS VBNF OUTR T0 T1 T2 T3 IN FBI RFBI FBO RFBO {N1 N2 N3 rN1 rN2 rN3}
-    A4 A3 A2 A1 A0 OUTM VREF VBN TB0@low TB1@low TB2@low TB3@low
+    IBM VBMF D1 D1 rD1 C rC rIN
+    VCASF ICAS VMPF IMP VBNF OUTR T0 T1 T2 T3 IN FBI RFBI FBO RFBO {N1 N2 N3 rN1 rN2 rN3}
+    A4 A3 A2 A1 A0 OUTM VREF IBN NC TB0@low TB1@low TB2@low TB3@low
     VDD@low VDD@low VSS@low VSS@low
 }
 set supplies {VDD VSS}
 set split_nets {VDD VSS TB0 TB1 TB2 TB3}
 
+# DC current along a track, the largest piece of it
+set track_mA {D1 2.91 rD1 0.73 OUTM 0.38 VREF 0.095 C 0.12 rC 0.03}
+
+# bias ports, labelled where their current enters the diode
+set diode_ports {IBM IBN IMP ICAS}
+
+# the kit's current rules at 90 C: mA a cut, mA an um of width
+array set cut_mA {mcon 0.36 via1 0.29 via2 0.48 via3 0.48 via4 2.49}
+array set width_mA {metal1 2.8 metal2 2.8 metal3 6.8 metal4 6.8 metal5 10.17}
+
+# poly sheet and poly contact of the kit's Magic extraction (sky130A.tech, extract
+# section: allpolynonres 48.2 ohm/sq, pc 152 ohm a cut), mcon and via1 a cut
+set poly_ohm_sq 48.2
+set contact_ohm {licon 152 mcon 9.3 via1 4.5}
+
 # geometry
-set pin_pitch 0.8
 set track_pitch 1.0
 set stub_half 0.2
+set drop_half 0.65
 
 proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -157,17 +192,93 @@ proc via3 {x y} {
     square via3 $x $y 0.16
 }
 
-# place a generator cell with its centre at (cx, cy)
-proc gen {device name params cx cy} {
-    box 0 0 0 0
-    magic::gencell sky130::$device $name {*}[dict merge [sky130::${device}_defaults] $params]
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [grid [expr {$cx - [magic::i2u [expr {($x1 + $x2) / 2.0}]]}]]
-    set dy [grid [expr {$cy - [magic::i2u [expr {($y1 + $y2) / 2.0}]]}]]
-    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
-    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
-    select clear
+# Via arrays: Magic cuts a contact area into squares, so an area of n by m cuts is the
+# cut pitch times the count less the spacing, plus the border on each side.
+proc cut_area {layer n} {
+    array set size {via1 {0.15 0.17 0.055} via2 {0.2 0.2 0.04} via3 {0.2 0.2 0.06} via4 {0.8 0.8 0.19}}
+    lassign $size($layer) cut space border
+    return [expr {$n * $cut + ($n - 1) * $space + 2 * $border}]
+}
+
+# a column of n via2 cuts at (x, y), running along y
+proc via2_column {x y n} {
+    set h [expr {[cut_area via2 $n] / 2.0}]
+    rect metal2 [expr {$x - 0.19}] [expr {$y - $h - 0.05}] [expr {$x + 0.19}] [expr {$y + $h + 0.05}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - $h - 0.11}] [expr {$x + 0.25}] [expr {$y + $h + 0.11}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - $h}] [expr {$x + 0.14}] [expr {$y + $h}]
+    return [expr {$h + 0.11}]
+}
+
+# A drop from a metal2 strap (or a metal1 bar) to a metal5 rail: two by two cuts of
+# via1, via2 and via3 and one via4, 1.16 mA from metal1 and 1.92 mA from metal2.
+set stubs {}
+set drops {}
+proc drop {net x y from piece {mA 0}} {
+    global stubs drops drop_half cut_mA
+    set x [grid $x]
+    set y [grid $y]
+    set rating [expr {$from eq "m1" ? 4 * $cut_mA(via1) : 4 * $cut_mA(via2)}]
+    if {$mA > $rating} { error "drop of $net at x=$x carries $mA mA, over $rating" }
+    clear_of $net $x [expr {$y - $drop_half}] [expr {$y + $drop_half}] $drop_half
+    if {$from eq "m1"} {
+        set h [expr {[cut_area via1 2] / 2.0}]
+        rect metal1 [expr {$x - $h - 0.03}] [expr {$y - $h - 0.03}] [expr {$x + $h + 0.03}] [expr {$y + $h + 0.03}]
+        rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    set h [expr {[cut_area via2 2] / 2.0}]
+    rect metal2 [expr {$x - $h - 0.05}] [expr {$y - $h - 0.05}] [expr {$x + $h + 0.05}] [expr {$y + $h + 0.05}]
+    rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect metal3 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    set h [expr {[cut_area via3 2] / 2.0}]
+    rect via3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set h [expr {[cut_area via4 1] / 2.0}]
+    rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect via4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    lappend stubs [list $net $x [expr {$y - $drop_half}] [expr {$y + $drop_half}] $drop_half]
+    lappend drops [list $piece $net $x $y]
+}
+
+# metal3 of a stub or a drop must keep 0.3 um from every other net's, and from its own
+# net's unless it lies on the same x
+proc clear_of {net x lo hi half} {
+    global stubs
+    foreach stub $stubs {
+        lassign $stub other ox olo ohi ohalf
+        set apart [expr {abs($ox - $x)}]
+        if {$other eq $net && $apart < 0.001} continue
+        if {$apart < $half + $ohalf + 0.3 - 0.001 && $lo < $ohi + 0.3 && $olo < $hi + 0.3} {
+            error "$net at x=$x clashes with $other at x=$ox"
+        }
+    }
+}
+
+# The x nearest to prefer, between lo and hi, where a stub from y1 to y2 keeps clear
+# of every other; without prefer, the first from hi down.
+proc free_x {net lo hi y1 y2 {prefer ""} {half 0.25}} {
+    global stubs
+    set ylo [expr {min($y1, $y2) - $half}]
+    set yhi [expr {max($y1, $y2) + $half}]
+    if {$prefer eq ""} { set prefer $hi }
+    set steps [expr {int(ceil(max($hi - $prefer, $prefer - $lo) / 0.05))}]
+    for {set k 0} {$k <= 2 * $steps} {incr k} {
+        set x [grid [expr {$prefer + ($k % 2 ? 1 : -1) * 0.05 * (($k + 1) / 2)}]]
+        if {$x < $lo || $x > $hi} continue
+        set ok 1
+        foreach stub $stubs {
+            lassign $stub other ox olo ohi ohalf
+            if {abs($ox - $x) < $half + $ohalf + 0.3 && $ylo < $ohi + 0.3 && $olo < $yhi + 0.3} { set ok 0; break }
+        }
+        if {$ok} { return $x }
+    }
+    error "no room for a stub of $net between x=$lo and x=$hi"
+}
+
+# a pin at the free x nearest to x, within window; returns its x
+proc pin_near {net x window y from {mA 0}} {
+    set ty [track_y [band_net $net $y]]
+    set px [free_x $net [expr {$x - $window}] [expr {$x + $window}] $y $ty $x]
+    pin $net $px $y $from $mA
+    return $px
 }
 
 # channel: every net has a track, stubs in metal3 join the pins to it
@@ -200,76 +311,97 @@ proc track_y {net} {
 }
 proc track_half {net} {
     global track_pitch
-    return [expr {[llength [track_of $net]] > 1 ? $track_pitch - 0.3 : 0.2}]
+    set n [llength [track_of $net]]
+    return [expr {$n > 1 ? ($n * $track_pitch - 0.6) / 2.0 : 0.2}]
+}
+proc band_net {net y} {
+    global track_slots channel_top
+    set band [expr {$y > $channel_top ? "up" : "low"}]
+    if {[info exists track_slots($net@$band)]} { return $net@$band }
+    return $net
 }
 
-# a pin: a stack from the given metal up to metal3 at (x, y), then a stub to the net's track
-set stubs {}
+# A pin: a stack from the given metal up to metal3 at (x, y), then a stub to the net's
+# track. The cuts at both ends are a column sized for the pin's current.
 set deep {}
-proc pin {net x y from} {
-    global stubs stub_half pin_pitch track_span track_slots channel_top
+proc pin {net x y from {mA 0}} {
+    global stub_half track_span cut_mA margin
     set x [grid $x]
-    set band [expr {$y > $channel_top ? "up" : "low"}]
-    if {[info exists track_slots($net@$band)]} { set net $net@$band }
+    set net [band_net $net $y]
     set ty [track_y $net]
+    set amps [expr {$mA * $margin}]
+    set n2 [expr {max(1, int(ceil($amps / $cut_mA(via2))))}]
+    set reach [expr {([cut_area via2 $n2] / 2.0) + 0.11}]
     set lo [expr {min($y, $ty)}]
     set hi [expr {max($y, $ty)}]
-    foreach stub $stubs {
-        lassign $stub other ox olo ohi
-        set apart [expr {abs($ox - $x)}]
-        set joined [expr {$other eq $net && $apart < 0.001}]
-        if {!$joined && $apart < $pin_pitch - 0.001 && $lo < $ohi + 0.6 && $olo < $hi + 0.6} {
-            error "stub of $net at x=$x clashes with $other at x=$ox"
-        }
+    clear_of $net $x [expr {$lo - $reach}] [expr {$hi + $reach}] 0.25
+    lappend ::stubs [list $net $x [expr {$lo - $reach}] [expr {$hi + $reach}] 0.25]
+    if {$from eq "m1"} {
+        set n1 [expr {max(1, int(ceil($amps / $cut_mA(via1))))}]
+        if {$n1 > 1} { error "pin of $net at x=$x needs $n1 via1 cuts" }
+        via1 $x $y h
     }
-    lappend stubs [list $net $x $lo $hi]
-    if {$from eq "m1"} { via1 $x $y h }
-    if {$from ne "m3"} { via2 $x $y }
+    if {$from ne "m3"} { via2_column $x $y $n2 }
     rect metal3 [expr {$x - $stub_half}] [expr {$lo - 0.25}] [expr {$x + $stub_half}] [expr {$hi + 0.25}]
-    via2 $x $ty
+    via2_column $x $ty $n2
     lappend track_span($net) $x
 }
 
 # MOS geometry of the kit's generator: finger pitch, gate-pad and ring offsets
 proc mos_pitch {l} { return [expr {$l < 0.19 ? 0.48 : $l + 0.29}] }
-proc pad_dy {kind} { return [expr {$kind eq "pfet" ? 0.32 : 0.275}] }
-proc ring_dy {kind} { return [expr {$kind eq "pfet" ? 0.83 : 0.785}] }
+proc is_p {kind} { return [expr {$kind in {pfet plvt}}] }
+proc pad_dy {kind} { return [expr {[is_p $kind] ? 0.32 : 0.275}] }
+proc ring_dy {kind} { return [expr {[is_p $kind] ? 0.83 : 0.785}] }
 proc pad_half {l} { return [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}] }
 array set generator {
     nfet sky130_fd_pr__nfet_01v8
     pfet sky130_fd_pr__pfet_01v8
-    lvt  sky130_fd_pr__nfet_01v8_lvt
+    nlvt sky130_fd_pr__nfet_01v8_lvt
+    plvt sky130_fd_pr__pfet_01v8_lvt
 }
 
-# one transistor with its left edge at x, facing the channel; returns the right edge
-proc mos {name kind w l nf d g s b x side {dnw 0}} {
-    global generator pin_pitch lower_top upper_bottom
+# place a generator cell with its centre at (cx, cy)
+proc gen {device name params cx cy} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}[dict merge [sky130::${device}_defaults] $params]
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [grid [expr {$cx - [magic::i2u [expr {($x1 + $x2) / 2.0}]]}]]
+    set dy [grid [expr {$cy - [magic::i2u [expr {($y1 + $y2) / 2.0}]]}]]
+    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
+    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
+    select clear
+}
+
+# One transistor with its left edge at x, facing the channel; returns the right edge.
+# A source or drain on a supply that carries current drops to the rail piece named;
+# every other strap has pins to the channel, one for each 0.45 mA.
+proc mos {name kind w l nf d g s b mA x side {dnw 0} {piece ""}} {
+    global generator lower_top upper_bottom margin drop_half cut_mA
     set fw [expr {round($w / $nf * 100.0) / 100.0}]
     set p [mos_pitch $l]
     set ringx [expr {$nf * $p / 2.0 + 0.57}]
     set half_w [expr {$ringx + 0.265}]
     set half_h [expr {$fw / 2.0 + [ring_dy $kind] + 0.265}]
-    set margin [expr {$dnw ? 2.6 : 0.0}]
+    set space [expr {$dnw ? 2.6 : 0.0}]
     set dir [expr {$side eq "up" ? 1 : -1}]
-    set cx [expr {$x + $margin + $half_w}]
+    set cx [expr {$x + $space + $half_w}]
     if {$side eq "up"} {
-        set cy [expr {$lower_top - $margin - $half_h}]
+        set cy [expr {$lower_top - $space - $half_h}]
         set ring {viagt 100}
     } else {
-        set cy [expr {$upper_bottom + $margin + $half_h}]
+        set cy [expr {$upper_bottom + $space + $half_h}]
         set ring {viagb 100}
     }
     gen $generator($kind) $name [list w $fw l $l nf $nf {*}$ring] $cx $cy
     set strip0 [expr {$cx - $nf * $p / 2.0}]
 
-    # pins from the left: source, drain, gate, far gate bar, body
-    set pins {}
-    set xs [expr {$strip0 - 0.2}]
+    # straps: source, drain, then the gate bars and the ring
     # the drain strap sits nearer the gate bar, which leaves room on a 1 um finger
     set sd_far [expr {max($fw / 4.0, 0.3)}]
     set sd_near [expr {max($fw / 4.0, 0.25)}]
+    set slots {}
     foreach {net parity ys} [list $s 0 [expr {$cy - $dir * $sd_far}] $d 1 [expr {$cy + $dir * $sd_near}]] {
-        set px [expr {$xs + [llength $pins] * $pin_pitch}]
         set first [expr {$strip0 + $parity * $p}]
         set last $first
         for {set i $parity} {$i <= $nf} {incr i 2} {
@@ -277,8 +409,15 @@ proc mos {name kind w l nf d g s b x side {dnw 0}} {
             via1 $sx $ys v
             set last $sx
         }
-        rect metal2 [expr {min($first, $px) - 0.19}] [expr {$ys - 0.19}] [expr {max($last, $px) + 0.19}] [expr {$ys + 0.19}]
-        lappend pins [list $net $px $ys m2]
+        set strap($net,$ys) [list $first $last]
+        rect metal2 [expr {$first - 0.19}] [expr {$ys - 0.19}] [expr {$last + 0.19}] [expr {$ys + 0.19}]
+        if {$net in {VDD VSS} && $mA > 0 && $piece ne ""} {
+            set ndrop [expr {max(1, int(ceil(($last - $first) / 6.0)))}]
+            for {set k 0} {$k < $ndrop} {incr k} { lappend drops_here [list $net $ys [expr {$mA / $ndrop}]] }
+        } else {
+            set n [expr {max(1, int(ceil($mA * $margin / 0.45)))}]
+            for {set k 0} {$k < $n} {incr k} { lappend slots [list strap $net $ys [expr {$mA / $n}]] }
+        }
     }
     set gate0 [expr {$strip0 + $p / 2.0}]
     set interleaved [expr {$l < 0.26 && $nf > 1}]
@@ -296,17 +435,47 @@ proc mos {name kind w l nf d g s b x side {dnw 0}} {
         rect metal1 [expr {$gx0 - [pad_half $l]}] [expr {$yg - 0.115 + min($grow, 0)}] \
             [expr {$gx1 + [pad_half $l]}] [expr {$yg + 0.115 + max($grow, 0)}]
         if {$far && !$interleaved} continue
-        set px [expr {$xs + [llength $pins] * $pin_pitch}]
         via1 $gx0 $yg h
-        rect metal2 [expr {min($gx0, $px) - 0.15}] [expr {$yg - 0.15}] [expr {max($gx0, $px) + 0.15}] [expr {$yg + 0.15}]
-        lappend pins [list $g $px $yg m2]
+        lappend slots [list gate $g $yg $gx0]
     }
     set yr [expr {$cy + $dir * ($fw / 2.0 + [ring_dy $kind])}]
-    set px [expr {$xs + [llength $pins] * $pin_pitch}]
-    rect metal1 [expr {$cx + $ringx - 0.3}] [expr {$yr - 0.115}] [expr {max($px, $cx + $ringx - 0.3)}] [expr {$yr + 0.115}]
-    lappend pins [list $b $px $yr m1]
-    foreach pin $pins { pin {*}$pin }
-    set right [expr {max($cx + $half_w + $margin, $px + 0.4)}]
+    lappend slots [list ring $b $yr 0]
+
+    # pins from the left, then the drops
+    set px [expr {$strip0 - 0.2}]
+    foreach item $slots {
+        lassign $item what net y extra
+        switch $what {
+            strap {
+                lassign $strap($net,$y) first last
+                rect metal2 [expr {min($first, $px) - 0.19}] [expr {$y - 0.19}] [expr {max($last, $px) + 0.19}] [expr {$y + 0.19}]
+                pin $net $px $y m2 $extra
+                if {$net eq $d && ![info exists ::drain_x($name)]} { set ::drain_x($name) $px }
+            }
+            gate {
+                rect metal2 [expr {min($extra, $px) - 0.15}] [expr {$y - 0.15}] [expr {max($extra, $px) + 0.15}] [expr {$y + 0.15}]
+                pin $net $px $y m2
+            }
+            ring {
+                rect metal1 [expr {min($px, $cx - $ringx + 0.3)}] [expr {$y - 0.115}] [expr {max($px, $cx + $ringx - 0.3)}] [expr {$y + 0.115}]
+                pin $net $px $y m1
+            }
+        }
+        set px [expr {$px + 0.8}]
+    }
+    set right [expr {$px - 0.4}]
+    if {[info exists drops_here]} {
+        set px [expr {$px - 0.8 + 0.25 + $drop_half + 0.3}]
+        foreach item $drops_here {
+            lassign $item net y amps
+            lassign $strap($net,$y) first last
+            rect metal2 [expr {min($first, $px) - 0.19}] [expr {$y - 0.19}] [expr {max($last, $px) + 0.19}] [expr {$y + 0.19}]
+            drop $net $px $y m2 $piece [expr {$amps * $margin}]
+            set right [expr {$px + $drop_half}]
+            set px [expr {$px + 2 * $drop_half + 0.3}]
+        }
+    }
+    set right [expr {max($cx + $half_w + $space, $right + 0.2)}]
 
     # isolated p-well of the lvt followers: deep n-well with its n-well ring on VDD
     if {$dnw} {
@@ -356,8 +525,9 @@ proc snake {name length nx x ytop} {
 }
 
 # Array of equal MIM units: bottom plates on one metal3 sheet, top plates joined in metal4
-# by a bar on the side facing the channel. edge is the outer edge of that bar, dir is +1
-# where the channel is above. Returns the right edge.
+# by a bar along the side facing the channel. edge is the outer edge of that bar, dir is +1
+# where the channel is above. Each stub takes the first free x from the right of its plate.
+# Returns the right edge.
 proc caparray {name a nx ny x edge dir top bottom} {
     set px [expr {$a + 1.86}]
     set py [expr {$a + 1.2}]
@@ -376,36 +546,46 @@ proc caparray {name a nx ny x edge dir top bottom} {
         set bx [expr {$x0 + $i * $px - 0.73}]
         rect metal4 [expr {$bx - 1.0}] $edge [expr {$bx + 1.0}] [expr {$edge - $dir * ($far + $a / 2.0 - 0.2)}]
     }
-    set tx [expr {$x0 + ($nx - 1) * $px - 0.73}]
+    set bar_left [expr {min($x + 0.2, $x0 - 1.73)}]
+    set bar_right [expr {max($x0 + ($nx - 1) * $px + 0.27, $x2 - 0.2)}]
     set ybar [expr {$edge - $dir * 0.5}]
-    rect metal4 [expr {$x0 - 1.73}] $edge [expr {$tx + 1.0}] [expr {$edge - $dir * 1.0}]
+    rect metal4 $bar_left $edge $bar_right [expr {$edge - $dir * 1.0}]
+    set ty [track_y [band_net $top $ybar]]
+    set tx [free_x $top [expr {$bar_left + 0.35}] [expr {$bar_right - 0.35}] $ybar $ty]
     via3 $tx $ybar
     pin $top $tx $ybar m3
-    pin $bottom [expr {$tx + 2.0}] [expr {$edge - $dir * 2.0}] m3
+    set yb [expr {$edge - $dir * 2.3}]
+    set ty [track_y [band_net $bottom $yb]]
+    pin $bottom [free_x $bottom [expr {$x + 0.4}] [expr {$x2 - 0.4}] $yb $ty] $yb m3
     return $x2
 }
 
 # input pair with its left edge at x; returns the right edge
 proc pair_array {x} {
-    global pair_finger pair_pattern pair_nets lower_top
+    global pair_finger pair_pattern pair_nets pair_mA lower_top margin
     set fw [dict get $pair_finger w]
     set lp [dict get $pair_finger l]
-    set nf [expr {2 * [llength $pair_pattern] + 2}]
+    set npairs [llength $pair_pattern]
+    set nf [expr {2 * $npairs + 2}]
     set p [mos_pitch $lp]
+    # the ring moves out by 0.7 um to leave room for the second gate bar at each end
+    set extra 0.7
     set half_w [expr {$nf * $p / 2.0 + 0.835}]
-    set cx [expr {$x + $half_w}]
-    set cy [expr {$lower_top - $fw / 2.0 - 0.785 - 0.265}]
-    gen sky130_fd_pr__nfet_01v8 pairM1 [list w $fw l $lp nf $nf viagt 100] $cx $cy
+    set cx [expr {$x + 1.2 + $half_w}]
+    set cy [expr {$lower_top - $fw / 2.0 - 0.785 - $extra - 0.265}]
+    gen sky130_fd_pr__nfet_01v8 pairM1 [list w $fw l $lp nf $nf viagt 100 set_y_to_guard [expr {0.345 + $extra}]] $cx $cy
     set strip0 [expr {$cx - $nf * $p / 2.0}]
     set gate0 [expr {$strip0 + $p / 2.0}]
-    set y_top_gate [expr {$cy + $fw / 2.0 + 0.275}]
-    set y_bottom_gate [expr {$cy - $fw / 2.0 - 0.275}]
-    set y_ring [expr {$cy + $fw / 2.0 + 0.785}]
+    set y_ring [expr {$cy + $fw / 2.0 + 0.785 + $extra}]
     set y_vss [list [expr {$cy + 7.0}] [expr {$cy - 7.0}]]
     set y_drain(A) [expr {$cy + 3.0}]
     set y_drain(B) [expr {$cy - 3.0}]
+    foreach end {top bottom} sign {1 -1} {
+        set y_gate(A,$end) [expr {$cy + $sign * ($fw / 2.0 + 0.275)}]
+        set y_gate(B,$end) [expr {$y_gate(A,$end) + $sign * 0.7}]
+    }
 
-    # sources on VSS, each pair's drain and both of its gates on its device
+    # sources on VSS, each pair's drain on its device
     foreach y $y_vss {
         for {set i 0} {$i <= $nf} {incr i} {
             if {$i % 2 == 1 || $i == 0 || $i == $nf} { via1 [expr {$strip0 + $i * $p}] $y v }
@@ -415,36 +595,217 @@ proc pair_array {x} {
     set k 1
     foreach side $pair_pattern {
         via1 [expr {$strip0 + (2 * $k) * $p}] $y_drain($side) v
-        set yg [expr {$side eq "A" ? $y_top_gate : $y_bottom_gate}]
-        foreach f [list [expr {2 * $k - 1}] [expr {2 * $k}]] { via1 [expr {$gate0 + $f * $p}] $yg h }
         incr k
     }
-    foreach {side yg} [list A $y_top_gate B $y_bottom_gate] {
+    foreach side {A B} {
         rect metal2 [expr {$strip0 + 2 * $p - 0.2}] [expr {$y_drain($side) - 0.3}] \
             [expr {$strip0 + ($nf - 2) * $p + 0.2}] [expr {$y_drain($side) + 0.3}]
-        rect metal2 [expr {$gate0 + $p - 0.2}] [expr {$yg - 0.19}] [expr {$gate0 + ($nf - 2) * $p + 0.2}] [expr {$yg + 0.19}]
+    }
+
+    # Gates at both ends: a bar for each device at each end, the inner one on the A
+    # fingers' pads, the outer one reached from the B fingers' pads by a metal1 tab
+    foreach end {top bottom} sign {1 -1} {
+        set k 1
+        foreach side $pair_pattern {
+            set f1 [expr {$gate0 + (2 * $k - 1) * $p}]
+            set f2 [expr {$gate0 + (2 * $k) * $p}]
+            if {$side eq "B"} {
+                rect metal1 [expr {$f1 - 0.23}] [expr {$y_gate(A,$end) - $sign * 0.115}] \
+                    [expr {$f2 + 0.23}] [expr {$y_gate(B,$end) + $sign * 0.13}]
+            }
+            foreach f [list $f1 $f2] { via1 $f $y_gate($side,$end) h }
+            incr k
+        }
+        foreach side {A B} {
+            rect metal2 [expr {$strip0 - 0.2}] [expr {$y_gate($side,$end) - 0.19}] \
+                [expr {$strip0 + $nf * $p + 0.2}] [expr {$y_gate($side,$end) + 0.19}]
+        }
     }
 
     # dummy gates to the ring
     foreach f [list 0 [expr {$nf - 1}]] {
         set gx [expr {$gate0 + $f * $p}]
-        rect metal1 [expr {$gx - [pad_half $lp]}] [expr {$y_top_gate - 0.115}] [expr {$gx + [pad_half $lp]}] [expr {$y_ring + 0.115}]
+        rect metal1 [expr {$gx - [pad_half $lp]}] [expr {$y_gate(A,top) - 0.115}] [expr {$gx + [pad_half $lp]}] [expr {$y_ring + 0.115}]
     }
 
-    # pins in groups along the row, the ring's at both ends
+    # Every ten strips a drop from both source bars to the pair's own VSS rail, and
+    # between them a pin for each gate bar and drain. The top gate bars' pins stand
+    # beside the drop, above the source bar.
     lassign [dict get $pair_nets A] drainA gateA
     lassign [dict get $pair_nets B] drainB gateB
-    for {set group 0} {$group < 5} {incr group} {
-        set gx [expr {$strip0 + 3.0 + $group * 16.0}]
-        pin $gateA $gx $y_top_gate m2
-        pin $drainA [expr {$gx + 0.8}] $y_drain(A) m2
-        pin VSS [expr {$gx + 1.6}] [lindex $y_vss 0] m2
-        pin $drainB [expr {$gx + 2.4}] $y_drain(B) m2
-        pin $gateB [expr {$gx + 3.2}] $y_bottom_gate m2
-        pin VSS [expr {$gx + 4.0}] [lindex $y_vss 1] m2
+    set ngroups [expr {int(ceil($npairs / 5.0))}]
+    set ndrops [expr {2 * ($ngroups + 1)}]
+    set amps(A) [expr {[dict get $pair_mA A] / $ngroups}]
+    set amps(B) [expr {[dict get $pair_mA B] / $ngroups}]
+    set drop_mA [expr {([dict get $pair_mA A] + [dict get $pair_mA B]) * $margin / $ndrops}]
+    for {set group 0} {$group <= $ngroups} {incr group} {
+        set base [expr {$strip0 + min(10 * $group + 1, $nf - 1) * $p}]
+        foreach y $y_vss { drop VSS $base $y m2 pair $drop_mA }
+        if {$group == $ngroups} break
+        pin $gateA [expr {$base - 0.4}] $y_gate(A,top) m2
+        pin $gateB [expr {$base + 0.4}] $y_gate(B,top) m2
+        pin $gateA [expr {$base + 1.2}] $y_gate(A,bottom) m2
+        pin $drainA [expr {$base + 2.0}] $y_drain(A) m2 $amps(A)
+        pin $gateB [expr {$base + 2.8}] $y_gate(B,bottom) m2
+        pin $drainB [expr {$base + 3.6}] $y_drain(B) m2 $amps(B)
     }
-    foreach rx [list [expr {$strip0 - 0.2}] [expr {$strip0 + $nf * $p + 0.2}]] { pin VSS $rx $y_ring m1 }
-    return [expr {$cx + $half_w}]
+
+    # the ring's top side to the same rail at both ends
+    foreach {rx dx} [list [expr {$cx - $nf * $p / 2.0 - 0.57}] -0.63 [expr {$cx + $nf * $p / 2.0 + 0.57}] 0.63] {
+        rect metal1 [expr {$rx - $dx}] [expr {$y_ring - 0.115}] [expr {$rx + $dx}] [expr {$y_ring + 0.115}]
+        drop VSS [expr {$rx + $dx}] $y_ring m1 pair
+    }
+
+    # gate resistance seen from IN, for the noise bench
+    global poly_ohm_sq contact_ohm rgate
+    set finger [expr {$poly_ohm_sq * $fw / $lp / 12.0}]
+    set contact [expr {([dict get $contact_ohm licon] + [dict get $contact_ohm mcon] + [dict get $contact_ohm via1]) / 2.0}]
+    set nA [expr {2 * [llength [lsearch -all $pair_pattern A]]}]
+    # each bar piece is fed at one end over the group's length, 2 ends and ngroups pins
+    set bar [expr {0.125 * (10 * $p) / 0.38 / 3.0 / (2 * $ngroups)}]
+    set stub [expr {0.047 * ($lower_top - $y_gate(A,bottom) + 2.0) / 0.4 / (2 * $ngroups)}]
+    set rgate [dict create finger $finger contact $contact fingers $nA bar $bar stub $stub \
+        total [expr {($finger + $contact) / $nA + $bar + $stub}]]
+    return [expr {$cx + $half_w + 1.2}]
+}
+
+# The bleeds and the line's diode in one row, the channel below. Each half is a finger
+# device of drain-sharing pairs with a dummy at each end, the diode a single finger
+# between them in a diffusion of its own. Returns the right edge.
+proc bleed_row {x} {
+    global bleed_finger bleed_half bleed_nets bleed_mA bleed_gap upper_bottom margin cut_mA
+    set fw [dict get $bleed_finger w]
+    set l [dict get $bleed_finger l]
+    set p [mos_pitch $l]
+    set npairs [llength $bleed_half]
+    set nf [expr {2 * $npairs + 2}]
+    set half_w [expr {$nf * $p / 2.0 + 0.835}]
+    set diode_w [expr {$p / 2.0 + 0.835}]
+    set half_h [expr {$fw / 2.0 + 0.83 + 0.265}]
+    set cy [expr {$upper_bottom + $half_h}]
+    set centres [list [expr {$x + $half_w}] \
+        [expr {$x + 2 * $half_w + $bleed_gap + $diode_w}] \
+        [expr {$x + 2 * $half_w + 2 * $bleed_gap + 2 * $diode_w + $half_w}]]
+    lassign $centres xl xd xr
+    gen sky130_fd_pr__pfet_01v8_lvt bleedL [list w $fw l $l nf $nf viagb 100] $xl $cy
+    gen sky130_fd_pr__pfet_01v8_lvt bleedD [list w $fw l $l nf 1 viagb 100] $xd $cy
+    gen sky130_fd_pr__pfet_01v8_lvt bleedR [list w $fw l $l nf $nf viagb 100] $xr $cy
+    set right [expr {$xr + $half_w}]
+
+    # straps: sources far and near, the reference's drains above the preamp's
+    set y_s [list [expr {$cy + $fw / 4.0}] [expr {$cy - $fw / 4.0}]]
+    set y_drain(B) [expr {$cy + $fw / 14.0}]
+    set y_drain(A) [expr {$cy - $fw / 14.0}]
+    set y_pad_near [expr {$cy - $fw / 2.0 - 0.32}]
+    set y_pad_far [expr {$cy + $fw / 2.0 + 0.32}]
+    set y_ring [expr {$cy - $fw / 2.0 - 0.83}]
+    set row0 [expr {$xl - $nf * $p / 2.0}]
+    set row1 [expr {$xr + $nf * $p / 2.0}]
+    foreach y $y_s {
+        rect metal2 [expr {$row0 - 0.2}] [expr {$y - 0.5}] [expr {$row1 + 0.2}] [expr {$y + 0.5}]
+    }
+    set diode0 [expr {$xd - $p / 2.0}]
+
+    # the far gate bar of the reference's fingers runs over the whole row and takes the diode's gate
+    set g0 [expr {$row0 + 1.5 * $p}]
+    set g1 [expr {$row1 - 1.5 * $p}]
+    rect metal2 [expr {$g0 - 0.2}] [expr {$y_pad_far - 0.19}] [expr {$g1 + 0.2}] [expr {$y_pad_far + 0.19}]
+    via1 [expr {$diode0 + $p / 2.0}] $y_pad_far h
+
+    lassign [dict get $bleed_nets A] drainA gateA
+    lassign [dict get $bleed_nets B] drainB gateB
+    set nA [llength [lsearch -all $bleed_half A]]
+    set nB [expr {$npairs - $nA}]
+    set amps(A) [expr {[dict get $bleed_mA A] / (2 * $nA)}]
+    set amps(B) [expr {[dict get $bleed_mA B] / (2 * $nB)}]
+    foreach cx [list $xl $xr] half {left right} {
+        set strip0 [expr {$cx - $nf * $p / 2.0}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set sx [expr {$strip0 + $i * $p}]
+            if {$i % 2 == 1 || $i == 0 || $i == $nf} {
+                foreach y $y_s { via1 $sx $y v }
+            }
+        }
+        set k 1
+        foreach side $bleed_half {
+            via1 [expr {$strip0 + 2 * $k * $p}] $y_drain($side) v
+            foreach f [list [expr {2 * $k - 1}] [expr {2 * $k}]] {
+                set gx [expr {$strip0 + ($f + 0.5) * $p}]
+                if {$side eq "A"} { via1 $gx $y_pad_near h } else { via1 $gx $y_pad_far h }
+            }
+            incr k
+        }
+        foreach side {A B} {
+            set ks [lsearch -all $bleed_half $side]
+            set d0 [expr {$strip0 + 2 * ([lindex $ks 0] + 1) * $p}]
+            set d1 [expr {$strip0 + 2 * ([lindex $ks end] + 1) * $p}]
+            rect metal2 [expr {$d0 - 0.2}] [expr {$y_drain($side) - 0.3}] [expr {$d1 + 0.2}] [expr {$y_drain($side) + 0.3}]
+        }
+        rect metal2 [expr {$strip0 + 1.5 * $p - 0.2}] [expr {$y_pad_near - 0.19}] \
+            [expr {$strip0 + ($nf - 1.5) * $p + 0.2}] [expr {$y_pad_near + 0.19}]
+
+        # dummy gates to the ring
+        foreach f [list 0 [expr {$nf - 1}]] {
+            set gx [expr {$strip0 + ($f + 0.5) * $p}]
+            rect metal1 [expr {$gx - [pad_half $l]}] [expr {$y_ring - 0.115}] [expr {$gx + [pad_half $l]}] [expr {$y_pad_near + 0.115}]
+        }
+
+        # drops on every fourth source strip, placed alike from both ends of the half
+        for {set i 1} {$i < $nf} {incr i 2} {
+            set sx [expr {$strip0 + $i * $p}]
+            if {($i < $nf / 2 && $i % 4 == 1) || ($i > $nf / 2 && ($nf - $i) % 4 == 1)} {
+                foreach y $y_s { lappend row_drops [list $sx $y] }
+            }
+        }
+        lappend gate_pins [list $gateA [expr {$strip0 + ($half eq "left" ? $nf - 3 : 3) * $p}] $y_pad_near]
+        lappend strip0s $strip0
+    }
+    set total [expr {[dict get $bleed_mA A] + [dict get $bleed_mA B] + [dict get $bleed_mA diode]}]
+    foreach item $row_drops {
+        drop VDD {*}$item m2 vdd [expr {$total * $margin / [llength $row_drops]}]
+    }
+    foreach {rx dx} [list [expr {$row0 - 0.57}] -0.63 [expr {$row1 + 0.57}] 0.63] {
+        rect metal1 $rx [expr {$y_ring - 0.115}] [expr {$rx + $dx}] [expr {$y_ring + 0.115}]
+        drop VDD [expr {$rx + $dx}] $y_ring m1 vdd
+    }
+
+    # The diode: source on both straps, drain to its own pin where IBM enters. Then a pin
+    # on every drain and on each gate bar, each at the free x nearest its strip, so that
+    # they pass the lower band's stubs where those cross the channel.
+    foreach y $y_s { via1 $diode0 $y v }
+    set dx [expr {$diode0 + $p}]
+    via1 $dx $y_drain(A) v
+    set px [pin_near $gateB $dx 1.0 $y_drain(A) m2 [dict get $bleed_mA diode]]
+    rect metal2 [expr {min($dx, $px) - 0.19}] [expr {$y_drain(A) - 0.3}] [expr {max($dx, $px) + 0.19}] [expr {$y_drain(A) + 0.3}]
+    set ::drain_x(MDM) $px
+    pin_near $gateB [expr {$diode0 + $p / 2.0}] 0.3 $y_pad_far m2
+    # a drain whose window is taken by the other band's stubs goes without a pin, as long
+    # as the rest of its half still carries the current
+    foreach strip0 $strip0s {
+        array set placed {A 0 B 0}
+        set k 1
+        foreach side $bleed_half {
+            set net [expr {$side eq "A" ? $drainA : $drainB}]
+            set sx [expr {$strip0 + 2 * $k * $p}]
+            incr k
+            if {[catch {pin_near $net $sx 1.05 $y_drain($side) m2 $amps($side)} px]} continue
+            rect metal2 [expr {min($sx, $px) - 0.19}] [expr {$y_drain($side) - 0.3}] [expr {max($sx, $px) + 0.19}] [expr {$y_drain($side) + 0.3}]
+            incr placed($side)
+        }
+        foreach side {A B} {
+            set need [expr {[dict get $bleed_mA $side] / 2.0 * $margin}]
+            if {$placed($side) * $cut_mA(via2) < $need} { error "the bleed row's [lindex [dict get $bleed_nets $side] 0] has too few pins" }
+        }
+    }
+    foreach item $gate_pins {
+        lassign $item net gx gy
+        pin_near $net $gx 1.05 $gy m2
+    }
+
+    # the three rings joined along their near sides and their wells bridged
+    rect metal1 [expr {$row0 - 0.57}] [expr {$y_ring - 0.115}] [expr {$row1 + 0.57}] [expr {$y_ring + 0.115}]
+    rect nwell [expr {$xl + $half_w - 0.5}] [expr {$cy - $half_h}] [expr {$xr - $half_w + 0.5}] [expr {$cy + $half_h}]
+    return [expr {$right + 1.2}]
 }
 
 # matched array at one pitch with tops aligned; returns the right edge
@@ -470,18 +831,18 @@ proc matched_array {x} {
 }
 
 # a straight strip or a snake with its left edge at x; returns the right edge
-proc resistor {name length nx first second x} {
+proc resistor {name length nx first second mA x} {
     global lower_top deep
     if {$nx == 1} {
         lassign [strip $name $length [expr {$x + 0.7}] $lower_top] ytop ybottom
-        pin $second [expr {$x + 0.3}] $ytop m1
-        pin $first [expr {$x + 1.1}] $ybottom m1
+        pin $second [expr {$x + 0.3}] $ytop m1 $mA
+        pin $first [expr {$x + 1.1}] $ybottom m1 $mA
         lappend deep [list $x [expr {$x + 1.4}] [expr {$ybottom - 1.1}]]
         return [expr {$x + 1.4}]
     }
     lassign [snake $name $length $nx [expr {$x + 0.7}] $lower_top] ax ay bx by
-    pin $first [expr {$ax + 0.4}] $ay m1
-    pin $second [expr {$bx + ($nx % 2 ? -0.4 : 0.4)}] $by m1
+    pin $first [expr {$ax + 0.4}] $ay m1 $mA
+    pin $second [expr {$bx + ($nx % 2 ? -0.4 : 0.4)}] $by m1 $mA
     lappend deep [list $x [expr {$bx + 0.7}] [expr {min($ay, $by) - 1.1}]]
     return [expr {$bx + 0.7}]
 }
@@ -489,62 +850,66 @@ proc resistor {name length nx first second x} {
 load tersa_frontend -force
 snap internal
 
-# lower band: tap switches at the attenuator, the matched array, the input pair with its
-# cascodes beside it, followers with their loads, sinks and the bias filters
+# Lower band: tap switches at the attenuator, the matched array, the input pair, the
+# cascodes with their diodes, the sinks with theirs, the followers with their loads and
+# the bias filters. The pair has a VSS rail of its own; the cascodes' and sinks' rail
+# meets it at the VSS port.
 set x 0.0
-foreach {name kind w l nf d g s b} $tap_switches {
-    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x up] + 1.0}]
+foreach {name kind w l nf d g s b mA} $tap_switches {
+    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $mA $x up] + 1.0}]
 }
 set x [expr {[matched_array [expr {$x + 2.0}]] + 3.0}]
 set pair_left $x
-set x [expr {[pair_array $x] + 2.0}]
-foreach {name kind w l nf d g s b} $cascodes {
-    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x up] + 2.0}]
+set pair_right [pair_array $x]
+set x [expr {$pair_right + 2.0}]
+set vss_port_x [expr {$x - 1.0}]
+foreach {name kind w l nf d g s b mA} [concat $cascodes $sinks] {
+    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $mA $x up 0 vss] + 2.0}]
 }
-foreach {rname length nx first second} $load_resistors {name kind w l nf d g s b} $followers {
-    set x [expr {[resistor $rname $length $nx $first $second [expr {$x + 1.0}]] + 1.0}]
-    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x up 1] + 4.0}]
+foreach {rname length nx first second rmA} $load_resistors {name kind w l nf d g s b mA} $followers {
+    set x [expr {[resistor $rname $length $nx $first $second $rmA [expr {$x + 1.0}]] + 1.0}]
+    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $mA $x up 1 vdd_low] + 4.0}]
 }
-foreach {name kind w l nf d g s b} $sinks {
-    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x up] + 2.0}]
-}
-foreach {name length nx first second} $filters {
-    set x [expr {[resistor $name $length $nx $first $second [expr {$x + 1.0}]] + 2.0}]
-}
-
-# filter caps under the lower row, their bars facing up
-set x $pair_left
-set cap_top [expr {$lower_top - 25.0}]
-foreach {name a nx ny top bottom space} $caps_low {
-    set x1 [expr {$x + $space}]
-    set x2 [caparray $name $a $nx $ny $x1 $cap_top 1 $top $bottom]
-    foreach item $deep {
-        lassign $item d1 d2 dy
-        if {$x1 < $d2 + 1.0 && $d1 < $x2 + 1.0 && $dy < $cap_top} { error "$name lies over a resistor at x=$d1" }
-    }
-    set x [expr {$x2 + 3.0}]
+foreach {name length nx first second mA} $filters {
+    set x [expr {[resistor $name $length $nx $first $second $mA [expr {$x + 1.0}]] + 2.0}]
 }
 
-# upper band: the reference preamp's bleed and source, then over the pair the preamp's
-# and the node-C bank; above them the bank's caps, the node-C cap, the reference's
-# Miller cap and the OUTR filter
-set x [expr {$pair_left - 30.0}]
-foreach {name kind w l nf d g s b} $upper_mos {
-    if {$name eq "pMB"} { set x [expr {max($x, $pair_left)}] }
-    set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $x down] + 2.5}]
-}
-set cap_bottom [expr {$upper_bottom + 22.0}]
-# the bank starts clear of the follower's gate stub below
-set x [expr {$x + 1.0}]
+# Upper band: the bleed row centred over the pair, the reference's current source to its
+# left, the preamp's and the node-C bank to its right
+set bleed_p [mos_pitch [dict get $bleed_finger l]]
+set row_width [expr {2 * (2 * [llength $bleed_half] + 2) * $bleed_p + 2 * 1.67 + 2 * $bleed_gap + $bleed_p + 1.67}]
+set row_left [expr {($pair_left + $pair_right - $row_width) / 2.0}]
+lassign $sources rname rkind rw rl rnf rd rg rs rb rmA pname pkind pw pl pnf pd pg ps pb pmA
+set rmp_width [expr {2 * ($rnf * [mos_pitch $rl] / 2.0 + 0.835) + 6.0}]
+mos $rname $rkind $rw $rl $rnf $rd $rg $rs $rb $rmA [expr {$row_left - $rmp_width - 2.5}] down 0 vdd
+set x [expr {[bleed_row $row_left] + 2.5}]
+set x [expr {[mos $pname $pkind $pw $pl $pnf $pd $pg $ps $pb $pmA $x down 0 vdd] + 2.5}]
+set x [expr {[mos {*}$source_diode $x down 0 vdd] + 2.5}]
+set cap_bottom [expr {$upper_bottom + [dict get $bleed_finger w] + 8.0}]
+set bank_left $x
 foreach {sw w l cap a cb gate} $bank {
-    set right [mos $sw nfet $w $l 1 $cb $gate VSS VSS $x down]
+    set right [mos $sw nfet $w $l 1 $cb $gate VSS VSS 0 $x down]
     set right [caparray $cap $a 1 1 [expr {$right + 0.6}] $cap_bottom -1 C $cb]
     set x [expr {$right + 2.5}]
 }
-foreach {name a nx ny top bottom pin} $caps_up {
-    set left [expr {$pair_left + $pin - ($nx - 1) * ($a + 1.86) - $a / 2.0 - 0.2}]
-    caparray $name $a $nx $ny $left $cap_bottom -1 $top $bottom
+
+# caps: the filters under the lower row, their bars facing up; the reference's and the
+# node-C cap over the bleed row, clear of the bank
+set x $pair_left
+set cap_top [expr {$lower_top - [dict get $pair_finger w] - 6.0}]
+foreach {name a nx ny top bottom} $caps_low {
+    set x2 [caparray $name $a $nx $ny $x $cap_top 1 $top $bottom]
+    foreach item $deep {
+        lassign $item d1 d2 dy
+        if {$x < $d2 + 1.0 && $d1 < $x2 + 1.0 && $dy < $cap_top} { error "$name lies over a resistor at x=$d1" }
+    }
+    set x [expr {$x2 + 3.0}]
 }
+set x [expr {$row_left + 1.0}]
+foreach {name a nx ny top bottom} $caps_up {
+    set x [expr {[caparray $name $a $nx $ny $x $cap_bottom -1 $top $bottom] + 3.0}]
+}
+if {$x - 3.0 > $bank_left - 1.0} { error "the caps over the bleed row reach the bank" }
 
 # nets that share a track must not overlap on it
 foreach entry $channel {
@@ -564,6 +929,12 @@ foreach entry $channel {
     }
 }
 
+# tracks wide enough for their current
+foreach {net mA} $track_mA {
+    set width [expr {2 * [track_half $net]}]
+    if {$width * $width_mA(metal2) < $mA * $margin} { error "track $net is $width um wide for $mA mA" }
+}
+
 # the two tracks of a split net joined at the channel's ends
 set left 1e9
 set right -1e9
@@ -581,10 +952,61 @@ foreach net $split_nets {
         via2 $x $y1
         via2 $x $y2
         rect metal3 [expr {$x - 0.4}] [expr {$y2 - 0.25}] [expr {$x + 0.4}] [expr {$y1 + 0.25}]
+        lappend stubs [list $net $x [expr {$y2 - 0.25}] [expr {$y1 + 0.25}] 0.4]
         lappend track_span($net@up) $x
         lappend track_span($net@low) $x
     }
     incr k
+}
+
+# Metal5 rails over their drops: VSS over the pair and over the cascodes and sinks, one
+# piece meeting the other at the port; VDD over the bleed row and the followers, joined
+# by a strap across the channel, which also takes the channel's supply tracks.
+foreach item $drops {
+    lassign $item piece net dx dy
+    set rail_net($piece) $net
+    if {![info exists rail($piece)]} { set rail($piece) [list $dx $dy $dx $dy] }
+    lassign $rail($piece) x1 y1 x2 y2
+    set rail($piece) [list [expr {min($x1, $dx)}] [expr {min($y1, $dy)}] [expr {max($x2, $dx)}] [expr {max($y2, $dy)}]]
+}
+foreach piece [array names rail] {
+    lassign $rail($piece) x1 y1 x2 y2
+    set rail($piece) [list [expr {$x1 - 1.5}] [expr {$y1 - 1.5}] [expr {$x2 + 1.5}] [expr {$y2 + 1.5}]]
+}
+lassign $rail(pair) ax1 ay1 ax2 ay2
+lassign $rail(vss) bx1 by1 bx2 by2
+set rail(vss) [list $ax2 $by1 $bx2 $by2]
+set vss_port_y [expr {(max($ay1, $by1) + min($ay2, $by2)) / 2.0}]
+if {max($ay1, $by1) > min($ay2, $by2) - 3.0} { error "the pair's VSS rail and the others' do not meet" }
+
+lassign $rail(vdd_low) fx1 fy1 fx2 fy2
+set strap_x1 [expr {max($fx1, ($fx1 + $fx2) / 2.0 - 4.0)}]
+set strap_x2 [expr {min($fx2, ($fx1 + $fx2) / 2.0 + 4.0)}]
+lassign $rail(vdd) ux1 uy1 ux2 uy2
+set rail(vdd) [list $ux1 $uy1 [expr {max($ux2, $strap_x2)}] $uy2]
+set rail(vdd_strap) [list $strap_x1 $fy2 $strap_x2 $uy1]
+set rail_net(vdd_strap) VDD
+foreach net {VDD@up VDD@low} {
+    set ty [track_y $net]
+    drop VDD [free_x VDD [expr {$strap_x1 + 1.0}] [expr {$strap_x2 - 1.0}] $ty $ty "" $drop_half] $ty m2 vdd_strap
+}
+set ty [track_y VSS@low]
+set tab_x [free_x VSS [expr {$bx1 + 2.0}] [expr {$bx2 - 2.0}] $ty $ty "" $drop_half]
+drop VSS $tab_x $ty m2 vss
+set rail(vss_tab) [list [expr {$tab_x - 1.5}] $by2 [expr {$tab_x + 1.5}] [expr {$ty + 1.5}]]
+set rail_net(vss_tab) VSS
+foreach piece [array names rail] {
+    rect metal5 {*}$rail($piece)
+}
+foreach a [array names rail] {
+    foreach b [array names rail] {
+        if {$rail_net($a) eq $rail_net($b)} continue
+        lassign $rail($a) x1 y1 x2 y2
+        lassign $rail($b) u1 v1 u2 v2
+        if {$x1 < $u2 + 1.6 && $u1 < $x2 + 1.6 && $y1 < $v2 + 1.6 && $v1 < $y2 + 1.6} {
+            error "metal5 rails $a and $b are too close"
+        }
+    }
 }
 
 # tracks over the span of their stubs, ports labelled on them
@@ -594,18 +1016,45 @@ foreach net [array names track_span] {
     set h [track_half $net]
     rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $h}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $h}]
 }
+array set diode_of {IBM MDM IBN MDN IMP MDP ICAS MDC1}
 foreach net $ports {
-    set track [expr {$net in $split_nets ? "$net@low" : $net}]
-    set x0 [lindex [lsort -real $track_span($track)] 0]
-    set y [track_y $track]
+    if {$net eq "VDD"} {
+        lassign $rail(vdd) x1 y1 x2 y2
+        set x0 $drain_x(MDM)
+        set y [expr {($y1 + $y2) / 2.0}]
+        set layer metal5
+    } elseif {$net eq "VSS"} {
+        set x0 $vss_port_x
+        set y $vss_port_y
+        set layer metal5
+    } elseif {$net in $diode_ports} {
+        set x0 $drain_x($diode_of($net))
+        set y [track_y $net]
+        set layer metal2
+    } else {
+        set track [expr {$net in $split_nets ? "$net@low" : $net}]
+        set x0 [lindex [lsort -real $track_span($track)] 0]
+        set y [track_y $track]
+        set layer metal2
+    }
     box [grid [expr {$x0 - 0.2}]]um [grid [expr {$y - 0.15}]]um [grid [expr {$x0 + 0.2}]]um [grid [expr {$y + 0.15}]]um
-    label $net c metal2
+    label $net c $layer
     port make
 }
 
 # write
 file mkdir build/layout
 cd build/layout
+set inc [open tersa_frontend_rgate.inc w]
+puts $inc "* Gate resistance of the preamp's M1 seen from IN, an estimate from the layout script's"
+puts $inc "* own geometry: R_sheet W / (12 L) for each finger contacted at both ends, plus half of one"
+puts $inc "* end's poly contact, mcon and via1, the fingers in parallel, plus the gate bars and stubs."
+puts $inc [format "* poly %.1f ohm/sq and poly contact %s ohm a cut from the kit's Magic tech file (sky130A.tech)" \
+    $poly_ohm_sq [dict get $contact_ohm licon]]
+puts $inc [format "* finger %.1f ohm, contacts %.1f ohm, %d fingers, bars %.3f ohm, stubs %.3f ohm" \
+    [dict get $rgate finger] [dict get $rgate contact] [dict get $rgate fingers] [dict get $rgate bar] [dict get $rgate stub]]
+puts $inc [format ".param rgate_in = %.3f" [dict get $rgate total]]
+close $inc
 select top cell
 writeall force
 gds write tersa_frontend.gds

@@ -160,6 +160,68 @@ test linearity {20 mV/fC at 2 fC against 19 mV/fC at 16 fC} -body {
     near [dict get [figures linearity $cases/linearity_5pct] gain_error_pct] 5.0
 } -result 1
 
+# front-end DC bench: logs written here, in the form ngspice prints
+set dc_work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] tersa_measure_[pid]]
+file delete -force $dc_work
+
+proc dc_case {name lines} {
+    global dc_work
+    set folder [file join $dc_work $name]
+    file mkdir $folder
+    set stream [open [file join $folder frontend_dc.log] w]
+    puts $stream "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+    foreach line $lines {
+        puts $stream $line
+    }
+    close $stream
+    return $folder
+}
+
+proc dc_log {bin extracted schematic offset offset_schematic} {
+    list "trim_bin = $bin" "isup_extracted = $extracted" "isup_schematic = $schematic" \
+        "outm_vref_extracted = $offset" "outm_vref_schematic = $offset_schematic"
+}
+
+test frontend-dc-known {4.30 mA against 4.25 mA is 1.18% high; OUTM 1.5 mV below VREF} -body {
+    set f [figures frontend_dc [dc_case known [dc_log 2.0000000000e+00 4.3000000000e-03 4.2500000000e-03 -1.5000000000e-03 2.0000000000e-05]]]
+    list [dict get $f status] [dict get $f trim_bin] [near [dict get $f isup_extracted_ma] 4.30] \
+        [near [dict get $f isup_schematic_ma] 4.25] [near [dict get $f isup_dev_pct] [expr {100.0 * (4.30 / 4.25 - 1.0)}]] \
+        [near [dict get $f outm_vref_mv] -1.5] [near [dict get $f outm_vref_schematic_mv] 0.02]
+} -result {0 2 1 1 1 1 1}
+
+test frontend-dc-low {a block that draws 2.45 mA against 3.68 mA reads -33% and keeps the sign of its offset} -body {
+    set f [figures frontend_dc [dc_case low [dc_log 2 2.45e-3 3.68e-3 -17.9e-3 0.1e-3]]]
+    list [dict get $f status] [near [dict get $f isup_dev_pct] -33.42 0.001] [near [dict get $f outm_vref_mv] -17.9] \
+        [expr {[dict get $f isup_dev_pct] >= -2 && [dict get $f isup_dev_pct] <= 2}] \
+        [expr {[dict get $f outm_vref_mv] >= -2 && [dict get $f outm_vref_mv] <= 2}]
+} -result {0 1 1 0 0}
+
+test frontend-dc-reversed {a current out of the VDD pin stops the measurement} -body {
+    dict get [figures frontend_dc [dc_case reversed [dc_log 2 -4.3e-3 4.25e-3 0 0]]] status
+} -result 1
+
+test frontend-dc-missing {a log without the schematic's offset stops the measurement} -body {
+    dict get [figures frontend_dc [dc_case missing [lrange [dc_log 2 4.3e-3 4.25e-3 0 0] 0 end-1]]] status
+} -result 1
+
+test frontend-dc-garbled {a word in place of a current stops the measurement} -body {
+    dict get [figures frontend_dc [dc_case garbled [dc_log 2 nan 4.25e-3 0 0]]] status
+} -result 1
+
+test frontend-dc-twice {a value printed twice stops the measurement} -body {
+    dict get [figures frontend_dc [dc_case twice [concat [dc_log 2 4.3e-3 4.25e-3 0 0] {"isup_extracted = 4.1e-3"}]]] status
+} -result 1
+
+test frontend-dc-bin {a bin that is not one of 0 to 4 stops the measurement} -body {
+    dict get [figures frontend_dc [dc_case bin [dc_log 2.5 4.3e-3 4.25e-3 0 0]]] status
+} -result 1
+
+test frontend-dc-no-log {no log at all stops the measurement} -body {
+    dict get [figures frontend_dc [file join $dc_work none]] status
+} -result 1
+
+file delete -force $dc_work
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -2,28 +2,38 @@
 
 TERSA turns the charge of one silicon strip into a differential voltage pulse. A positive charge
 flowing into IN raises V(OUTP) - V(OUTN) by about 20 mV/fC, with the peak 10 ns after the charge
-arrives. The channel runs from one 1.71 to 1.89 V supply between -20 and 85 C and draws about 9 mW
-at typical. These figures, and the DC levels of IN and the outputs in the table below (pulse bench,
-`in_dc_v` and `out_cm_v` at tt), come from the sign-off run of 2026-12-23, with the front end from
-its extracted layout.
+arrives. The channel runs from one 1.71 to 1.89 V supply between -20 and 85 C. Its figures at each
+corner, the DC levels of IN and the outputs among them, are listed under Characteristics.
 
 ## Pins
 
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | one supply, one ground |
-| IN | input | about 0.67 V DC | strip input, DC coupled; positive charge flows into IN |
-| OUTP, OUTN | output | about 1.28 V common mode | differential pulse, each side into 2 pF |
+| IN | input | DC level under Characteristics | strip input, DC coupled; positive charge flows into IN |
+| OUTP, OUTN | output | common mode under Characteristics | differential pulse, each side into 2 pF |
 | BIN[2:0] | static input | CMOS | trim bin 0 to 4 read from the test resistor; 5 to 7 act as 4 |
 | OFS[3:0] | static input | CMOS | offset code, offset binary; code 8 applies no correction |
 | TRP | analog | about 0.5 V at 50 uA | test resistor to VSS, for wafer probe only |
 
 ## Characteristics
 
-Every figure below comes from the channel as the sign-off configuration simulates it, with the
-front end (`tersa_frontend`) from its extracted layout (capacitance only) and the other blocks from
-their schematics with estimated wire loads. Each is given at tt and as the range over the six
-corners of the sign-off. The model's own figures are under Model.
+`make results` (`doc/results.tcl`) writes the tables of this section, of Detector leakage and of
+Model from the last sign-off run, with no figure typed. The channel's rows simulate the front end
+(`tersa_frontend`) from its extracted layout (capacitance only) and the other blocks from their
+schematics with estimated wire loads, and the source column names the netlist behind each figure.
+Each figure is given at tt and as the range over the corners of the sign-off, mismatch seeds and
+detector loads included. The model's own figures are under Model.
+
+The pulse figures are for 4 fC into 20 pF on IN, with the trim that the deck reads from TRP, unless
+the row says bin 2 (untrimmed, offset code 8). The DC level of IN, the output common mode and the idle
+power are the pulse bench's own figures at each corner (`in_dc_v`, `out_cm_v` and `power_mw`).
+
+<!-- characteristics: written by doc/results.tcl from the last signoff run -->
+
+These figures come from `signoff run signoff/tersa.toml` of 2026-12-23 (verdict OPEN), with the front end from
+its extracted layout (capacitance only) and every other block from its schematic with
+estimated wire loads.
 
 | corner | transistors | VDD (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -34,31 +44,63 @@ corners of the sign-off. The model's own figures are under Model.
 | ff_hot | fast | 1.71 | 85 | high |
 | ss_cold_hv_high | slow | 1.89 | -20 | high |
 
-The pulse figures are for 4 fC into 20 pF on IN, with the trim that the deck reads from TRP, unless
-the row says bin 2 (untrimmed, offset code 8).
-
 | characteristic | tt | over the corners | unit | source |
 |---|---|---|---|---|
-| differential peak | 81.49 | 74.10 to 85.74 | mV | extracted front end, pulse run |
-| charge gain | 20.37 | 18.52 to 21.43 | mV/fC | extracted front end, pulse run |
-| peak time from charge arrival | 9.92 | 9.02 to 10.72 | ns | extracted front end, pulse run |
-| largest deviation from baseline from 60 ns after arrival | 0.58 | 0.36 to 0.87 | % of the peak | extracted front end, pulse run |
-| charge gain at bin 2 | 20.37 | 18.45 to 21.36 | mV/fC | extracted front end, pulse run |
-| peak time at bin 2 | 9.92 | 8.02 to 12.12 | ns | extracted front end, pulse run |
-| DC level of IN | 0.670 | 0.622 to 0.716 | V | extracted front end, pulse run |
-| output common mode | 1.282 | 1.142 to 1.380 | V | extracted front end, pulse run |
-| supply power, idle | 9.09 | 7.51 to 10.29 | mW | extracted front end, pulse run |
-| equivalent noise charge at 20 pF, from .noise | 1706 | 1488 to 1937 | e rms | extracted front end, sign-off run |
-| preamp loop phase margin, detector 15 to 25 pF | | 55.2 to 69.7 | deg | extracted front end, sign-off run |
-| output DC offset, trim set at 27 C and 1.8 V and held, 20 mismatch seeds | | 0.01 to 6.16 | mV | extracted front end, sign-off run |
-| gain error at 16 fC against 2 fC | 2.1 | 1.9 to 4.3 | % | extracted front end, sign-off run |
-| time from a 1 us supply ramp until the supply current exceeds 2 mA | | 0.83 to 0.95 | us | extracted front end, sign-off run |
+| differential peak | 82.6 | 78.21 to 86.46 | mV | extracted front end |
+| charge gain | 20.65 | 19.55 to 21.61 | mV/fC | extracted front end |
+| peak time from charge arrival | 10.02 | 9.22 to 10.92 | ns | extracted front end |
+| largest deviation from baseline from 60 ns after arrival | 0.638 | 0.4139 to 0.8996 | % of the peak | extracted front end |
+| charge gain at bin 2 | 20.65 | 19.58 to 21.67 | mV/fC | extracted front end |
+| peak time at bin 2 | 10.02 | 8.22 to 12.22 | ns | extracted front end |
+| DC level of IN | 0.6688 | 0.6211 to 0.7148 | V | extracted front end |
+| output common mode | 1.198 | 1.083 to 1.284 | V | extracted front end |
+| supply power, idle | 10.87 | 8.864 to 12.02 | mW | extracted front end |
+| equivalent noise charge at 20 pF, from .noise | 1531 | 1363 to 1719 | e rms | extracted front end |
+| preamp loop phase margin, detector 15 to 25 pF | 66.1 to 70.9 | 64.01 to 73.2 | deg | extracted front end |
+| output DC offset, trim set at 27 C and 1.8 V and held, 20 mismatch seeds | 0.04984 to 3.774 | 0.00107 to 3.957 | mV | extracted front end |
+| output DC offset at bin 2 and offset code 8, 20 mismatch seeds | 0.158 to 15.49 | 0.06933 to 16.52 | mV | extracted front end |
+| output DC shift per nA of detector leakage at the corner's temperature | 0.3373 | 0.3243 to 0.359 | mV/nA | extracted front end |
+| gain error at 16 fC against 2 fC | 3.34 | 3.042 to 5.035 | % | extracted front end |
+| time from a 1 us supply ramp until the supply current exceeds 2 mA | 0.8747 | 0.8267 to 0.936 | us | extracted front end |
 
-The pulse run is the one that `make datasheet` makes for the curves (see Curves), and its figures
-are the `name = number` lines that it prints for each corner. They equal those of the sign-off run,
-which runs the same deck. The sign-off run is `signoff run signoff/tersa.toml` of 2026-12-23, whose
-rows are listed in "TERSA readout channel", section Results. The rows without a tt value have only
-their range there.
+<!-- end of characteristics -->
+
+## Detector leakage
+
+IN is DC coupled, so the strip's leakage current flows into IN and leaves through R_F, and the output
+moves with it. The offset code is searched at wafer probe, where no detector is bonded, so the shift
+adds to the held offset. A silicon strip's leakage roughly doubles every 7 K. The bench fixture
+carries it as a current into IN whose value is stated at 27 C (the parameter `ileak`, 0 unless set)
+and grows by that law at the corner's temperature. Every row of the specification runs with no
+leakage, and any bench can be given one, for example `signoff sim signoff/tersa.toml noise --corner
+ss_hot --at ileak=0.1n`. At 85 C the leakage is about 310 times its value at 27 C.
+
+The leakage bench (`bench/leakage.spice`) trims the channel as the other decks do and takes two
+operating points, one with no leakage and one with 5 nA flowing at the corner's temperature. It
+prints the shift of V(OUTP) - V(OUTN) per nA (`shift_mv_per_na`, row `leakage_shift`). At each corner
+the offset row leaves 8 mV less the worst held offset of the 20 seeds, and that margin divided by the
+shift is the leakage the corner allows. The table gives it at the corner's temperature and, by the
+7 K law, as the leakage at 27 C that grows to it.
+
+<!-- leakage: written by doc/results.tcl from the last signoff run -->
+
+From `signoff run signoff/tersa.toml` of 2026-12-23 (verdict OPEN), with the front end from
+its extracted layout (capacitance only) and every other block from its schematic with
+estimated wire loads.
+
+| corner | temperature (C) | worst held offset (mV) | shift (mV/nA) | leakage at the corner | the same leakage at 27 C |
+|---|---|---|---|---|---|
+| tt | 27 | 3.774 | 0.3373 | 12.5 nA | 12.5 nA |
+| ss_hot | 85 | 3.816 | 0.359 | 11.7 nA | 37.3 pA |
+| ff_cold | -20 | 3.668 | 0.3243 | 13.4 nA | 1.4 uA |
+| ss_cold | -20 | 3.888 | 0.3343 | 12.3 nA | 1.29 uA |
+| ff_hot | 85 | 3.546 | 0.3451 | 12.9 nA | 41.4 pA |
+| ss_cold_hv_high | -20 | 3.957 | 0.3256 | 12.4 nA | 1.3 uA |
+
+A detector that leaks at most 37.3 pA at 27 C keeps the offset within 8 mV at every corner. The
+tightest corner is ss_hot, where that leakage has grown to 11.7 nA at 85 C.
+
+<!-- end of leakage -->
 
 ## Trim at wafer probe
 
@@ -131,16 +173,24 @@ also writes its points to `bins.tsv` in its folder.
 
 The Verilog-A model (`model/tersa_channel.va`) takes its parameters at each corner from block benches
 on transistors with the front end extracted, and is compared with the channel's own 4 fC pulse.
-These figures come from the model rows of the sign-off run of 2026-12-23.
 
-| corner | bin | model peak (mV) | transistors (mV) | error (%) | error at bin 2 (%) | model peak time (ns) |
+<!-- model: written by doc/results.tcl from the last signoff run -->
+
+From `signoff run signoff/tersa.toml` of 2026-12-23 (verdict OPEN), with the front end from
+its extracted layout (capacitance only) and every other block from its schematic with
+estimated wire loads. The model's figures come from the model, with its
+parameters from block benches on transistors.
+
+| corner | model gain (mV/fC) | transistors (mV/fC) | model peak time (ns) | transistors (ns) | peak error (%) | peak error at bin 2 (%) |
 |---|---|---|---|---|---|---|
-| tt | 2 | 82.39 | 81.49 | 1.11 | 1.11 | 10.02 |
-| ss_hot | 4 | 81.45 | 81.54 | 0.11 | 0.42 | 10.72 |
-| ff_cold | 0 | 82.26 | 80.14 | 2.65 | 2.07 | 9.22 |
-| ss_cold | 0 | 82.64 | 80.57 | 2.57 | 1.92 | 9.42 |
-| ff_hot | 4 | 74.08 | 74.10 | 0.03 | 0.58 | 10.72 |
-| ss_cold_hv_high | 4 | 85.37 | 85.74 | 0.43 | 0.30 | 9.92 |
+| tt | 21.2 | 20.65 | 10.22 | 10.02 | 2.655 | 2.655 |
+| ss_hot | 21.62 | 21.28 | 10.92 | 10.82 | 1.63 | 2.162 |
+| ff_cold | 20.55 | 19.78 | 9.42 | 9.22 | 3.89 | 3.323 |
+| ss_cold | 20.87 | 20.08 | 9.62 | 9.42 | 3.946 | 2.801 |
+| ff_hot | 19.81 | 19.55 | 10.92 | 10.92 | 1.337 | 1.924 |
+| ss_cold_hv_high | 21.68 | 21.61 | 10.22 | 10.12 | 0.2912 | 1.633 |
+
+<!-- end of model -->
 
 The linearity sweep and the pile-up record run on the model through `make records` (outside CI),
 with the card that the model bench writes at the corner. In the sweep of 2026-12-23 the model's gain
@@ -168,8 +218,9 @@ its schematic.
 The 4 fC pulse into 20 pF, trimmed, at each of the six corners, as V(OUTP) - V(OUTN) against the
 time from charge arrival (t0 = 100 ns in the deck). The run is
 `signoff sim signoff/tersa.toml pulse --corner tt,ss_hot,ff_cold,ss_cold,ff_hot,ss_cold_hv_high -j 2 --out build/datasheet/pulse`
-(`make curve-pulse`), and the curves are the `pulse_trim.txt` tables in its corner folders. The
-figures it printed are the pulse rows under Characteristics.
+(`make curve-pulse`), and the curves are the `pulse_trim.txt` tables in its corner folders. It runs
+the sign-off's own pulse deck, so on the same design it prints the pulse figures under
+Characteristics.
 
 ![Gain and peak time against the TRP reading](bins.png)
 

@@ -371,3 +371,76 @@ model bench's run at the corner. Run that way, ngspice found no start-up file, a
 kit's parameter check stopped the operating point on a negative Pclm of the gm core's start-up
 device, so every deck failed. The records script now writes its own start-up file (HSPICE
 compatibility, one thread, no model checks) and points ngspice at it.
+
+## Current source on node C in triode with the lvt bleed's gate
+
+The quieter bleed (pfet_01v8_lvt, L = 2 um, gm/Id near 4) first shared its gate with the current
+source XMP on node C, as an lvt device of L = 0.5 um and then of L = 4 um. Its gate then sits about
+0.5 V above a pfet_01v8's, so XMP saw 0.37 V across it at ss_cold with a saturation voltage of 0.39
+V, and at ff, 85 C with low passives 0.54 V against 0.59 V. A0 fell with the supply and the gain at
+ss_cold moved from 17.2 to 21.7 mV/fC between 1.71 and 1.89 V, and to 15.4 mV/fC at ff, 85 C, 1.71 V
+with low passives. Dropping XMP and carrying the cascode's current in R_C alone left the same
+dependence (15.7 against 17.7 mV/fC). XMP is back to a pfet_01v8 of L = 1 um on a diode of its own
+(XMDP), fed from the gm core by a second line (IMP) and filtered by 100 kOhm and 2 pF. These figures
+come from scratch runs of the schematic with an estimate of the drawn block's wiring (200 fF on node
+C, 1.4 pF on IN, 260 fF on D1).
+
+## Shaper gain drifting with temperature
+
+With the preamp's supply dependence gone, the gain still spanned 17.3 to 21.3 mV/fC over the corners
+and the kit's resistor ends, because the shaper's pulse gain (its peak over the OUTM peak) fell 6%
+from tt to ff at 85 C and rose 6% at ss at -20 C. The pair runs near gm/Id = 15, while its tails came
+from the main beta multiplier, whose law holds gm R for its own devices at L = 1 um in strong
+inversion. The tails and the bleed sinks now take their gates from the gm core (VBS and VBNS), whose
+slice runs at a similar inversion level, and the shaper's pulse gain holds within 2% over the same
+points. Raising only the tails' current took the pair's drains up until it left saturation at ff and
+85 C (pulse gain 5% low there), so the sinks were raised with the tails and the current in R_L kept.
+Same scratch runs as above.
+
+## gm core current with the supply
+
+XMG2's drain sat on the core's PMOS diode, about 1.33 V below VDD at ss_cold, and its DIBL moved the
+core's current 2.7% between 1.71 and 1.89 V. The core's mirror is now pfet_01v8_lvt at L = 4 um,
+which leaves room for a cascode (XMGC) on XMG2, and the core's current moves 0.6%. The channel's gain
+still rises about 7% over that supply range at ss_cold, through the output conductance on node C.
+Same scratch runs as above.
+
+## Wiring estimate of the drawn front end
+
+The scratch estimate of the drawn block's wiring, set so that the old schematic matched its
+extracted pole and gain, read the old block's phase margin at 15 pF 4 to 5 degrees below its
+extracted figure. The design was sized against the old block's figures in the same estimate, with
+that offset. On the new extracted netlist the margin came out 4.5 degrees above the estimate, and only
+the shaper's bias was set again there, to centre the gain.
+
+## Pulse and noise of the channel with the front end's wire resistance
+
+The redrawn front end holds its DC operating point with wire resistance (supply current within 0.84%
+of the schematic's and OUTM - VREF within 0.16 mV at tt, ss_hot and ff_cold). The channel's pulse and
+noise at tt with that extraction, run by hand from the decks of `signoff sim` with `parasitics = "rc"`
+on tersa_frontend, gave 20.10 mV/fC, 10.82 ns and 1695 e against 20.65 mV/fC, 10.02 ns and 1531 e with
+capacitance only. The slower pulse and the added noise point at resistance in series with a signal
+node (IN through M1's gate bars and stubs, D1 along the pair's drain bars, or node C) that the
+capacitance-only netlist does not carry. It is not mended, and the item stands open.
+
+## ENC split by device
+
+Split of the output noise power by device, from `.noise` of the channel with the front end extracted
+(capacitance only) and the gate-resistance estimate in series with IN (scratch runs of the noise deck
+with a per-device summary, 2026-12-23). ENC 1531 e at tt and 1719 e at ff_hot, the worst corner
+(1714 e at ss_hot).
+
+| device | tt | ff_hot |
+|---|---|---|
+| M1 of the preamp | 77.9% (flicker 13.3%) | 78.5% (flicker 10.9%) |
+| bleed of the preamp | 7.3% | 7.7% |
+| R_F of the preamp | 3.6% | 3.2% |
+| gate resistance estimate (2.48 Ohm) | 2.9% | 2.5% |
+| cascode of the preamp | 2.0% | 2.4% |
+| XMP of the preamp | 1.8% | 2.0% |
+| slice of the gm core | 1.0% | 0.6% |
+| everything else | 3.5% | 3.1% |
+
+The bleed's share fell from 15% to about 7.5% with the lvt bleed at L = 2 um, and M1's from 76% with
+the wider device, while the total fell from 1706 e to 1531 e at tt and from 1937 e to 1719 e at
+ff_hot, against the same extraction of the older drawing.
