@@ -188,8 +188,10 @@ gnuplot, which `make datasheet` installs from Debian's gnuplot-nox where it is m
 SIGNOFF PASS is signed off; until every row is met the run ends SIGNOFF OPEN, with the open items
 printed from `signoff/pending`.
 
-`.ci/run` took 13 min 54 s on a clean clone on 8 cores (2026-12-23), 832 s of it in `make test`, most
-of that in `signoff run signoff/tersa.toml`.
+`.ci/run` took about 44 min on a clean clone on 8 cores (2026-12-23), 2560 s of it in `make test`: about
+35 min in `signoff run signoff/tersa.toml` and 9 min in `signoff run signoff/tersa_frontend.toml`,
+whose benches run on the front end extracted with wire resistance. That is over the 30 minutes that CI
+aims at.
 
 ## Layout of the repository
 
