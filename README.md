@@ -115,7 +115,7 @@ detector loads of the row.
 | Supply power, idle | at most 14 | 10.87 | mW | tt | 10.87 | 10.87 | met, front end extracted |
 | Reference preamp loop phase margin, trim applied | at least 50 | 89.29 | deg | ss_cold | 89.29 | 89.49 | met, front end extracted |
 | Time from the start of a 1 us supply ramp until the supply current exceeds 2 mA | at most 5 | 0.936 | us | ss_cold | 0.8267 | 0.936 | met, front end extracted |
-| Verilog-A model against transistors, peak at 4 fC | at most 5 | 3.946 | % | ss_cold | 0.2912 | 3.946 | met, front end extracted |
+| Verilog-A model against transistors, peak at 4 fC | at most 5 | 3.946 | % | ss_cold | 0.291 | 3.946 | met, front end extracted |
 | Decoder self-checking bench, all inputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Decoder power-up test in Icarus, outputs still unknown | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the decoder's stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -155,7 +155,7 @@ detector loads of the row.
 | Differential charge gain at 4 fC, after trim, res_high_po at the kit's low and high sheet values | at least 18.08, at most 21.92 | 18.58 | mV/fC | ff_hot res_factor=1 | 18.58 | 20.59 | met, front end extracted |
 | Model's differential charge gain at 4 fC, parameters from the corner's block benches | at least 17.6, at most 22.4 | 21.68 | mV/fC | ss_cold_hv_high | 19.81 | 21.68 | met, front end extracted |
 | Model's peaking time from charge arrival at 4 fC | at least 8, at most 12 | 10.92 | ns | ss_hot | 9.42 | 10.92 | met, front end extracted |
-| Verilog-A model against transistors, peak at 4 fC, bin 2 and offset code 8 | at most 5 | 3.323 | % | ff_cold | 1.633 | 3.323 | met, front end extracted |
+| Verilog-A model against transistors, peak at 4 fC, bin 2 and offset code 8 | at most 5 | 3.322 | % | ff_cold | 1.633 | 3.322 | met, front end extracted |
 
 <!-- end of results -->
 
@@ -189,7 +189,7 @@ SIGNOFF PASS is signed off; until every row is met the run ends SIGNOFF OPEN, wi
 printed from `signoff/pending`.
 
 `.ci/run` took about 44 min on a clean clone on 8 cores (2026-12-23), 2560 s of it in `make test`: about
-35 min in `signoff run signoff/tersa.toml` and 9 min in `signoff run signoff/tersa_frontend.toml`,
+35 min in `signoff run signoff/tersa.toml` and 7 min in `signoff run signoff/tersa_frontend.toml`,
 whose benches run on the front end extracted with wire resistance. That is over the 30 minutes that CI
 aims at.
 
