@@ -4,7 +4,7 @@
 
 * input device and cascode
 XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=520 l=0.5 nf=26 ad=75.4 as=81.2 pd=527.54 ps=568.12 $ quarter of the preamp's M1, same fingers
-XM2 C VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ quarter of the preamp's, on the same VMP diode
+XM2 C VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ quarter
 
 * bleed and load of node C
 XMB D1 VBM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=168 l=2 nf=12 ad=24.36 as=28.42 pd=171.48 ps=201.24 $ 12x the VBM diode, a quarter of the preamp's bleed row

@@ -9,7 +9,8 @@ cold at the top of the supply, and the skewed sf and fs corners. The corners are
 extracted layout (capacitance only) and the other blocks from their schematics with estimated wire
 loads. They were run before the output followers were made twice as wide and before the transient
 tolerance went to 1e-4 (see "Linearity at ss_cold against the stretch row" in the design failures),
-and have not been run again since. At the six sign-off corners that change moved the gain by -0.7%
+and have not been run again since, nor after the front end was redrawn for its currents and the
+shaper's bias moved to the gm core, so they describe the earlier design. At the six sign-off corners that change moved the gain by -0.7%
 to +0.7% and the peak time by up to 0.2 ns (sign-off runs of 2026-12-23 before and after it).
 
 | crossing | process | supply | temperature | passives |

@@ -159,15 +159,13 @@ corner moves the poly width.
 | ss_cold | -15.4% | 277.0 | 0 | 20.14 | 9.32 | 20.38 | 8.22 |
 | ss_cold | +12.4% | 370.0 | 4 | 20.23 | 9.52 | 20.22 | 10.52 |
 
-At typical the trimmed gain stays within 20.16 to 20.40 mV/fC and the peak within 9.62 to 10.32 ns
-at every point, while at bin 2 the peak would run from 8.62 to 11.22 ns. Inside a bin the peak time
-rises by about 0.5 ns as the resistance rises, and each edge takes it back. At ff_hot the low sheet
-value gives the least gain of the channel, 17.95 mV/fC in bin 0, against 17.6. Peak times are read on
-the transient's 0.1 ns grid.
-
-The figures come from the bins rows of the sign-off run of 2026-12-23, with the front end from its
-extracted layout. The bins run of `make datasheet` (see Curves) printed the same figures. Each run
-also writes its points to `bins.tsv` in its folder.
+The table above and the curve below come from the bins run of `make datasheet` on 2026-12-23, made
+on the channel before the front end was redrawn for its currents (1600 um M1, L = 1 um bleeds), and
+have not been run again. In the CI sign-off run of 2026-12-23 on the present design (front end
+extracted, capacitance only), the bins rows give at typical a trimmed gain of 20.10 to 20.86 mV/fC
+and a peak of 9.82 to 10.42 ns over every edge point, and at the kit's low and high sheet values
+18.58 to 19.55 mV/fC at ff_hot and 20.08 to 20.59 mV/fC at ss_cold, against the project's 18.08 to
+21.92. Peak times are read on the transient's 0.1 ns grid.
 
 ## Model
 
@@ -209,6 +207,9 @@ the next hit before their own peak, are read tens of percent high (up to 222%).
 ## Curves
 
 `make datasheet` reruns the benches below and redraws each curve from the tables of its own run.
+The curves below, and the model's linearity and pile-up records above, were drawn on 2026-12-23
+before the front end was redrawn for its currents and the shaper's bias was moved to the gm core, and
+have not been redrawn since. Only the layout picture shows the present design.
 The curves are drawn by `doc/plots.tcl` with gnuplot, and the runs are kept in `build/datasheet`.
 As in the sign-off, the front end is simulated from its extracted layout and every other block from
 its schematic.
