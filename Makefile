@@ -1,6 +1,7 @@
 # TERSA readout channel
 CONFIG := signoff/tersa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RC_CONFIG := signoff/tersa_rc.toml
 CORNER ?= tt
 BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity leakage offset logic bins
 # each curve is a figure:: procedure in doc/plots.tcl and a rule below
@@ -8,15 +9,25 @@ CURVES := curve-pulse curve-bins curve-model
 RECORDS := build/records
 export TMPDIR ?= /tmp
 
-.PHONY: all signoff test check-trim check-measure cases results trimdec flow model records logic layout picture crossings datasheet gnuplot $(CURVES) $(BENCHES) clean
+.PHONY: all signoff agreement test check-trim check-measure cases results trimdec flow model records logic layout picture crossings split datasheet gnuplot $(CURVES) $(BENCHES) clean
 
 # sign-off of the whole channel at every corner
 all: signoff
 
+# The wire-resistance configuration runs beside the others, so that its long single-thread
+# runs overlap their short ones; its log is printed when it ends.
 signoff: trimdec layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build
+	signoff run $(RC_CONFIG) > build/tersa_rc.log 2>&1 & rc=$$!; status=0; \
+	for config in $(filter-out $(RC_CONFIG),$(CONFIGS)); do signoff run $$config || status=1; done; \
+	wait $$rc || status=1; cat build/tersa_rc.log; exit $$status
 
-test: check-trim check-measure signoff
+# pulse and noise with and without the front end's wire resistance, from the reports of one run
+agreement:
+	tclsh bench/agreement.tcl build/signoff/tersa/report.json build/signoff/tersa_rc/report.json \
+		signoff/pending build/layout/tersa_frontend.mag
+
+test: check-trim check-measure signoff agreement
 
 # trim procedure, bench measurements and datasheet plots
 check-trim:
@@ -28,6 +39,9 @@ check-measure:
 	tclsh tests/plots.test
 	tclsh tests/model.test
 	tclsh tests/results.test
+	tclsh tests/agreement.test
+	tclsh tests/noise_split.test
+	tclsh tests/wire_resistance.test
 
 cases:
 	tclsh tests/cases/make_cases.tcl
@@ -110,6 +124,17 @@ curve-bins: trimdec layout gnuplot
 	signoff sim $(CONFIG) bins -j 1 --out $(DATASHEET_RUNS)/bins
 	$(PLOT) bins doc/bins.png $(addprefix $(DATASHEET_RUNS)/bins/spec/bins/,\
 		tt_edge_guard_pct_0.5/bins.tsv ff_hot_res_factor_1/bins.tsv ss_cold_res_factor_1/bins.tsv)
+
+# Output noise power at tt split by net and by device, on the front end extracted with and
+# without its wire resistance, for doc/layout.md
+SPLIT := build/split
+split: trimdec layout
+	rm -rf $(SPLIT)
+	signoff sim $(RC_CONFIG) noise --corner tt --at split=1 -j 1 --out $(SPLIT)/rc
+	signoff sim $(CONFIG) noise --corner tt --at split=1 -j 1 --out $(SPLIT)/c
+	for kind in rc c; do \
+		tclsh bench/noise_split.tcl $(SPLIT)/$$kind/spec/noise/tt/noise_split.raw \
+			$(SPLIT)/$$kind/spec/noise/tt/cells.spice | tee $(SPLIT)/$$kind.md || exit 1; done
 
 # one bench at one corner, while designing: make pulse CORNER=ss_hot, make loop AT=cdet=1.5p
 $(BENCHES): trimdec layout

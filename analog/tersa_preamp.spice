@@ -31,7 +31,7 @@ XCFC2 VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
 XCFC3 VCASF VSS sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
 
 * input device and cascode
-XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=2080 l=0.5 nf=104 ad=301.6 as=307.4 pd=2110.16 ps=2150.74 $ about 55 mS at 3.1 mA, L for flicker
+XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=2080 l=0.5 nf=208 ad=301.6 as=304.5 pd=2140.32 ps=2160.9 $ about 55 mS at 3.1 mA, L for flicker, 10 um fingers for the gate poly
 XM2 C VCASF D1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ long, its output conductance would load node C
 
 * The bleed feeds the cascode's source, not node C. Hung on node C, its drain-gate
@@ -57,7 +57,7 @@ XRC VDD C VSS sky130_fd_pr__res_high_po w=1.41 l=24 $ R_C 5.8k
 * extracted netlist, for a trimmed pole of 58 to 63 MHz at every corner. The switches
 * hang below the caps, so an open one leaves its drain junction in series with the
 * cap, not on node C.
-XCC C VSS sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ 79 fF, fixed part
+XCC C VSS sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ 56 fF, fixed part
 XCB0 C CB0 sky130_fd_pr__cap_mim_m3_1 w=5.29 l=5.29 $ 60 fF
 XCB1 C CB1 sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12 $ 37 fF
 XCB2 C CB2 sky130_fd_pr__cap_mim_m3_1 w=3.94 l=3.94 $ 34 fF

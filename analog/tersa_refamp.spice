@@ -3,7 +3,7 @@
 .subckt tersa_refamp VDD VSS OUTR VREF RFBO RFBI T0 T1 T2 T3 TB0 TB1 TB2 TB3 VBN VBM VMP VCAS
 
 * input device and cascode
-XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=520 l=0.5 nf=26 ad=75.4 as=81.2 pd=527.54 ps=568.12 $ quarter of the preamp's M1, same fingers
+XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=520 l=0.5 nf=52 ad=75.4 as=78.3 pd=535.08 ps=555.66 $ quarter of the preamp's M1, same fingers
 XM2 C VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ quarter
 
 * bleed and load of node C

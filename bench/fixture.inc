@@ -31,6 +31,3 @@ itrp 0 trp 0
 * output loads
 cloadp outp 0 2p
 cloadn outn 0 2p
-
-* corner temperature, read before the probe step
-btsense tsense 0 v = temper

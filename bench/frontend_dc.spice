@@ -24,7 +24,6 @@ itrp 0 trp 0
 vbin0 bin0 0 0
 vbin1 bin1 0 0
 vbin2 bin2 0 0
-btsense tsense 0 v = temper
 bt0 t0d 0 v = (v(bin0) + 2 * v(bin1) + 4 * v(bin2) > 0.5 * v(vdd)) ? v(vdd) : 0
 bt1 t1d 0 v = (v(bin0) + 2 * v(bin1) + 4 * v(bin2) > 1.5 * v(vdd)) ? v(vdd) : 0
 bt2 t2d 0 v = (v(bin0) + 2 * v(bin1) + 4 * v(bin2) > 2.5 * v(vdd)) ? v(vdd) : 0

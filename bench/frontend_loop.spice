@@ -17,7 +17,6 @@ itrp 0 trp 0
 vbin0 bin0 0 0
 vbin1 bin1 0 0
 vbin2 bin2 0 0
-btsense tsense 0 v = temper
 
 * decoder, as its RTL: T[i] is high while the bin exceeds i, so bins 5 to 7 act as 4
 * These sources stand in for the decoder's netlist because its kit cells are not in the

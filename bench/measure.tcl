@@ -100,6 +100,43 @@ proc measure::maximum {time y from to} {
     return $best
 }
 
+# Vertex of the parabola through the largest sample of y inside [from, to] and its two
+# neighbours, as {value time}.
+proc measure::vertex {time y from to} {
+    set first {}
+    set last {}
+    set best {}
+    set count [llength $time]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [lindex $time $i]
+        if {$t < $from || $t > $to} continue
+        if {$first eq {}} {
+            set first $i
+        }
+        set last $i
+        if {$best eq {} || [lindex $y $i] > [lindex $y $best]} {
+            set best $i
+        }
+    }
+    if {$best eq {} || [lindex $time end] < $to} {
+        fail "the window [format %.4g $from] to [format %.4g $to] s is not inside the run"
+    }
+    if {$best == $first || $best == $last} {
+        fail "the largest value of [format %.4g $from] to [format %.4g $to] s lies on the window's edge at [format %.4g [lindex $time $best]] s, so it has no vertex"
+    }
+
+    lassign [lrange $time [expr {$best - 1}] [expr {$best + 1}]] t1 t2 t3
+    lassign [lrange $y [expr {$best - 1}] [expr {$best + 1}]] y1 y2 y3
+    if {$t2 <= $t1 || $t3 <= $t2} {
+        fail "time does not increase at [format %.4g $t2] s"
+    }
+    set rise [expr {($y2 - $y1) / ($t2 - $t1)}]
+    set bend [expr {(($y3 - $y2) / ($t3 - $t2) - $rise) / ($t3 - $t1)}]
+    set at [expr {0.5 * ($t1 + $t2) - $rise / (2.0 * $bend)}]
+    set top [expr {$y1 + $rise * ($at - $t1) + $bend * ($at - $t1) * ($at - $t2)}]
+    return [list $top $at]
+}
+
 proc measure::largest_deviation {time y base from to} {
     set shifted {}
     foreach value $y {
@@ -116,19 +153,60 @@ proc measure::say {name value {digits 4}} {
     }
 }
 
-# One charge pulse at t0: its peak over the baseline, the peak's time, and the tail.
+# One charge pulse at start: its peak over the baseline and the peak's time, and the tail if the
+# run goes on for 500 ns after the start.
 proc measure::pulse_figures {table start} {
     set time [column $table time]
     set out [column $table outd]
     set base [mean $time $out [expr {$start - 50e-9}] $start]
-    lassign [maximum $time $out $start [expr {$start + 500e-9}]] top at
+    set end [expr {$start + 500e-9}]
+    set stop [lindex $time end]
+    lassign [vertex $time $out $start [expr {min($end, $stop)}]] top at
     set peak [expr {$top - $base}]
+    set figures [dict create peak $peak tpeak [expr {$at - $start}] base $base]
+    if {$stop < $end} {
+        return $figures
+    }
+
     set tail nan
     if {$peak > 0} {
-        set far [largest_deviation $time $out $base [expr {$start + 60e-9}] [expr {$start + 500e-9}]]
+        set far [largest_deviation $time $out $base [expr {$start + 60e-9}] $end]
         set tail [expr {100.0 * $far / $peak}]
     }
-    return [dict create peak $peak tpeak [expr {$at - $start}] tail $tail base $base]
+    dict set figures tail $tail
+    return $figures
+}
+
+# The trimmed run's figures as a dict in the rows' units; the tail only if the run is long enough.
+proc measure::trimmed_figures {table} {
+    variable t0
+    set charge_fc 4.0
+    set shape [pulse_figures $table $t0]
+    set peak_mv [expr {1e3 * [dict get $shape peak]}]
+    set figures [dict create \
+        peak_mv $peak_mv \
+        gain_mv_fc [expr {$peak_mv / $charge_fc}] \
+        tpeak_ns [expr {1e9 * [dict get $shape tpeak]}]]
+    if {[dict exists $shape tail]} {
+        dict set figures tail_pct [dict get $shape tail]
+    }
+
+    # stage peaks: OUTM falls for positive charge
+    set time [column $table time]
+    set falling {}
+    foreach value [column $table outm] {
+        lappend falling [expr {-$value}]
+    }
+    set preamp [pulse_figures [dict create time $time outd $falling] $t0]
+    set shaper [pulse_figures [dict create time $time outd [column $table shd]] $t0]
+    dict set figures outm_peak_mv [expr {1e3 * [dict get $preamp peak]}]
+    dict set figures shaper_peak_mv [expr {1e3 * [dict get $shaper peak]}]
+    dict set figures follower_gain [expr {[dict get $shape peak] / [dict get $shaper peak]}]
+
+    set supply [mean $time [column $table vsup] [expr {$t0 - 50e-9}] $t0]
+    set current [mean $time [column $table isup] [expr {$t0 - 50e-9}] $t0]
+    dict set figures power_mw [expr {1e3 * $supply * $current}]
+    return $figures
 }
 
 # The pulse bench's figures, trimmed and at bin 2, as a dict in the rows' units.
@@ -137,33 +215,22 @@ proc measure::pulse_run {folder} {
     set charge_fc 4.0
     set trimmed [read_table [file join $folder pulse_trim.txt]]
     set plain [read_table [file join $folder pulse_bin2.txt]]
-    set shape [pulse_figures $trimmed $t0]
-    set plain_shape [pulse_figures $plain $t0]
-    set peak_mv [expr {1e3 * [dict get $shape peak]}]
-    set figures [dict create \
-        peak_mv $peak_mv \
-        gain_mv_fc [expr {$peak_mv / $charge_fc}] \
-        tpeak_ns [expr {1e9 * [dict get $shape tpeak]}] \
-        tail_pct [dict get $shape tail] \
-        gain_untrimmed_mv_fc [expr {1e3 * [dict get $plain_shape peak] / $charge_fc}] \
-        tpeak_untrimmed_ns [expr {1e9 * [dict get $plain_shape tpeak]}]]
-
-    # stage peaks: OUTM falls for positive charge
-    set time [column $trimmed time]
-    set falling {}
-    foreach value [column $trimmed outm] {
-        lappend falling [expr {-$value}]
+    set own [trimmed_figures $trimmed]
+    if {![dict exists $own tail_pct]} {
+        fail "$folder/pulse_trim.txt stops before [format %.4g [expr {$t0 + 500e-9}]] s, so it gives no tail"
     }
-    set preamp [pulse_figures [dict create time $time outd $falling] $t0]
-    set shaper [pulse_figures [dict create time $time outd [column $trimmed shd]] $t0]
-    dict set figures outm_peak_mv [expr {1e3 * [dict get $preamp peak]}]
-    dict set figures shaper_peak_mv [expr {1e3 * [dict get $shaper peak]}]
-    dict set figures follower_gain [expr {[dict get $shape peak] / [dict get $shaper peak]}]
+    set plain_shape [pulse_figures $plain $t0]
+    set figures [dict create]
+    foreach name {peak_mv gain_mv_fc tpeak_ns tail_pct} {
+        dict set figures $name [dict get $own $name]
+    }
+    dict set figures gain_untrimmed_mv_fc [expr {1e3 * [dict get $plain_shape peak] / $charge_fc}]
+    dict set figures tpeak_untrimmed_ns [expr {1e9 * [dict get $plain_shape tpeak]}]
+    foreach name {outm_peak_mv shaper_peak_mv follower_gain power_mw} {
+        dict set figures $name [dict get $own $name]
+    }
 
-    set supply [mean $time [column $trimmed vsup] [expr {$t0 - 50e-9}] $t0]
-    set current [mean $time [column $trimmed isup] [expr {$t0 - 50e-9}] $t0]
-    dict set figures power_mw [expr {1e3 * $supply * $current}]
-
+    set time [column $trimmed time]
     set vref [column $trimmed vref]
     set rest [mean $time $vref [expr {$t0 - 50e-9}] $t0]
     dict set figures vref_bump_mv [expr {1e3 * [largest_deviation $time $vref $rest $t0 [expr {$t0 + 500e-9}]]}]
@@ -174,6 +241,50 @@ proc measure::pulse {folder} {
     dict for {name value} [pulse_run $folder] {
         say $name $value
     }
+}
+
+# The trimmed run alone, which may stop short of the tail's window.
+proc measure::pulse_trimmed {folder} {
+    dict for {name value} [trimmed_figures [read_table [file join $folder pulse_trim.txt]]] {
+        say $name $value
+    }
+}
+
+# Magnitude at one frequency, interpolated in log-log between the sweep's points.
+proc measure::loglog {frequency magnitude at} {
+    if {$at < [lindex $frequency 0] || $at > [lindex $frequency end]} {
+        fail "[format %.4g $at] Hz is outside the sweep, [format %.4g [lindex $frequency 0]] to [format %.4g [lindex $frequency end]] Hz"
+    }
+    for {set i 1} {$i < [llength $frequency]} {incr i} {
+        set f1 [lindex $frequency [expr {$i - 1}]]
+        set f2 [lindex $frequency $i]
+        if {$at <= $f2} {
+            set m1 [lindex $magnitude [expr {$i - 1}]]
+            set m2 [lindex $magnitude $i]
+            set share [expr {log($at / $f1) / log($f2 / $f1)}]
+            return [expr {exp(log($m1) + $share * (log($m2) - log($m1)))}]
+        }
+    }
+}
+
+# |H(100 MHz)| / |H(10 MHz)| from the output and input-referred noise densities, whose ratio is
+# the gain from the noise input to the output.
+proc measure::transfer_shape {path} {
+    set table [read_table $path]
+    set frequency [column $table frequency]
+    set magnitude {}
+    set last 0.0
+    foreach f $frequency output [column $table onoise_spectrum] input [column $table inoise_spectrum] {
+        if {$f <= $last} {
+            fail "$path: frequency [format %.4g $f] Hz does not rise"
+        }
+        if {$output <= 0 || $input <= 0} {
+            fail "$path: a noise density at [format %.4g $f] Hz is not positive"
+        }
+        lappend magnitude [expr {$output / $input}]
+        set last $f
+    }
+    return [expr {[loglog $frequency $magnitude 100e6] / [loglog $frequency $magnitude 10e6]}]
 }
 
 # ENC: integrated output noise over the peak that one electron gives.
@@ -192,13 +303,15 @@ proc measure::noise {folder} {
         fail "$log has no line 'onoise_v = number'"
     }
     set shape [pulse_figures [read_table [file join $folder noise_pulse.txt]] $t0]
+    set transfer [transfer_shape [file join $folder noise_transfer.txt]]
     set peak [dict get $shape peak]
     if {$peak <= 0} {
         say enc_e nan
-        return
+    } else {
+        say enc_e [expr {$rms / ($peak * $qe / $charge)}]
+        say noise_uv [expr {1e6 * $rms}]
     }
-    say enc_e [expr {$rms / ($peak * $qe / $charge)}]
-    say noise_uv [expr {1e6 * $rms}]
+    say transfer_shape $transfer
 }
 
 # Phase in degrees, unwrapped from the first point.
@@ -422,8 +535,8 @@ proc measure::frontend_dc {folder} {
 
 if {[info script] eq $argv0} {
     lassign $argv mode folder
-    if {$mode ni {pulse noise loop ofsdac_loop bias_loop startup linearity frontend_dc} || $folder eq {}} {
-        measure::fail "usage: measure.tcl pulse|noise|loop|ofsdac_loop|bias_loop|startup|linearity|frontend_dc DIR"
+    if {$mode ni {pulse pulse_trimmed noise loop ofsdac_loop bias_loop startup linearity frontend_dc} || $folder eq {}} {
+        measure::fail "usage: measure.tcl pulse|pulse_trimmed|noise|loop|ofsdac_loop|bias_loop|startup|linearity|frontend_dc DIR"
     }
     measure::$mode $folder
 }

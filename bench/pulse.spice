@@ -2,6 +2,12 @@
 .include ../analog/tersa_channel.spice
 .param cdet=20p qin=4f t0=100n
 .include fixture.inc
+.include peak_step.inc
+
+* Runs on the front end extracted with its wire resistance set wires = 1, and keep only the
+* trimmed transient, stopped once the peak is read.
+.param wires=0
+.csparam wires={wires}
 
 vdd vdd 0 {vdd}
 
@@ -18,19 +24,25 @@ set wr_vecnames
 * headroom of node C and of the shaper's tail sources
 * Node C is named as in the extracted front end (xpre_c), because signoff renames only the nets
 * of cells that the deck itself instantiates; a run with --schematic needs xpre.c here.
-op
-let headroom_c_v = v(vdd) - v(xdut.xch.xfe.xpre_c)
-let tail_p = v(vdd) - v(xdut.xch.xsh.sp)
-let tail_n = v(vdd) - v(xdut.xch.xsh.sn)
-let headroom_tail_v = (tail_p + tail_n - abs(tail_p - tail_n)) / 2
-print headroom_c_v headroom_tail_v
+if wires = 0
+  op
+  let headroom_c_v = v(vdd) - v(xdut.xch.xfe.xpre_c)
+  let tail_p = v(vdd) - v(xdut.xch.xsh.sp)
+  let tail_n = v(vdd) - v(xdut.xch.xsh.sn)
+  let headroom_tail_v = (tail_p + tail_n - abs(tail_p - tail_n)) / 2
+  print headroom_c_v headroom_tail_v
 
 * DC levels of the input and the outputs
-let in_dc_v = v(in)
-let out_cm_v = (v(outp) + v(outn)) / 2
-print in_dc_v out_cm_v
+  let in_dc_v = v(in)
+  let out_cm_v = (v(outp) + v(outn)) / 2
+  print in_dc_v out_cm_v
+end
 
-tran 0.05n 600n 0 0.1n
+set tstop = 600n
+if wires = 1
+  set tstop = 160n
+end
+tran 0.05n $tstop 0 0.1n
 let outd = v(outp) - v(outn)
 let vsup = v(vdd)
 let isup = -i(vdd)
@@ -39,9 +51,11 @@ let outm = v(xdut.xch.outm)
 let shd = v(xdut.xch.shp) - v(xdut.xch.shn)
 wrdata pulse_trim.txt outd vsup isup vref outm shd
 
+if wires = 0
 .include bin2.inc
-tran 0.05n 600n 0 0.1n
-let outd = v(outp) - v(outn)
-wrdata pulse_bin2.txt outd
+  tran 0.05n 600n 0 0.1n
+  let outd = v(outp) - v(outn)
+  wrdata pulse_bin2.txt outd
+end
 .endc
 .end

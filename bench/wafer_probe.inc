@@ -1,12 +1,11 @@
 * wafer probe: read TRP with 50 uA at 27 C, bin it, set BIN, return to the corner
-op
-let corner_temp = v(tsense)
-set corner_tempv = $&corner_temp
-let logic_high = v(vdd)
-set logic_highv = $&logic_high
+* The netlist's .temp line leaves the corner's temperature in the variable temp.
+set corner_tempv = $temp
 option temp=27
 alter itrp dc = 50u
 op
+let logic_high = v(vdd)
+set logic_highv = $&logic_high
 let trp_v = v(trp)
 let trim_bin = 2
 if trp_v < 0.485

@@ -19,8 +19,9 @@ set sources {
 }
 # the current sources' diode, placed beside the preamp's
 set source_diode {MDP pfet 10 1 1 IMP IMP VDD VDD 0.016}
+# the preamp's cascode, over the centre of the input pair on the D1 strap
+set cascode {pM2 nfet 80 0.5 8 C VCASF D1 VSS 0.12}
 set cascodes {
-    pM2   nfet   80    0.5   8   C      VCASF  D1    VSS   0.12
     rM2   nfet   20    0.5   2   rC     ICAS   rD1   VSS   0.03
     MDC1  nlvt   8     1     1   ICAS   ICAS   NC    VSS   0.01
     MDC2  nlvt   8     1     1   NC     NC     VSS   VSS   0.01
@@ -61,9 +62,12 @@ set bank {
     pSC3  2  0.15  pCB3  4.15  CB3  TB3
 }
 
-# input pair: 20 um fingers of L = 0.5 um in drain-sharing pairs, a dummy finger at each
-# end; every gate is contacted at both ends
-set pair_finger {w 20 l 0.5}
+# input pair: two rows of 10 um fingers of L = 0.5 um in drain-sharing pairs, a dummy
+# finger at each end of a row; every gate is contacted at both ends. Both rows have the
+# same pattern, so each device has half of its fingers in each row about one centre.
+set pair_finger {w 10 l 0.5}
+set pair_rows 2
+set pair_segments 5
 set pair_pattern {A A B A A  A A B A A  A A B A A  A A B A A  A A B A A  A A B A A  A A B A A
                   A A B A A  A A B A A  A A B A A  A A B A A  A A B A A  A A B A A}
 set pair_nets {A {D1 IN} B {rD1 rIN}}
@@ -88,7 +92,7 @@ set matched {
     pRA3    1.92   A2    A3
     pRA4    2.87   A4    A3
     pRA5    26.3   A4    OUTM
-    pRF     111.3  FBI   IN
+    pRF     111.3  IN    FBI
     rRFd    97.75  rIN   rF3
     rRFc    97.75  rF2   rF3
     rRFb    97.75  rF2   rF1
@@ -120,7 +124,7 @@ set caps_low {
 set caps_up {
     rCO   19.23   2  2  OUTR   VSS
     rCM   24      1  1  rC     rIN
-    pCC   6.0     1  1  C      VSS
+    pCC   5.0     1  1  C      VSS
 }
 
 # channel tracks from the top: nets of the upper band only, nets of both bands, nets of
@@ -129,9 +133,9 @@ set caps_up {
 # twice gets a track two pitches wide.
 set channel {
     VDD@up VDD@up VSS@up VSS@up TB0@up TB1@up TB2@up TB3@up {CB0 CB1 CB2 CB3}
-    IBM VBMF D1 D1 rD1 C rC rIN
-    VCASF ICAS VMPF IMP VBNF OUTR T0 T1 T2 T3 IN FBI RFBI FBO RFBO {N1 N2 N3 rN1 rN2 rN3}
-    A4 A3 A2 A1 A0 OUTM VREF IBN NC TB0@low TB1@low TB2@low TB3@low
+    IBM VBMF VBMF D1 D1 rD1 C rC rIN
+    VCASF ICAS VMPF IMP VBNF OUTR T0 T1 T2 T3 FBI RFBI FBO RFBO {N1 N2 N3 rN1 rN2 rN3}
+    A4 A3 A2 A1 A0 OUTM OUTM OUTM OUTM VREF IBN NC TB0@low TB1@low TB2@low TB3@low
     VDD@low VDD@low VSS@low VSS@low
 }
 set supplies {VDD VSS}
@@ -150,7 +154,7 @@ array set width_mA {metal1 2.8 metal2 2.8 metal3 6.8 metal4 6.8 metal5 10.17}
 # poly sheet and poly contact of the kit's Magic extraction (sky130A.tech, extract
 # section: allpolynonres 48.2 ohm/sq, pc 152 ohm a cut), mcon and via1 a cut
 set poly_ohm_sq 48.2
-set contact_ohm {licon 152 mcon 9.3 via1 4.5}
+set contact_ohm {licon 152 mcon 9.3 via1 4.5 via2 3.41 via3 3.41 metal4 0.047}
 
 # geometry
 set track_pitch 1.0
@@ -238,14 +242,14 @@ proc drop {net x y from piece {mA 0}} {
     lappend drops [list $piece $net $x $y]
 }
 
-# metal3 of a stub or a drop must keep 0.3 um from every other net's, and from its own
-# net's unless it lies on the same x
+# metal3 of a stub or a drop must keep 0.3 um from every other net's; its own net's may
+# touch it
 proc clear_of {net x lo hi half} {
     global stubs
     foreach stub $stubs {
         lassign $stub other ox olo ohi ohalf
         set apart [expr {abs($ox - $x)}]
-        if {$other eq $net && $apart < 0.001} continue
+        if {$other eq $net && $apart <= $half + $ohalf} continue
         if {$apart < $half + $ohalf + 0.3 - 0.001 && $lo < $ohi + 0.3 && $olo < $hi + 0.3} {
             error "$net at x=$x clashes with $other at x=$ox"
         }
@@ -255,7 +259,8 @@ proc clear_of {net x lo hi half} {
 # The x nearest to prefer, between lo and hi, where a stub from y1 to y2 keeps clear
 # of every other; without prefer, the first from hi down.
 proc free_x {net lo hi y1 y2 {prefer ""} {half 0.25}} {
-    global stubs
+    global stubs wide_nets
+    if {$net in $wide_nets} { set half [expr {max($half, 0.45)}] }
     set ylo [expr {min($y1, $y2) - $half}]
     set yhi [expr {max($y1, $y2) + $half}]
     if {$prefer eq ""} { set prefer $hi }
@@ -323,28 +328,81 @@ proc band_net {net y} {
 
 # A pin: a stack from the given metal up to metal3 at (x, y), then a stub to the net's
 # track. The cuts at both ends are a column sized for the pin's current.
+# A pin of a net that carries signal current, or of a signal cap's return, is wide: a
+# 0.8 um stub with as many via2 cuts at the track as its width takes.
 set deep {}
-proc pin {net x y from {mA 0}} {
-    global stub_half track_span cut_mA margin
+set wide_nets {OUTM D1 VBMF}
+set two_straps {pM2 pM3}
+proc pin {net x y from {mA 0} {wide 0}} {
+    global stub_half track_span cut_mA margin wide_nets
     set x [grid $x]
+    set wide [expr {$wide || $net in $wide_nets}]
     set net [band_net $net $y]
     set ty [track_y $net]
     set amps [expr {$mA * $margin}]
     set n2 [expr {max(1, int(ceil($amps / $cut_mA(via2))))}]
-    set reach [expr {([cut_area via2 $n2] / 2.0) + 0.11}]
+    set nt $n2
+    set half 0.25
+    if {$wide} {
+        set n2 [expr {max($n2, 2)}]
+        while {[cut_area via2 [expr {$nt + 1}]] + 0.1 <= 2 * [track_half $net]} { incr nt }
+        set half 0.45
+    }
+    set reach [expr {max([cut_area via2 $n2], [cut_area via2 $nt]) / 2.0 + 0.11}]
     set lo [expr {min($y, $ty)}]
     set hi [expr {max($y, $ty)}]
-    clear_of $net $x [expr {$lo - $reach}] [expr {$hi + $reach}] 0.25
-    lappend ::stubs [list $net $x [expr {$lo - $reach}] [expr {$hi + $reach}] 0.25]
+    clear_of $net $x [expr {$lo - $reach}] [expr {$hi + $reach}] $half
+    lappend ::stubs [list $net $x [expr {$lo - $reach}] [expr {$hi + $reach}] $half]
     if {$from eq "m1"} {
         set n1 [expr {max(1, int(ceil($amps / $cut_mA(via1))))}]
         if {$n1 > 1} { error "pin of $net at x=$x needs $n1 via1 cuts" }
         via1 $x $y h
     }
     if {$from ne "m3"} { via2_column $x $y $n2 }
-    rect metal3 [expr {$x - $stub_half}] [expr {$lo - 0.25}] [expr {$x + $stub_half}] [expr {$hi + 0.25}]
-    via2_column $x $ty $n2
+    set w [expr {$wide ? 0.4 : $stub_half}]
+    rect metal3 [expr {$x - $w}] [expr {$lo - 0.25}] [expr {$x + $w}] [expr {$hi + 0.25}]
+    via2_column $x $ty $nt
     lappend track_span($net) $x
+}
+
+# An array of nx by ny cuts of one via layer centred at (x, y), with the metals below and
+# above enclosing it as the single vias above do; returns the half size of the upper metal.
+proc cuts {layer x y nx ny} {
+    array set geometry {
+        via1 {0.15 0.17 0.055 metal1 0.03 metal2 0.06}
+        via2 {0.2 0.2 0.04 metal2 0.05 metal3 0.11}
+        via3 {0.2 0.2 0.06 metal3 0.09 metal4 0.09}
+    }
+    lassign $geometry($layer) cut space border below eb above ea
+    set hx [expr {($nx * $cut + ($nx - 1) * $space + 2 * $border) / 2.0}]
+    set hy [expr {($ny * $cut + ($ny - 1) * $space + 2 * $border) / 2.0}]
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    rect $below [expr {$x - $hx - $eb}] [expr {$y - $hy - $eb}] [expr {$x + $hx + $eb}] [expr {$y + $hy + $eb}]
+    rect $above [expr {$x - $hx - $ea}] [expr {$y - $hy - $ea}] [expr {$x + $hx + $ea}] [expr {$y + $hy + $ea}]
+    return [list [expr {$hx + $ea}] [expr {$hy + $ea}]]
+}
+
+# A stack of 2 x 2 cuts from a metal2 bar up to a metal4 strap at (x, y), kept clear of
+# every stub in metal3
+proc stack24 {net x y} {
+    set x [grid $x]
+    set y [grid $y]
+    clear_of $net $x [expr {$y - 0.45}] [expr {$y + 0.45}] 0.45
+    lappend ::stubs [list $net $x [expr {$y - 0.45}] [expr {$y + 0.45}] 0.45]
+    cuts via2 $x $y 2 2
+    square metal3 $x $y 0.45
+    cuts via3 $x $y 2 2
+}
+
+# A riser in metal3 from metal2 bars at the heights ys up to a metal4 strap at y4
+proc riser {net x ys y4} {
+    set x [grid $x]
+    set lo [tcl::mathfunc::min {*}$ys]
+    clear_of $net $x [expr {$lo - 0.45}] [expr {$y4 + 0.45}] 0.45
+    lappend ::stubs [list $net $x [expr {$lo - 0.45}] [expr {$y4 + 0.45}] 0.45]
+    foreach y $ys { cuts via2 $x $y 2 2 }
+    rect metal3 [expr {$x - 0.45}] [expr {$lo - 0.45}] [expr {$x + 0.45}] [expr {$y4 + 0.45}]
+    cuts via3 $x $y4 2 2
 }
 
 # MOS geometry of the kit's generator: finger pitch, gate-pad and ring offsets
@@ -375,8 +433,9 @@ proc gen {device name params cx cy} {
 
 # One transistor with its left edge at x, facing the channel; returns the right edge.
 # A source or drain on a supply that carries current drops to the rail piece named;
-# every other strap has pins to the channel, one for each 0.45 mA.
-proc mos {name kind w l nf d g s b mA x side {dnw 0} {piece ""}} {
+# every other strap has pins to the channel, one for each 0.45 mA, except those on the
+# nets named local, which the caller joins.
+proc mos {name kind w l nf d g s b mA x side {dnw 0} {piece ""} {local {}}} {
     global generator lower_top upper_bottom margin drop_half cut_mA
     set fw [expr {round($w / $nf * 100.0) / 100.0}]
     set p [mos_pitch $l]
@@ -410,8 +469,20 @@ proc mos {name kind w l nf d g s b mA x side {dnw 0} {piece ""}} {
             set last $sx
         }
         set strap($net,$ys) [list $first $last]
+        set ::straps($name,$net) [list $first $last $ys]
         rect metal2 [expr {$first - 0.19}] [expr {$ys - 0.19}] [expr {$last + 0.19}] [expr {$ys + 0.19}]
-        if {$net in {VDD VSS} && $mA > 0 && $piece ne ""} {
+
+        # a source that carries signal current takes a second strap near the channel-side
+        # gate contacts, so no strip carries it the length of its finger
+        if {$parity == 0 && $name in $::two_straps} {
+            set y2 [expr {$cy + $dir * ($fw / 2.0 - 0.8)}]
+            for {set i 0} {$i <= $nf} {incr i 2} { via1 [expr {$strip0 + $i * $p}] $y2 v }
+            rect metal2 [expr {$first - 0.19}] [expr {$y2 - 0.19}] [expr {$last + 0.19}] [expr {$y2 + 0.19}]
+            set ::straps2($name) [list $first $last $y2]
+        }
+        if {$net in $local} {
+            continue
+        } elseif {$net in {VDD VSS} && $mA > 0 && $piece ne ""} {
             set ndrop [expr {max(1, int(ceil(($last - $first) / 6.0)))}]
             for {set k 0} {$k < $ndrop} {incr k} { lappend drops_here [list $net $ys [expr {$mA / $ndrop}]] }
         } else {
@@ -441,15 +512,28 @@ proc mos {name kind w l nf d g s b mA x side {dnw 0} {piece ""}} {
     set yr [expr {$cy + $dir * ($fw / 2.0 + [ring_dy $kind])}]
     lappend slots [list ring $b $yr 0]
 
-    # pins from the left, then the drops
+    # pins from the left, a wide one with room for its stub, then the drops
     set px [expr {$strip0 - 0.2}]
+    set last_half 0.25
+    set last_net ""
     foreach item $slots {
         lassign $item what net y extra
+        set half [expr {$net in $::wide_nets || ($what eq "strap" && $net in {VDD VSS}) ? 0.45 : 0.25}]
+        if {$last_net ne "" && !($net eq $last_net && $half > 0.3)} {
+            set px [expr {$px - 0.8 + max(0.8, $half + $last_half + 0.3)}]
+        }
+        set last_half $half
+        set last_net $net
         switch $what {
             strap {
                 lassign $strap($net,$y) first last
                 rect metal2 [expr {min($first, $px) - 0.19}] [expr {$y - 0.19}] [expr {max($last, $px) + 0.19}] [expr {$y + 0.19}]
-                pin $net $px $y m2 $extra
+                pin $net $px $y m2 $extra [expr {$net in {VDD VSS}}]
+                if {$net eq $s && [info exists ::straps2($name)]} {
+                    set y2 [lindex $::straps2($name) 2]
+                    rect metal2 [expr {min($first, $px) - 0.19}] [expr {$y2 - 0.19}] [expr {max($last, $px) + 0.19}] [expr {$y2 + 0.19}]
+                    via2_column $px $y2 2
+                }
                 if {$net eq $d && ![info exists ::drain_x($name)]} { set ::drain_x($name) $px }
             }
             gate {
@@ -550,123 +634,266 @@ proc caparray {name a nx ny x edge dir top bottom} {
     set bar_right [expr {max($x0 + ($nx - 1) * $px + 0.27, $x2 - 0.2)}]
     set ybar [expr {$edge - $dir * 0.5}]
     rect metal4 $bar_left $edge $bar_right [expr {$edge - $dir * 1.0}]
+
+    # wide pins for both plates, one near each end of a wide array
     set ty [track_y [band_net $top $ybar]]
-    set tx [free_x $top [expr {$bar_left + 0.35}] [expr {$bar_right - 0.35}] $ybar $ty]
-    via3 $tx $ybar
-    pin $top $tx $ybar m3
-    set yb [expr {$edge - $dir * 2.3}]
+    set ends [expr {$nx > 1 ? {0 1} : {0}}]
+    foreach end $ends {
+        set prefer [expr {$end ? $bar_right - 0.5 : $bar_left + 0.5}]
+        set tx [free_x $top [expr {$bar_left + 0.5}] [expr {$bar_right - 0.5}] $ybar $ty $prefer 0.45]
+        cuts via3 $tx $ybar 2 1
+        pin $top $tx $ybar m3 0 1
+    }
+    set yb [expr {$edge - $dir * 2.5}]
     set ty [track_y [band_net $bottom $yb]]
-    pin $bottom [free_x $bottom [expr {$x + 0.4}] [expr {$x2 - 0.4}] $yb $ty] $yb m3
+    foreach end $ends {
+        set prefer [expr {$end ? $x2 - 0.5 : $x + 0.5}]
+        pin $bottom [free_x $bottom [expr {$x + 0.5}] [expr {$x2 - 0.5}] $yb $ty $prefer 0.45] $yb m3 0 1
+    }
     return $x2
 }
 
-# input pair with its left edge at x; returns the right edge
+# A tie from the local interconnect of a guard ring's side at (x, y) up to the metal5 rail:
+# one column of cuts, narrow enough for the dummy finger beside it
+proc side_tie {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    clear_of VSS $x [expr {$y - 0.6}] [expr {$y + 0.6}] 0.59
+    lappend ::stubs [list VSS $x [expr {$y - 0.6}] [expr {$y + 0.6}] 0.59]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.5}] [expr {$x + 0.085}] [expr {$y + 0.5}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.6}] [expr {$x + 0.16}] [expr {$y + 0.6}]
+    cuts via1 $x $y 1 2
+    cuts via2 $x $y 1 2
+    cuts via3 $x $y 1 2
+    set h [expr {[cut_area via4 1] / 2.0}]
+    rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect via4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    lappend ::drops [list pair VSS $x $y]
+}
+
+# Input pair with its left edge at x: two rows under the preamp's cascode, each row in
+# segments with a guard ring of their own, so that no finger's body is far from a tap;
+# returns the right edge. IN reaches the A gate bars from metal4 straps over the bars, D1
+# leaves the A drain bars through risers to a metal4 strap under the cascode, and every
+# ring drops to the pair's VSS rail.
 proc pair_array {x} {
-    global pair_finger pair_pattern pair_nets pair_mA lower_top margin
+    global pair_finger pair_pattern pair_nets pair_mA pair_rows pair_segments lower_top margin cascode
+    global in_contact pair_bottom pair_centre
     set fw [dict get $pair_finger w]
     set lp [dict get $pair_finger l]
     set npairs [llength $pair_pattern]
-    set nf [expr {2 * $npairs + 2}]
+    set per [expr {$npairs / $pair_segments}]
+    if {$per * $pair_segments != $npairs} { error "the pair's pattern does not split into $pair_segments segments" }
+    set nf [expr {2 * $per + 2}]
     set p [mos_pitch $lp]
-    # the ring moves out by 0.7 um to leave room for the second gate bar at each end
-    set extra 0.7
-    set half_w [expr {$nf * $p / 2.0 + 0.835}]
+    # the ring moves out by 1.2 um to leave room for the second gate bar and the ring's drops
+    set extra 1.2
+    set ring_dy [expr {$fw / 2.0 + 0.785 + $extra}]
+    set seg_w [expr {$nf * $p + 1.67}]
+    set pitch [expr {$seg_w + 0.5}]
+    set half_w [expr {($pair_segments * $seg_w + ($pair_segments - 1) * 0.5) / 2.0}]
     set cx [expr {$x + 1.2 + $half_w}]
-    set cy [expr {$lower_top - $fw / 2.0 - 0.785 - $extra - 0.265}]
-    gen sky130_fd_pr__nfet_01v8 pairM1 [list w $fw l $lp nf $nf viagt 100 set_y_to_guard [expr {0.345 + $extra}]] $cx $cy
-    set strip0 [expr {$cx - $nf * $p / 2.0}]
-    set gate0 [expr {$strip0 + $p / 2.0}]
-    set y_ring [expr {$cy + $fw / 2.0 + 0.785 + $extra}]
-    set y_vss [list [expr {$cy + 7.0}] [expr {$cy - 7.0}]]
-    set y_drain(A) [expr {$cy + 3.0}]
-    set y_drain(B) [expr {$cy - 3.0}]
-    foreach end {top bottom} sign {1 -1} {
-        set y_gate(A,$end) [expr {$cy + $sign * ($fw / 2.0 + 0.275)}]
-        set y_gate(B,$end) [expr {$y_gate(A,$end) + $sign * 0.7}]
-    }
-
-    # sources on VSS, each pair's drain on its device
-    foreach y $y_vss {
-        for {set i 0} {$i <= $nf} {incr i} {
-            if {$i % 2 == 1 || $i == 0 || $i == $nf} { via1 [expr {$strip0 + $i * $p}] $y v }
-        }
-        rect metal2 [expr {$strip0 - 0.2}] [expr {$y - 0.5}] [expr {$strip0 + $nf * $p + 0.2}] [expr {$y + 0.5}]
-    }
-    set k 1
-    foreach side $pair_pattern {
-        via1 [expr {$strip0 + (2 * $k) * $p}] $y_drain($side) v
-        incr k
-    }
-    foreach side {A B} {
-        rect metal2 [expr {$strip0 + 2 * $p - 0.2}] [expr {$y_drain($side) - 0.3}] \
-            [expr {$strip0 + ($nf - 2) * $p + 0.2}] [expr {$y_drain($side) + 0.3}]
-    }
-
-    # Gates at both ends: a bar for each device at each end, the inner one on the A
-    # fingers' pads, the outer one reached from the B fingers' pads by a metal1 tab
-    foreach end {top bottom} sign {1 -1} {
-        set k 1
-        foreach side $pair_pattern {
-            set f1 [expr {$gate0 + (2 * $k - 1) * $p}]
-            set f2 [expr {$gate0 + (2 * $k) * $p}]
-            if {$side eq "B"} {
-                rect metal1 [expr {$f1 - 0.23}] [expr {$y_gate(A,$end) - $sign * 0.115}] \
-                    [expr {$f2 + 0.23}] [expr {$y_gate(B,$end) + $sign * 0.13}]
-            }
-            foreach f [list $f1 $f2] { via1 $f $y_gate($side,$end) h }
-            incr k
-        }
-        foreach side {A B} {
-            rect metal2 [expr {$strip0 - 0.2}] [expr {$y_gate($side,$end) - 0.19}] \
-                [expr {$strip0 + $nf * $p + 0.2}] [expr {$y_gate($side,$end) + 0.19}]
-        }
-    }
-
-    # dummy gates to the ring
-    foreach f [list 0 [expr {$nf - 1}]] {
-        set gx [expr {$gate0 + $f * $p}]
-        rect metal1 [expr {$gx - [pad_half $lp]}] [expr {$y_gate(A,top) - 0.115}] [expr {$gx + [pad_half $lp]}] [expr {$y_ring + 0.115}]
-    }
-
-    # Every ten strips a drop from both source bars to the pair's own VSS rail, and
-    # between them a pin for each gate bar and drain. The top gate bars' pins stand
-    # beside the drop, above the source bar.
+    set pair_centre $cx
+    lassign $cascode cname ckind cw cl cnf
+    set cascode_h [expr {2 * ($cw / $cnf / 2.0 + [ring_dy $ckind] + 0.265)}]
+    set cy(U) [expr {$lower_top - $cascode_h - $ring_dy - 3.0}]
+    set cy(L) [expr {$cy(U) - 2 * ($ring_dy + 0.265) - 0.5}]
+    set y_d1 [expr {$cy(U) + $ring_dy + 2.0}]
+    set pair_bottom [expr {$cy(L) - $ring_dy - 0.9}]
     lassign [dict get $pair_nets A] drainA gateA
     lassign [dict get $pair_nets B] drainB gateB
-    set ngroups [expr {int(ceil($npairs / 5.0))}]
-    set ndrops [expr {2 * ($ngroups + 1)}]
-    set amps(A) [expr {[dict get $pair_mA A] / $ngroups}]
-    set amps(B) [expr {[dict get $pair_mA B] / $ngroups}]
-    set drop_mA [expr {([dict get $pair_mA A] + [dict get $pair_mA B]) * $margin / $ndrops}]
-    for {set group 0} {$group <= $ngroups} {incr group} {
-        set base [expr {$strip0 + min(10 * $group + 1, $nf - 1) * $p}]
-        foreach y $y_vss { drop VSS $base $y m2 pair $drop_mA }
-        if {$group == $ngroups} break
-        pin $gateA [expr {$base - 0.4}] $y_gate(A,top) m2
-        pin $gateB [expr {$base + 0.4}] $y_gate(B,top) m2
-        pin $gateA [expr {$base + 1.2}] $y_gate(A,bottom) m2
-        pin $drainA [expr {$base + 2.0}] $y_drain(A) m2 $amps(A)
-        pin $gateB [expr {$base + 2.8}] $y_gate(B,bottom) m2
-        pin $drainB [expr {$base + 3.6}] $y_drain(B) m2 $amps(B)
+
+    # strips of every segment: their left strip, sources, drains by device, gate pads by device
+    set starts {}
+    for {set k 0} {$k < $pair_segments} {incr k} {
+        set centre [expr {$cx + ($k - ($pair_segments - 1) / 2.0) * $pitch}]
+        lappend starts [expr {$centre - $nf * $p / 2.0}]
+    }
+    set sources {}
+    set drains(A) {}
+    set drains(B) {}
+    set pads(A) {}
+    set pads(B) {}
+    set tabs {}
+    set dummies {}
+    set bases {}
+    foreach s0 $starts k [lsearch -all $starts *] {
+        for {set i 0} {$i <= $nf} {incr i} {
+            if {$i % 2 == 1 || $i == 0 || $i == $nf} { lappend sources [expr {$s0 + $i * $p}] }
+        }
+        foreach f [list 0 [expr {$nf - 1}]] { lappend dummies [expr {$s0 + ($f + 0.5) * $p}] }
+        foreach i {3 13 25} { lappend bases [list $k [expr {$s0 + $i * $p}]] }
+        set m 1
+        foreach side [lrange $pair_pattern [expr {$k * $per}] [expr {($k + 1) * $per - 1}]] {
+            lappend drains($side) [expr {$s0 + 2 * $m * $p}]
+            set f1 [expr {$s0 + (2 * $m - 0.5) * $p}]
+            set f2 [expr {$s0 + (2 * $m + 0.5) * $p}]
+            lappend pads($side) $f1 $f2
+            if {$side eq "B"} { lappend tabs [list $f1 $f2] }
+            incr m
+        }
+    }
+    set strip0 [lindex $starts 0]
+    set strip1 [expr {[lindex $starts end] + $nf * $p}]
+    set ring_sides [list [expr {$strip0 - 0.57}]]
+    foreach s0 $starts { lappend ring_sides [expr {$s0 + $nf * $p + 0.57}] }
+
+    foreach row {U L} {
+        set c $cy($row)
+        foreach s0 $starts k [lsearch -all $starts *] {
+            gen sky130_fd_pr__nfet_01v8 pairM1$row$k [list w $fw l $lp nf $nf viagt 100 viagb 100 \
+                set_y_to_guard [expr {0.345 + $extra}]] [expr {$s0 + $nf * $p / 2.0}] $c
+        }
+        set y_vss($row) [list [expr {$c + 0.35 * $fw}] [expr {$c - 0.35 * $fw}]]
+        set y_drain($row,A) [expr {$c + 0.15 * $fw}]
+        set y_drain($row,B) [expr {$c - 0.15 * $fw}]
+        set y_ring($row) [list [expr {$c + $ring_dy}] [expr {$c - $ring_dy}]]
+        foreach end {top bottom} sign {1 -1} {
+            set y_gate($row,A,$end) [expr {$c + $sign * ($fw / 2.0 + 0.275)}]
+            set y_gate($row,B,$end) [expr {$y_gate($row,A,$end) + $sign * 0.7}]
+            set y_in($row,$end) [expr {$y_gate($row,A,$end) - $sign * 0.325}]
+        }
+
+        # sources on VSS, each pair's drain on its device, bars across every segment
+        foreach y $y_vss($row) {
+            foreach sx $sources { via1 $sx $y v }
+            rect metal2 [expr {$strip0 - 0.2}] [expr {$y - 0.5}] [expr {$strip1 + 0.2}] [expr {$y + 0.5}]
+        }
+        foreach side {A B} {
+            foreach dx $drains($side) { via1 $dx $y_drain($row,$side) v }
+            rect metal2 [expr {[lindex $drains(A) 0] - 0.2}] [expr {$y_drain($row,$side) - 0.3}] \
+                [expr {[lindex $drains(A) end] + 0.2}] [expr {$y_drain($row,$side) + 0.3}]
+        }
+
+        # Gates at both ends: a bar for each device at each end, the inner one on the A
+        # fingers' pads, the outer one reached from the B fingers' pads by a metal1 tab
+        foreach end {top bottom} sign {1 -1} {
+            foreach tab $tabs {
+                lassign $tab f1 f2
+                rect metal1 [expr {$f1 - 0.23}] [expr {$y_gate($row,A,$end) - $sign * 0.115}] \
+                    [expr {$f2 + 0.23}] [expr {$y_gate($row,B,$end) + $sign * 0.13}]
+            }
+            foreach side {A B} {
+                foreach f $pads($side) { via1 $f $y_gate($row,$side,$end) h }
+                rect metal2 [expr {$strip0 - 0.2}] [expr {$y_gate($row,$side,$end) - 0.19}] \
+                    [expr {$strip1 + 0.2}] [expr {$y_gate($row,$side,$end) + 0.19}]
+            }
+        }
+
+        # dummy gates to the ring
+        foreach gx $dummies {
+            rect metal1 [expr {$gx - [pad_half $lp]}] [expr {$y_gate($row,A,top) - 0.115}] \
+                [expr {$gx + [pad_half $lp]}] [expr {[lindex $y_ring($row) 0] + 0.115}]
+        }
+
+        # The rings' sides carry only local interconnect; each drops to the rail between the
+        # bars, where the body of a segment's fingers is tied.
+        foreach rx $ring_sides {
+            foreach dy {-2.4 0 2.4} { side_tie $rx [expr {$c + $dy}] }
+        }
     }
 
-    # the ring's top side to the same rail at both ends
-    foreach {rx dx} [list [expr {$cx - $nf * $p / 2.0 - 0.57}] -0.63 [expr {$cx + $nf * $p / 2.0 + 0.57}] 0.63] {
-        rect metal1 [expr {$rx - $dx}] [expr {$y_ring - 0.115}] [expr {$rx + $dx}] [expr {$y_ring + 0.115}]
-        drop VSS [expr {$rx + $dx}] $y_ring m1 pair
+    # IN straps in metal4 over the A gate bars, notched round the rings' drops, joined by a
+    # spine at the left, which takes IN from R_F, and by a rung at the right
+    set spine [list [expr {$x - 2.1}] [expr {$x + 0.4}]]
+    set rung [list [expr {$cx + $half_w + 0.8}] [expr {$cx + $half_w + 3.3}]]
+    set straps [list \
+        [list [expr {$cy(U) + $fw / 2.0 - 0.5}] [expr {$cy(U) + $ring_dy + 0.215}]] \
+        [list [expr {$cy(L) + $fw / 2.0 - 0.5}] [expr {$cy(U) - $fw / 2.0 + 0.5}]] \
+        [list [expr {$cy(L) - $ring_dy - 0.215}] [expr {$cy(L) - $fw / 2.0 + 0.5}]]]
+    foreach strap $straps {
+        lassign $strap y1 y2
+        rect metal4 [lindex $spine 0] $y1 [lindex $rung 1] $y2
     }
+    foreach item $bases {
+        set base [lindex $item 1]
+        foreach row {U L} {
+            foreach y $y_ring($row) {
+                box [grid [expr {$base - 1.0}]]um [grid [expr {$y - 1.0}]]um [grid [expr {$base + 1.0}]]um [grid [expr {$y + 1.0}]]um
+                erase metal4
+            }
+        }
+    }
+    set bottom [lindex $straps 2 0]
+    set top [lindex $straps 0 1]
+    rect metal4 {*}[lindex $rung 0] $bottom {*}[lindex $rung 1] $top
 
-    # gate resistance seen from IN, for the noise bench
+    # At each base a drop from every source bar and ring side to the pair's own VSS rail.
+    # Between bases, where there is room, the IN stacks on the A gate bars, a D1 riser
+    # through both rows, and in a few spans the reference's pins.
+    set drop_mA [expr {([dict get $pair_mA A] + [dict get $pair_mA B]) * $margin / (4 * [llength $bases])}]
+    set rD1_mA [expr {[dict get $pair_mA B] / 4.0}]
+    foreach item $bases {
+        set base [lindex $item 1]
+        foreach row {U L} {
+            foreach y $y_vss($row) { drop VSS $base $y m2 pair $drop_mA }
+            foreach y $y_ring($row) { drop VSS $base $y m1 pair }
+        }
+        set y1 [lindex $y_ring(L) 0]
+        set y2 [lindex $y_ring(U) 1]
+        rect metal3 [expr {$base - 0.45}] [expr {$y1 - 0.45}] [expr {$base + 0.45}] [expr {$y2 + 0.45}]
+        rect metal2 [expr {$base - 0.39}] [expr {$y1 - 0.39}] [expr {$base + 0.39}] [expr {$y2 + 0.39}]
+    }
+    set span 0
+    set nstacks 0
+    foreach item [lrange $bases 0 end-1] following [lrange $bases 1 end] {
+        lassign $item segment base
+        lassign $following next_segment next
+        if {$segment != $next_segment} continue
+        incr span
+        foreach row {U L} {
+            foreach end {top bottom} {
+                foreach offset {1.45 6.25} {
+                    if {$base + $offset + 1.5 < $next} {
+                        stack24 $gateA [expr {$base + $offset}] $y_in($row,$end)
+                        incr nstacks
+                    }
+                }
+            }
+        }
+        riser $drainA [expr {$base + 2.65}] [list $y_drain(L,A) $y_drain(U,A)] $y_d1
+        if {$span in {1 10}} {
+            foreach row {L U} {
+                foreach end {bottom top} { pin $gateB [expr {$base + 3.85}] $y_gate($row,B,$end) m2 }
+            }
+        }
+        if {$span in {3 8}} {
+            foreach row {L U} { pin $drainB [expr {$base + 5.05}] $y_drain($row,B) m2 $rD1_mA }
+        }
+    }
+    lassign $in_contact in_x in_y
+    rect metal1 [expr {$in_x - 0.25}] $in_y [expr {$in_x + 0.25}] [expr {$in_y + 1.3}]
+    set stack_y [expr {$in_y + 0.95}]
+    cuts via1 $in_x $stack_y 1 2
+    cuts via2 $in_x $stack_y 1 2
+    cuts via3 $in_x $stack_y 1 2
+    lappend ::stubs [list IN $in_x [expr {$stack_y - 0.5}] [expr {$stack_y + 0.5}] 0.25]
+    rect metal4 [expr {$in_x - 0.3}] [expr {$stack_y - 0.5}] [lindex $spine 1] [expr {$stack_y + 0.5}]
+    rect metal4 [lindex $spine 0] $bottom [lindex $spine 1] [expr {$stack_y + 0.5}]
+    set ::in_port [list [expr {[lindex $spine 0] / 2.0 + [lindex $spine 1] / 2.0}] [expr {($cy(U) + $cy(L)) / 2.0}]]
+
+    # D1 strap in metal4 over the upper row's ring, under the cascode
+    set d1_lo [expr {$y_d1 - 1.0}]
+    set d1_hi [expr {$y_d1 + 1.0}]
+    rect metal4 [expr {$strip0 + 0.3}] $d1_lo [expr {$strip1 - 0.3}] $d1_hi
+    set ::d1_strap [list $strip0 $strip1 $y_d1 $d1_hi]
+
+    # gate resistance seen from IN, for the noise bench: the poly distributed and as Magic
+    # lumps it, the contacts, the stacks and the straps fed from the spine
     global poly_ohm_sq contact_ohm rgate
-    set finger [expr {$poly_ohm_sq * $fw / $lp / 12.0}]
+    set poly [expr {$poly_ohm_sq * $fw / $lp}]
     set contact [expr {([dict get $contact_ohm licon] + [dict get $contact_ohm mcon] + [dict get $contact_ohm via1]) / 2.0}]
-    set nA [expr {2 * [llength [lsearch -all $pair_pattern A]]}]
-    # each bar piece is fed at one end over the group's length, 2 ends and ngroups pins
-    set bar [expr {0.125 * (10 * $p) / 0.38 / 3.0 / (2 * $ngroups)}]
-    set stub [expr {0.047 * ($lower_top - $y_gate(A,bottom) + 2.0) / 0.4 / (2 * $ngroups)}]
-    set rgate [dict create finger $finger contact $contact fingers $nA bar $bar stub $stub \
-        total [expr {($finger + $contact) / $nA + $bar + $stub}]]
-    return [expr {$cx + $half_w + 1.2}]
+    set nA [expr {$pair_rows * 2 * [llength [lsearch -all $pair_pattern A]]}]
+    set stacks [expr {([dict get $contact_ohm via2] + [dict get $contact_ohm via3]) / 4.0 / $nstacks}]
+    set width 0.0
+    foreach strap $straps { set width [expr {$width + [lindex $strap 1] - [lindex $strap 0]}] }
+    set length [expr {[lindex $rung 1] - [lindex $spine 1]}]
+    set strap_ohm [expr {[dict get $contact_ohm metal4] * $length / $width / 3.0}]
+    set rgate [dict create finger [expr {$poly / 12.0}] lumped [expr {$poly / 4.0}] contact $contact \
+        fingers $nA stacks $stacks straps $strap_ohm \
+        total [expr {($poly / 12.0 + $contact) / $nA + $stacks + $strap_ohm}] \
+        total_lumped [expr {($poly / 4.0 + $contact) / $nA + $stacks + $strap_ohm}]]
+    return [expr {[lindex $rung 1] + 1.2}]
 }
 
 # The bleeds and the line's diode in one row, the channel below. Each half is a finger
@@ -819,6 +1046,8 @@ proc matched_array {x} {
         foreach {net y dx neighbour} [list $top $ytop -0.4 $ptop $bottom $ybottom 0.4 $pbottom] {
             if {$net eq $neighbour} {
                 rect metal1 $px [expr {$y - 0.5}] $x [expr {$y + 0.5}]
+            } elseif {$net eq "IN"} {
+                set ::in_contact [list [expr {$x + $dx}] $y]
             } elseif {$net ni $local_nets} {
                 pin $net [expr {$x + $dx}] $y m1
             }
@@ -831,7 +1060,9 @@ proc matched_array {x} {
 }
 
 # a straight strip or a snake with its left edge at x; returns the right edge
-proc resistor {name length nx first second mA x} {
+# A supply end with a rail piece named drops to it, so a load's signal current returns to the
+# rail of the devices beside it rather than along a track.
+proc resistor {name length nx first second mA x {piece ""}} {
     global lower_top deep
     if {$nx == 1} {
         lassign [strip $name $length [expr {$x + 0.7}] $lower_top] ytop ybottom
@@ -841,7 +1072,11 @@ proc resistor {name length nx first second mA x} {
         return [expr {$x + 1.4}]
     }
     lassign [snake $name $length $nx [expr {$x + 0.7}] $lower_top] ax ay bx by
-    pin $first [expr {$ax + 0.4}] $ay m1 $mA
+    if {$piece ne "" && $first in {VDD VSS}} {
+        drop $first [expr {$ax + 0.4}] $ay m1 $piece $mA
+    } else {
+        pin $first [expr {$ax + 0.4}] $ay m1 $mA
+    }
     pin $second [expr {$bx + ($nx % 2 ? -0.4 : 0.4)}] $by m1 $mA
     lappend deep [list $x [expr {$bx + 0.7}] [expr {min($ay, $by) - 1.1}]]
     return [expr {$bx + 0.7}]
@@ -862,12 +1097,32 @@ set x [expr {[matched_array [expr {$x + 2.0}]] + 3.0}]
 set pair_left $x
 set pair_right [pair_array $x]
 set x [expr {$pair_right + 2.0}]
+
+# the preamp's cascode over the pair's centre, its source on the D1 strap, and the bleeds'
+# current brought down from the channel to the strap on both sides of it
+lassign $cascode name kind w l nf d g s b mA
+set half [expr {$nf * [mos_pitch $l] / 2.0 + 0.835}]
+mos $name $kind $w $l $nf $d $g $s $b $mA [expr {$pair_centre - $half}] up 0 "" [list $s]
+lassign $straps($name,$s) first last ys
+lassign $d1_strap d1_left d1_right d1_y d1_top
+rect metal4 [expr {$first - 0.6}] $d1_top [expr {$last + 0.6}] [expr {$ys + 0.45}]
+foreach sx [list $first [expr {($first + $last) / 2.0}] $last] { stack24 $s $sx $ys }
+lassign $straps2($name) first2 last2 y2
+rect metal4 [expr {$first - 0.6}] $ys [expr {$last + 0.6}] [expr {$y2 + 0.45}]
+set p2 [expr {2 * [mos_pitch $l]}]
+foreach sx [list [expr {$first + 2 * $p2}] [expr {$first + 4 * $p2}]] { stack24 $s $sx $y2 }
+foreach offset {-20 -14 -8 8 14 20} {
+    set target [expr {$pair_centre + $offset}]
+    set fx [free_x $s [expr {$target - 3.0}] [expr {$target + 3.0}] $d1_y [track_y $s] $target 0.45]
+    pin $s $fx $d1_y m3 [expr {[dict get $bleed_mA A] / 6.0}]
+    cuts via3 $fx $d1_y 2 2
+}
 set vss_port_x [expr {$x - 1.0}]
 foreach {name kind w l nf d g s b mA} [concat $cascodes $sinks] {
     set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $mA $x up 0 vss] + 2.0}]
 }
 foreach {rname length nx first second rmA} $load_resistors {name kind w l nf d g s b mA} $followers {
-    set x [expr {[resistor $rname $length $nx $first $second $rmA [expr {$x + 1.0}]] + 1.0}]
+    set x [expr {[resistor $rname $length $nx $first $second $rmA [expr {$x + 1.0}] vdd_low] + 1.0}]
     set x [expr {[mos $name $kind $w $l $nf $d $g $s $b $mA $x up 1 vdd_low] + 4.0}]
 }
 foreach {name length nx first second mA} $filters {
@@ -896,7 +1151,7 @@ foreach {sw w l cap a cb gate} $bank {
 # caps: the filters under the lower row, their bars facing up; the reference's and the
 # node-C cap over the bleed row, clear of the bank
 set x $pair_left
-set cap_top [expr {$lower_top - [dict get $pair_finger w] - 6.0}]
+set cap_top [expr {$pair_bottom - 1.0}]
 foreach {name a nx ny top bottom} $caps_low {
     set x2 [caparray $name $a $nx $ny $x $cap_top 1 $top $bottom]
     foreach item $deep {
@@ -975,13 +1230,16 @@ foreach piece [array names rail] {
 }
 lassign $rail(pair) ax1 ay1 ax2 ay2
 lassign $rail(vss) bx1 by1 bx2 by2
+# the pair's rail runs on over its cascode to meet the other
+set ay2 [expr {max($ay2, $by2)}]
+set rail(pair) [list $ax1 $ay1 $ax2 $ay2]
 set rail(vss) [list $ax2 $by1 $bx2 $by2]
 set vss_port_y [expr {(max($ay1, $by1) + min($ay2, $by2)) / 2.0}]
 if {max($ay1, $by1) > min($ay2, $by2) - 3.0} { error "the pair's VSS rail and the others' do not meet" }
 
 lassign $rail(vdd_low) fx1 fy1 fx2 fy2
-set strap_x1 [expr {max($fx1, ($fx1 + $fx2) / 2.0 - 4.0)}]
-set strap_x2 [expr {min($fx2, ($fx1 + $fx2) / 2.0 + 4.0)}]
+set strap_x1 [expr {max($fx1, ($fx1 + $fx2) / 2.0 - 6.0)}]
+set strap_x2 [expr {min($fx2, ($fx1 + $fx2) / 2.0 + 6.0)}]
 lassign $rail(vdd) ux1 uy1 ux2 uy2
 set rail(vdd) [list $ux1 $uy1 [expr {max($ux2, $strap_x2)}] $uy2]
 set rail(vdd_strap) [list $strap_x1 $fy2 $strap_x2 $uy1]
@@ -990,11 +1248,30 @@ foreach net {VDD@up VDD@low} {
     set ty [track_y $net]
     drop VDD [free_x VDD [expr {$strap_x1 + 1.0}] [expr {$strap_x2 - 1.0}] $ty $ty "" $drop_half] $ty m2 vdd_strap
 }
+# the tab takes both sides' VSS tracks, so the upper band's caps and switches return
+# to the rail across the channel rather than round its ends
 set ty [track_y VSS@low]
 set tab_x [free_x VSS [expr {$bx1 + 2.0}] [expr {$bx2 - 2.0}] $ty $ty "" $drop_half]
 drop VSS $tab_x $ty m2 vss
-set rail(vss_tab) [list [expr {$tab_x - 1.5}] $by2 [expr {$tab_x + 1.5}] [expr {$ty + 1.5}]]
+set uy [track_y VSS@up]
+set up_x [free_x VSS [expr {$bx1 + 2.0}] [expr {$bx2 - 2.0}] $uy $uy $tab_x $drop_half]
+drop VSS $up_x $uy m2 vss
+set rail(vss_tab) [list [expr {min($tab_x, $up_x) - 1.5}] $by2 [expr {max($tab_x, $up_x) + 1.5}] [expr {$uy + 1.5}]]
 set rail_net(vss_tab) VSS
+# The pair's rail also runs over the channel to the upper VSS tracks, with drops from both
+# sides' tracks along it, so the upper band's caps and switches return to M1's sources
+# across the channel.
+set ty_up [track_y VSS@up]
+set ty_low [track_y VSS@low]
+lassign $rail(pair) ax1 ay1 ax2 ay2
+set rail(pair) [list $ax1 $ay1 $ax2 [expr {$ty_up + 1.5}]]
+for {set target [expr {$ax1 + 3.0}]} {$target < $ax2 - 3.0} {set target [expr {$target + 12.0}]} {
+    foreach ty [list $ty_up $ty_low] {
+        if {[catch {free_x VSS [expr {$target - 4.0}] [expr {$target + 4.0}] $ty $ty $target $drop_half} dx]} continue
+        drop VSS $dx $ty m2 pair
+        lappend track_span([band_net VSS $ty]) $dx
+    }
+}
 foreach piece [array names rail] {
     rect metal5 {*}$rail($piece)
 }
@@ -1023,6 +1300,9 @@ foreach net $ports {
         set x0 $drain_x(MDM)
         set y [expr {($y1 + $y2) / 2.0}]
         set layer metal5
+    } elseif {$net eq "IN"} {
+        lassign $in_port x0 y
+        set layer metal4
     } elseif {$net eq "VSS"} {
         set x0 $vss_port_x
         set y $vss_port_y
@@ -1048,12 +1328,15 @@ cd build/layout
 set inc [open tersa_frontend_rgate.inc w]
 puts $inc "* Gate resistance of the preamp's M1 seen from IN, an estimate from the layout script's"
 puts $inc "* own geometry: R_sheet W / (12 L) for each finger contacted at both ends, plus half of one"
-puts $inc "* end's poly contact, mcon and via1, the fingers in parallel, plus the gate bars and stubs."
+puts $inc "* end's poly contact, mcon and via1, the fingers in parallel, plus the IN stacks and straps."
+puts $inc "* Magic's extraction ties each finger's poly to one point, about R_sheet W / (4 L): rgate_lumped."
 puts $inc [format "* poly %.1f ohm/sq and poly contact %s ohm a cut from the kit's Magic tech file (sky130A.tech)" \
     $poly_ohm_sq [dict get $contact_ohm licon]]
-puts $inc [format "* finger %.1f ohm, contacts %.1f ohm, %d fingers, bars %.3f ohm, stubs %.3f ohm" \
-    [dict get $rgate finger] [dict get $rgate contact] [dict get $rgate fingers] [dict get $rgate bar] [dict get $rgate stub]]
+puts $inc [format "* finger %.1f ohm (lumped %.1f), contacts %.1f ohm, %d fingers, stacks %.3f ohm, straps %.3f ohm" \
+    [dict get $rgate finger] [dict get $rgate lumped] [dict get $rgate contact] [dict get $rgate fingers] \
+    [dict get $rgate stacks] [dict get $rgate straps]]
 puts $inc [format ".param rgate_in = %.3f" [dict get $rgate total]]
+puts $inc [format ".param rgate_lumped = %.3f" [dict get $rgate total_lumped]]
 close $inc
 select top cell
 writeall force

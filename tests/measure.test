@@ -5,13 +5,19 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases $root/tests/cases
 
-# figures printed by one measurement, as a dict; the exit status under the key status
-proc figures {mode folder} {
+# exit status and output of one measurement
+proc measure {mode folder} {
     global root
     set status 0
     if {[catch {exec tclsh $root/bench/measure.tcl $mode $folder 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] 2]
     }
+    return [list $status $output]
+}
+
+# figures printed by one measurement, as a dict; the exit status under the key status
+proc figures {mode folder} {
+    lassign [measure $mode $folder] status output
     set result [dict create status $status]
     foreach line [split $output "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -76,9 +82,12 @@ test tail-either-sign {the larger of a +3% and a -6% tail, in both orders} -body
         [near [dict get [figures pulse $cases/pulse_tail_down_up] tail_pct] 6.0]
 } -result {1 1}
 
+# A flat baseline under a negative pulse leaves the largest value at arrival. A simulated one has
+# ripple there, and reads a small peak instead.
 test pulse-negative {a pulse of the wrong sign gives no peak} -body {
-    expr {[dict get [figures pulse $cases/pulse_negative] peak_mv] < 1.0}
-} -result 1
+    lassign [measure pulse $cases/pulse_negative] status output
+    list $status [string match "*window's edge at 1e-07 s*" $output]
+} -result {1 1}
 
 test pulse-garbled {a word in a row stops the measurement} -body {
     dict get [figures pulse $cases/pulse_garbled] status
@@ -88,11 +97,98 @@ test pulse-missing {a missing table stops the measurement} -body {
     dict get [figures pulse $cases/loop_45deg] status
 } -result 1
 
+# the procedures themselves, for times finer than the printed figures
+source $root/bench/measure.tcl
+
+proc vertex_case {name} {
+    global cases
+    set table [measure::read_table $cases/$name/pulse_trim.txt]
+    set shape [measure::pulse_figures $table $measure::t0]
+    set time [measure::column $table time]
+    set window [list $measure::t0 [expr {$measure::t0 + 500e-9}]]
+    lassign [measure::maximum $time [measure::column $table outd] {*}$window] - sample
+    list [expr {1e9 * [dict get $shape tpeak]}] [expr {1e9 * ($sample - $measure::t0)}] [dict get $shape peak]
+}
+
+test pulse-vertex {a peak 10.037 ns after arrival on 0.1 ns steps: the vertex within 5 ps, the largest sample 37 ps early} -body {
+    lassign [vertex_case pulse_vertex] vertex sample peak
+    list [expr {abs($vertex - 10.037) < 0.005}] [expr {abs($sample - 10.037) > 0.03}] \
+        [expr {abs($sample - 10.037) > abs($vertex - 10.037)}] [near $peak 0.080 1e-4]
+} -result {1 1 1 1}
+
+test pulse-vertex-uneven {the same peak on 40 ps and 160 ps steps in turn} -body {
+    lassign [vertex_case pulse_vertex_uneven] vertex sample peak
+    list [expr {abs($vertex - 10.037) < 0.005}] [near $peak 0.080 1e-4]
+} -result {1 1}
+
+test pulse-edge {a run that stops on the rising edge has its largest value at the end, and no vertex} -body {
+    lassign [measure pulse_trimmed $cases/pulse_rising] status output
+    list $status [string match "*window's edge at 1.08e-07 s*" $output]
+} -result {1 1}
+
+test pulse-trimmed-short {a run that stops 60 ns after arrival gives the peak and its time, and no tail} -body {
+    set f [figures pulse_trimmed $cases/pulse_short]
+    list [dict get $f status] [near [dict get $f peak_mv] 80.0] [near [dict get $f gain_mv_fc] 20.0] \
+        [near [dict get $f tpeak_ns] 10.0 0.001] [near [dict get $f power_mw] 11.7] \
+        [near [dict get $f outm_peak_mv] 20.0] [near [dict get $f shaper_peak_mv] 88.0] \
+        [near [dict get $f follower_gain] [expr {80.0 / 88.0}]] [dict exists $f tail_pct]
+} -result {0 1 1 1 1 1 1 1 0}
+
+test pulse-trimmed-long {a run to 600 ns gives the tail too, and nothing of the run at bin 2} -body {
+    set f [figures pulse_trimmed $cases/pulse_tail8]
+    list [dict get $f status] [near [dict get $f tail_pct] 8.0] [near [dict get $f gain_mv_fc] 20.0] \
+        [dict exists $f gain_untrimmed_mv_fc] [dict exists $f vref_bump_mv]
+} -result {0 1 1 0 0}
+
+test pulse-trimmed-missing {a folder with no trimmed run stops the measurement} -body {
+    dict get [figures pulse_trimmed $cases/loop_45deg] status
+} -result 1
+
+test pulse-full-short {the full pulse bench needs its run to reach the tail's window} -body {
+    dict get [figures pulse $cases/pulse_short] status
+} -result 1
+
 test noise-enc {1 mV rms over 80 mV at 4 fC} -body {
     # 80 mV / (4 fC / q) per electron
     set per_electron [expr {0.080 * 1.602176634e-19 / 4e-15}]
     near [dict get [figures noise $cases/noise_1mv] enc_e] [expr {1e-3 / $per_electron}]
 } -result 1
+
+# one pole at 50 MHz; the input-referred density differs between the two frequencies
+set one_pole [expr {sqrt(1.0 + 0.2 * 0.2) / sqrt(1.0 + 2.0 * 2.0)}]
+
+test noise-transfer {|H| of one pole at 50 MHz, 100 MHz against 10 MHz} -body {
+    set f [figures noise $cases/noise_1mv]
+    list [dict get $f status] [near [dict get $f transfer_shape] $one_pole 0.001]
+} -result {0 1}
+
+test noise-transfer-between {the same with 10 MHz and 100 MHz between the sweep's points} -body {
+    set f [figures noise $cases/noise_between]
+    list [dict get $f status] [near [dict get $f transfer_shape] $one_pole 0.002]
+} -result {0 1}
+
+test noise-loglog {a slope of -20 dB a decade reads exactly between two points a hundredfold apart} -body {
+    near [measure::loglog {1e6 1e8} {1.0 0.01} 1e7] 0.1 1e-9
+} -result 1
+
+test noise-transfer-narrow {a sweep that ends below 100 MHz stops the measurement} -body {
+    lassign [measure noise $cases/noise_narrow] status output
+    list $status [string match "*1e+08 Hz is outside the sweep*" $output]
+} -result {1 1}
+
+test noise-transfer-garbled {a word in the transfer table stops the measurement} -body {
+    dict get [figures noise $cases/noise_transfer_garbled] status
+} -result 1
+
+test noise-transfer-missing {no transfer table stops the measurement} -body {
+    lassign [measure noise $cases/noise_no_transfer] status output
+    list $status [string match "*no file*noise_transfer.txt*" $output]
+} -result {1 1}
+
+test noise-short {a transient that stops 60 ns after arrival gives the same ENC} -body {
+    set f [figures noise $cases/noise_short]
+    list [dict get $f status] [near [dict get $f enc_e] [dict get [figures noise $cases/noise_1mv] enc_e] 1e-6]
+} -result {0 1}
 
 test noise-missing {no noise line in the log} -body {
     dict get [figures noise $cases/pulse_tail8] status
