@@ -132,9 +132,9 @@ split: trimdec layout
 	rm -rf $(SPLIT)
 	signoff sim $(RC_CONFIG) noise --corner tt --at split=1 -j 1 --out $(SPLIT)/rc
 	signoff sim $(CONFIG) noise --corner tt --at split=1 -j 1 --out $(SPLIT)/c
-	for kind in rc c; do \
-		tclsh bench/noise_split.tcl $(SPLIT)/$$kind/spec/noise/tt/noise_split.raw \
-			$(SPLIT)/$$kind/spec/noise/tt/cells.spice | tee $(SPLIT)/$$kind.md || exit 1; done
+	for kind in rc c; do run=$$(echo $(SPLIT)/$$kind/spec/noise/tt_split_*); \
+		tclsh bench/noise_split.tcl $$run/noise_split.raw $$run/cells.spice > $(SPLIT)/$$kind.md || exit 1; \
+		cat $(SPLIT)/$$kind.md; done
 
 # one bench at one corner, while designing: make pulse CORNER=ss_hot, make loop AT=cdet=1.5p
 $(BENCHES): trimdec layout
