@@ -14,12 +14,15 @@ export TMPDIR ?= /tmp
 # sign-off of the whole channel at every corner
 all: signoff
 
-# The wire-resistance configuration runs beside the others, so that its long single-thread
-# runs overlap their short ones; its log is printed when it ends.
+# The wire-resistance configuration runs beside the others on two cores of its own, so that its
+# long single-thread runs overlap their short ones; its log is printed when it ends. Past eight
+# ngspice at once on eight cores every run slowed several times over.
+RC_CORES := 2
+OTHER_CORES := $(shell echo $$(( $$(nproc) > 4 ? $$(nproc) - $(RC_CORES) : 2 )))
 signoff: trimdec layout
 	mkdir -p build
-	signoff run $(RC_CONFIG) > build/tersa_rc.log 2>&1 & rc=$$!; status=0; \
-	for config in $(filter-out $(RC_CONFIG),$(CONFIGS)); do signoff run $$config || status=1; done; \
+	signoff run $(RC_CONFIG) -j $(RC_CORES) > build/tersa_rc.log 2>&1 & rc=$$!; status=0; \
+	for config in $(filter-out $(RC_CONFIG),$(CONFIGS)); do signoff run $$config -j $(OTHER_CORES) || status=1; done; \
 	wait $$rc || status=1; cat build/tersa_rc.log; exit $$status
 
 # pulse and noise with and without the front end's wire resistance, from the reports of one run

@@ -346,3 +346,98 @@ was simulated, with the front end extracted unless the row says schematic.
      - ``row_startup`` times VDDA alone against 8 mA (a healthy row draws at least 11 mA there,
        dead preamps 2.3 mA), and each slice's two currents get windows of their own.
      - ``row_startup`` and the row's slice rows (not built yet)
+
+The front end with its wire resistance
+--------------------------------------
+
+The channel's pulse and noise moved when the front end was extracted with its wire resistance, and
+the cause was found in that netlist (W1 to W5). A second reviewer then read the repair (V1 to V5).
+Figures in the failing cases are the review's, on the drawing of 2026-12-23. The fixes' figures are
+from the cells of ``signoff sim`` at tt on the redrawn block (``bench/wire_resistance.tcl``,
+``make split``) and from the benches of both configurations at tt and ff_hot, 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - IN reached M1's 104 gates through 16.7 Ohm: single-cut stacks and thin stubs from the IN
+       label into the channel, and 20 um fingers whose poly Magic lumps at one point.
+     - serious
+     - IN on three metal4 straps over the A gate bars, with 80 stacks of 2 x 2 via2 and via3, a
+       spine at the pair's left that takes R_F's end, and no piece in the channel; M1 in two rows
+       of 10 um fingers. 1.87 Ohm from the port to the gates, 0.98 Ohm distributed by the script's
+       count and 1.75 Ohm as Magic lumps it.
+     - ``enc_rc``, ``enc_rc_typical``; planted fault ``in_through_channel``; the split by net in the
+       layout notes (IN 15.2% of the output noise power before, 2.2% after)
+   * - W2
+     - Signal caps returned through shared thin VSS pieces of 38 to 138 Ohm, and M1's body reached
+       VSS through 38 Ohm.
+     - serious
+     - Every cap plate gets wide pins, two on an array; the pair's rail crosses the channel and
+       drops from both sides' VSS tracks; every ring of the pair drops to it along its long sides
+       and three times on each short side; the rows are in five segments with rings of their own.
+       VSS gives 1.1% of the output noise power after the redraw (3.9% before). The substrate under
+       a row stays one node in Magic's extraction.
+     - ``enc_rc``; the agreement check (``make agreement``)
+   * - W3
+     - 20 Ohm between M1's drains and the cascode's sources.
+     - moderate
+     - The cascode over the pair's centre, on a metal4 D1 strap with ten risers from the drain bars
+       of both rows, and a second source strap. 3.2 Ohm, most of it in the cascode's own fingers.
+     - ``pole_c`` at every corner; the agreement check
+   * - W4
+     - OUTM's follower hung 67 Ohm from the port, mostly in two stubs at the label.
+     - moderate
+     - OUTM's track four pitches wide with wide stubs, a second source strap on the follower.
+       10.3 Ohm.
+     - the agreement check
+   * - W5
+     - The noise bench added its gate estimate on top of an extraction that carries the gate poly.
+     - moderate
+     - With ``wires = 1`` (the wire-resistance configuration's corners) a 1 mOhm link stands in for
+       the estimate; the layout notes give the gate both ways.
+     - ``noise`` in both configurations
+   * - V1
+     - Rows with wire resistance alone could not see a drift of the pulse or the noise that stays
+       inside their windows.
+     - serious
+     - ``signoff/tersa_rc.toml`` runs the same pulse and noise decks on the block extracted with
+       wire resistance, and ``make agreement`` compares gain, peaking time, ENC and the transfer's
+       shape at tt and ff_hot between the two reports of the same run. It refuses a missing,
+       garbled or stale report. The shape still differs by 3.5 to 3.7%, so the item stands open.
+     - ``make agreement`` in ``make test``; its tests (``tests/agreement.test``)
+   * - V2
+     - CI's time: the wire-resistance decks took 5 to 10 minutes each, and the measurement assumed
+       600 ns runs.
+     - serious
+     - That configuration runs beside the others; its decks keep one trimmed transient of 160 ns
+       and no operating point that its rows do not read, and the wafer probe reads the corner's
+       temperature without an operating point; the measurement takes the run's stop time. Its fault
+       is aimed at a row judged at tt alone.
+     - CI's time in the README
+   * - V3
+     - A fault of one single-cut via would stay inside both ENC rows once the redraw works.
+     - serious
+     - The planted fault is the slip that made W1: IN back in the channel on 0.4 um stubs with
+       single cuts.
+     - ``in_through_channel`` against ``enc_rc_typical``
+   * - V4
+     - 2% of ENC is 4% of noise power, shared between the nets left alone, the gate and what VSS,
+       D1 and OUTM keep.
+     - moderate
+     - The budget was held by net: the wire resistors give 4.7% of the output noise power in all,
+       and the ENC agrees within 1.8%.
+     - the split by net; the agreement check
+   * - V5
+     - The peak time was read from the largest sample, so two runs could differ by 0.1 ns of the
+       0.2 ns that 2% allows.
+     - moderate
+     - A parabola through the three samples at the maximum, and breakpoints every 40 ps from 8 to
+       13 ns after arrival.
+     - measurement tests ``pulse-vertex``; ``peaking`` and ``peaking_rc``

@@ -37,10 +37,18 @@ with temperature (scratch runs of the schematic, see the design failures).
 
 The bleeds are pfet_01v8_lvt at L = 2 um and gm/Id near 4: half the gm of the earlier L = 1 um
 bleed at the same current, which halves their share of the noise, and the lvt threshold leaves the
-line's diode room for its cascoded sink at 1.71 V. M1 is 104 fingers of 20 um by 0.5 um at about 3.1
-mA and 55 mS (operating point of the schematic at tt), 30% more gm than before, with its gates contacted at both ends. The node-C pole sits
-near 60 MHz and the shaper's pole lower, which keeps the 10 ns peak and leaves the preamp loop at
-least 60 degrees of margin at 15 pF.
+line's diode room for its cascoded sink at 1.71 V. M1 is 208 fingers of 10 um by 0.5 um at about 3.1
+mA and 55 mS (operating point of the schematic at tt), with its gates contacted at both ends. The node-C
+pole sits near 60 MHz and the shaper's pole lower, which keeps the 10 ns peak and leaves the preamp
+loop at least 60 degrees of margin at 15 pF.
+
+The front end is drawn for the resistance of the nets that carry its signal current as well as for
+its DC currents. IN runs on metal4 straps over M1's gate bars and never enters the routing channel,
+the cascode sits over the centre of the input pair on a wide D1 strap, and OUTM has a wide track.
+The channel is signed off twice: `signoff/tersa.toml` on the front end extracted with capacitance
+only, and `signoff/tersa_rc.toml`, which runs the pulse and noise benches at tt and ff_hot on the
+front end extracted with its wire resistance. `make agreement` then compares gain, peaking time, ENC
+and the transfer's shape between the two reports of the same run (`doc/layout.md`).
 
 ## Decoder
 
@@ -95,67 +103,68 @@ results are in the datasheet, misses included.
 
 <!-- results: written by doc/results.tcl from the last signoff run -->
 
-From `signoff run signoff/tersa.toml` on 2026-12-23 (verdict OPEN), the front end from
+From `signoff run signoff/tersa.toml` on 2026-12-24 (verdict OPEN), the front end from
 its extracted layout (capacitance only) and every other block from its schematic with
 estimated wire loads. Worst is the worst value over the corners, seeds and
 detector loads of the row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential peak at 4 fC, after trim, at typical | at least 40 | 82.6 | mV | tt | 82.6 | 82.6 | met, front end extracted |
-| Differential peak at 4 fC, after trim | at least 40 | 78.21 | mV | ff_hot | 78.21 | 86.46 | met, front end extracted |
-| Equivalent noise charge at 20 pF, from .noise | at most 2200 | 1719 | e | ff_hot | 1363 | 1719 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim | at least 17.6, at most 22.4 | 21.61 | mV/fC | ss_cold_hv_high | 19.55 | 21.61 | met, front end extracted |
-| Differential charge gain at 4 fC, bin 2 and offset code 8 (reported) | no limit | 20.65 | mV/fC | tt | 19.58 | 21.67 | measured, front end extracted (stretch) |
-| Peaking time from charge arrival at 4 fC, after trim | at least 8, at most 12 | 10.92 | ns | ff_hot | 9.22 | 10.92 | met, front end extracted |
-| Largest deviation from baseline from 60 ns after arrival, share of the peak | at most 5 | 0.8996 | % | ff_cold | 0.4139 | 0.8996 | met, front end extracted |
-| Preamp loop phase margin, detector 15 to 25 pF, trim applied | at least 50 | 64.01 | deg | ss_cold_hv_high cdet=15p | 64.01 | 73.2 | met, front end extracted |
-| Differential output DC offset, trim set for each seed at 27 C and 1.8 V and held | at most 8 | 3.888 | mV | ss_cold sample 13 | 0.00107 | 3.888 | met, front end extracted |
-| Differential output DC offset, bin 2 and offset code 8 (reported) | no limit | 0.8898 | mV | tt sample 1 | 0.06933 | 16.52 | measured, front end extracted (stretch) |
+| Differential peak at 4 fC, after trim, at typical | at least 40 | 83.61 | mV | tt | 83.61 | 83.61 | met, front end extracted |
+| Differential peak at 4 fC, after trim | at least 40 | 79.31 | mV | ff_hot | 79.31 | 87.69 | met, front end extracted |
+| Equivalent noise charge at 20 pF, from .noise | at most 2200 | 1720 | e | ff_hot | 1356 | 1720 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim | at least 17.6, at most 22.4 | 21.92 | mV/fC | ss_cold_hv_high | 19.83 | 21.92 | met, front end extracted |
+| Differential charge gain at 4 fC, bin 2 and offset code 8 (reported) | no limit | 20.9 | mV/fC | tt | 19.83 | 21.94 | measured, front end extracted (stretch) |
+| Peaking time from charge arrival at 4 fC, after trim | at least 8, at most 12 | 10.83 | ns | ff_hot | 9.211 | 10.83 | met, front end extracted |
+| Largest deviation from baseline from 60 ns after arrival, share of the peak | at most 5 | 0.8976 | % | ff_cold | 0.4069 | 0.8976 | met, front end extracted |
+| Preamp loop phase margin, detector 15 to 25 pF, trim applied | at least 50 | 63.22 | deg | ss_cold_hv_high cdet=15p | 63.22 | 72.81 | met, front end extracted |
+| Differential output DC offset, trim set for each seed at 27 C and 1.8 V and held | at most 8 | 4.075 | mV | ff_hot sample 19 | 0.01927 | 4.075 | met, front end extracted |
+| Differential output DC offset, bin 2 and offset code 8 (reported) | no limit | 3.12 | mV | tt sample 1 | 0.1304 | 15.66 | measured, front end extracted (stretch) |
 | Supply power, idle | at most 14 | 10.87 | mW | tt | 10.87 | 10.87 | met, front end extracted |
-| Reference preamp loop phase margin, trim applied | at least 50 | 89.29 | deg | ss_cold | 89.29 | 89.49 | met, front end extracted |
-| Time from the start of a 1 us supply ramp until the supply current exceeds 2 mA | at most 5 | 0.936 | us | ss_cold | 0.8267 | 0.936 | met, front end extracted |
-| Verilog-A model against transistors, peak at 4 fC | at most 5 | 3.946 | % | ss_cold | 0.291 | 3.946 | met, front end extracted |
+| Reference preamp loop phase margin, trim applied | at least 50 | 89.31 | deg | ss_cold | 89.31 | 89.53 | met, front end extracted |
+| Time from the start of a 1 us supply ramp until the supply current exceeds 2 mA | at most 5 | 0.9366 | us | ss_cold | 0.8269 | 0.9366 | met, front end extracted |
+| Verilog-A model against transistors, peak at 4 fC | at most 5 | 2.357 | % | ss_cold_hv_high | 0.3205 | 2.357 | met, front end extracted |
 | Decoder self-checking bench, all inputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Decoder power-up test in Icarus, outputs still unknown | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the decoder's stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst slack of the decoder at the slow corner, 5% derate | at least 0 | 40.868 | ns | tt | 40.868 | 40.868 | met |
 | Worst slack of the decoder at the fast corner, 5% derate | at least 0 | 40.306 | ns | tt | 40.306 | 40.306 | met |
-| Gain error at 16 fC against 2 fC | at most 5 | 5.035 | % | ss_cold_hv_high | 3.042 | 5.035 | missed, front end extracted (stretch) |
-| Equivalent noise charge at 20 pF, typical | at most 1600 | 1531 | e | tt | 1531 | 1531 | met, front end extracted (stretch) |
+| Gain error at 16 fC against 2 fC | at most 5 | 5.171 | % | ss_cold_hv_high | 3.134 | 5.171 | missed, front end extracted (stretch) |
+| Equivalent noise charge at 20 pF, typical | at most 1600 | 1528 | e | tt | 1528 | 1528 | met, front end extracted (stretch) |
 | Smallest differential charge gain of the four slices of the row at 4 fC, after trim | at least 17.6 |  | mV/fC |  |  |  | not measured |
 | Largest differential charge gain of the four slices of the row at 4 fC, after trim | at most 22.4 |  | mV/fC |  |  |  | not measured |
 | Largest deviation of any other slice's output within 200 ns of a 4 fC arrival, share of the driven peak | at most 1 |  | % |  |  |  | not measured |
 | Supply power of the row, idle, a channel | at most 14 |  | mW |  |  |  | not measured |
 | Time from the start of a 1 us ramp of both supplies until the row's VDDA current exceeds 8 mA | at most 5 |  | us |  |  |  | not measured |
-| Differential output DC offset, trim set at 27 C and 1.8 V and held, slow and cold at 1.89 V with high passives | at most 8 | 3.957 | mV | ss_cold_hv_high sample 18 | 0.01015 | 3.957 | met, front end extracted |
-| Equivalent noise charge at 20 pF, from .noise, M1's drawn gate resistance in series with IN | at most 1760 | 1719 | e | ff_hot | 1363 | 1719 | met, front end extracted |
-| Preamp loop phase margin at 15 pF, trim applied | at least 60 | 64.01 | deg | ss_cold_hv_high cdet=15p | 64.01 | 69 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, inside 80% of the specification's window | at least 18.08, at most 21.92 | 21.61 | mV/fC | ss_cold_hv_high | 19.55 | 21.61 | met, front end extracted |
+| Differential output DC offset, trim set at 27 C and 1.8 V and held, slow and cold at 1.89 V with high passives | at most 8 | 4.561 | mV | ss_cold_hv_high sample 5 | 0.1811 | 4.561 | met, front end extracted |
+| Equivalent noise charge at 20 pF, from .noise, M1's drawn gate resistance in series with IN | at most 1760 | 1720 | e | ff_hot | 1356 | 1720 | met, front end extracted |
+| Preamp loop phase margin at 15 pF, trim applied | at least 60 | 63.22 | deg | ss_cold_hv_high cdet=15p | 63.22 | 68.33 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, inside 80% of the specification's window | at least 18.08, at most 21.92 | 21.92 | mV/fC | ss_cold_hv_high | 19.83 | 21.92 | met, front end extracted |
 | Supply power, idle, at typical | at most 11 | 10.87 | mW | tt | 10.87 | 10.87 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, slow and cold at 1.89 V | at least 18.08, at most 21.92 | 21.36 | mV/fC | ss_cold vdd=1.89 | 21.36 | 21.36 | met, front end extracted |
-| VDD - V(C) of the preamp, bleed saturated | at least 0.3 | 0.37061 | V | ss_cold | 0.37061 | 0.64402 | met, front end extracted |
-| VDD less the shaper's source nodes, the smaller of the two | at least 0.25 | 0.34269 | V | ss_cold | 0.34269 | 0.79019 | met, front end extracted |
-| Preamp open-loop gain V(C)/V(IN) at 1 kHz | at least 140 | 245 |  | ss_cold | 245 | 266.3 | met, front end extracted |
-| Preamp node-C pole after trim | at least 54, at most 66 | 62.22 | MHz | ff_cold | 58.66 | 62.22 | met, front end extracted |
-| Preamp node-C pole at bin 2 (reported) | no limit | 59.65 | MHz | tt | 49.02 | 74.18 | measured, front end extracted (stretch) |
-| Peaking time from charge arrival at 4 fC, bin 2 and offset code 8 (reported) | no limit | 10.02 | ns | tt | 8.22 | 12.22 | measured, front end extracted (stretch) |
-| DC shift of V(OUTP) - V(OUTN) per nA of detector leakage into IN at the corner's temperature, trimmed, operating points at 0 and 5 nA (reported) | no limit | 0.33728 | mV/nA | tt | 0.32426 | 0.35898 | measured, front end extracted (stretch) |
+| Differential charge gain at 4 fC, after trim, slow and cold at 1.89 V | at least 18.08, at most 21.92 | 21.57 | mV/fC | ss_cold vdd=1.89 | 21.57 | 21.57 | met, front end extracted |
+| VDD - V(C) of the preamp, bleed saturated | at least 0.3 | 0.36973 | V | ss_cold | 0.36973 | 0.64399 | met, front end extracted |
+| VDD less the shaper's source nodes, the smaller of the two | at least 0.25 | 0.34186 | V | ss_cold | 0.34186 | 0.79016 | met, front end extracted |
+| Preamp open-loop gain V(C)/V(IN) at 1 kHz | at least 140 | 244.7 |  | ss_cold | 244.7 | 266.1 | met, front end extracted |
+| Preamp node-C pole after trim | at least 54, at most 66 | 63.6 | MHz | ss_cold_hv_high | 59.92 | 63.6 | met, front end extracted |
+| Preamp node-C pole at bin 2 (reported) | no limit | 60.07 | MHz | tt | 49.7 | 74.23 | measured, front end extracted (stretch) |
+| Peaking time from charge arrival at 4 fC, bin 2 and offset code 8 (reported) | no limit | 10.02 | ns | tt | 8.162 | 12.19 | measured, front end extracted (stretch) |
+| \|H(100 MHz)\| / \|H(10 MHz)\| from the detector current to the output (reported) | no limit | 0.05245 |  | tt | 0.04318 | 0.06255 | measured, front end extracted (stretch) |
+| DC shift of V(OUTP) - V(OUTN) per nA of detector leakage into IN at the corner's temperature, trimmed, operating points at 0 and 5 nA (reported) | no limit | 0.33728 | mV/nA | tt | 0.32426 | 0.35901 | measured, front end extracted (stretch) |
 | Current of both start-up branches 20 us after a 1 us ramp | at most 1 | 3.3836e-06 | uA | ff_hot | 4.1136e-10 | 3.3836e-06 | met, front end extracted |
-| Supply current over the last 1 us of the 1 us ramp bench | at least 3.5, at most 9 | 4.688 | mA | ss_cold_hv_high | 4.688 | 6.525 | met, front end extracted |
-| Supply current at the end of a 10 ms ramp | at least 3.5, at most 9 | 4.6898 | mA | ss_cold_hv_high | 4.6898 | 6.5245 | met, front end extracted |
-| Output common mode at the end of a 10 ms ramp | at least 0.9, at most 1.5 | 1.0829 | V | ff_hot | 1.0829 | 1.2835 | met, front end extracted |
-| Supply current 40 us after a start from the zero-current state | at least 3.5, at most 9 | 4.6898 | mA | ss_cold_hv_high | 4.6898 | 6.5245 | met, front end extracted |
-| Output common mode 40 us after a start from the zero-current state | at least 0.9, at most 1.5 | 1.0829 | V | ff_hot | 1.0829 | 1.2835 | met, front end extracted |
+| Supply current over the last 1 us of the 1 us ramp bench | at least 3.5, at most 9 | 4.688 | mA | ss_cold_hv_high | 4.688 | 6.524 | met, front end extracted |
+| Supply current at the end of a 10 ms ramp | at least 3.5, at most 9 | 4.6897 | mA | ss_cold_hv_high | 4.6897 | 6.5243 | met, front end extracted |
+| Output common mode at the end of a 10 ms ramp | at least 0.9, at most 1.5 | 1.0829 | V | ff_hot | 1.0829 | 1.2834 | met, front end extracted |
+| Supply current 40 us after a start from the zero-current state | at least 3.5, at most 9 | 4.6897 | mA | ss_cold_hv_high | 4.6897 | 6.5243 | met, front end extracted |
+| Output common mode 40 us after a start from the zero-current state | at least 0.9, at most 1.5 | 1.0829 | V | ff_hot | 1.0829 | 1.2834 | met, front end extracted |
 | Offset DAC unit reference loop phase margin, return ratio from two current injections | at least 50 | 81.48 | deg | ff_cold | 81.48 | 109.2 | met, front end extracted |
 | Bias core positive-feedback loop gain, largest magnitude from 10 Hz to 10 GHz | at most 0.8 | 0.5163 |  | ss_cold | 0.4841 | 0.5163 | met, front end extracted |
 | Preamp gm core positive-feedback loop gain, largest magnitude from 10 Hz to 10 GHz | at most 0.8 | 0.3304 |  | ss_cold | 0.3096 | 0.3304 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 17.6, at most 22.4 | 20.86 | mV/fC | tt edge_guard_pct=0.5 | 20.1 | 20.86 | met, front end extracted |
-| Peaking time from charge arrival at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 8, at most 12 | 10.42 | ns | tt edge_guard_pct=0.5 | 9.82 | 10.42 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, res_high_po at the kit's low and high sheet values | at least 18.08, at most 21.92 | 18.58 | mV/fC | ff_hot res_factor=1 | 18.58 | 20.59 | met, front end extracted |
-| Model's differential charge gain at 4 fC, parameters from the corner's block benches | at least 17.6, at most 22.4 | 21.68 | mV/fC | ss_cold_hv_high | 19.81 | 21.68 | met, front end extracted |
-| Model's peaking time from charge arrival at 4 fC | at least 8, at most 12 | 10.92 | ns | ss_hot | 9.42 | 10.92 | met, front end extracted |
-| Verilog-A model against transistors, peak at 4 fC, bin 2 and offset code 8 | at most 5 | 3.322 | % | ff_cold | 1.633 | 3.322 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 17.6, at most 22.4 | 21.14 | mV/fC | tt edge_guard_pct=0.5 | 20.32 | 21.14 | met, front end extracted |
+| Peaking time from charge arrival at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 8, at most 12 | 10.44 | ns | tt edge_guard_pct=0.5 | 9.74 | 10.44 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, res_high_po at the kit's low and high sheet values | at least 18.08, at most 21.92 | 18.78 | mV/fC | ff_hot res_factor=1 | 18.78 | 20.83 | met, front end extracted |
+| Model's differential charge gain at 4 fC, parameters from the corner's block benches | at least 17.6, at most 22.4 | 21.41 | mV/fC | ss_cold_hv_high | 19.57 | 21.41 | met, front end extracted |
+| Model's peaking time from charge arrival at 4 fC | at least 8, at most 12 | 10.78 | ns | ff_hot | 9.332 | 10.78 | met, front end extracted |
+| Verilog-A model against transistors, peak at 4 fC, bin 2 and offset code 8 | at most 5 | 1.512 | % | ff_cold | 0.3205 | 1.512 | met, front end extracted |
 
 <!-- end of results -->
 
@@ -168,7 +177,9 @@ datasheet is in `doc/datasheet.md`, with curves that `make datasheet` rebuilds f
 | command | what it does |
 |---|---|
 | `make` | builds the decoder's netlist from its RTL and the front end's layout, and runs the sign-off of the channel and of the front end |
-| `make test` | the tests of the trim procedure, of the bench measurements, of the plotting script and of the results script, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the tests of the trim procedure, of the bench measurements and of the plotting, results, agreement, noise split and wire-resistance scripts, then `signoff run` on every configuration in `signoff/` (the wire-resistance one beside the others) and `make agreement` |
+| `make agreement` | compares the pulse and noise figures of the last sign-off runs of `tersa.toml` and `tersa_rc.toml` at tt and ff_hot, and fails beyond 2% unless `frontend_rc_agreement` stands in `signoff/pending` |
+| `make split` | the output noise power at tt split by net and by device, with and without the front end's wire resistance, in `build/split` |
 | `make pulse CORNER=ss_hot` | one bench at one corner (also noise, loop, ofsdac_loop, bias_loop, startup, startup_slow, startup_zero, linearity, leakage, offset, logic, bins) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
 | `make flow` | the decoder through the stock OpenROAD flow, in `build/flow`, printing its violations and each corner's worst slack |

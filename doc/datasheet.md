@@ -31,7 +31,7 @@ power are the pulse bench's own figures at each corner (`in_dc_v`, `out_cm_v` an
 
 <!-- characteristics: written by doc/results.tcl from the last signoff run -->
 
-These figures come from `signoff run signoff/tersa.toml` of 2026-12-23 (verdict OPEN), with the front end from
+These figures come from `signoff run signoff/tersa.toml` of 2026-12-24 (verdict OPEN), with the front end from
 its extracted layout (capacitance only) and every other block from its schematic with
 estimated wire loads.
 
@@ -46,22 +46,22 @@ estimated wire loads.
 
 | characteristic | tt | over the corners | unit | source |
 |---|---|---|---|---|
-| differential peak | 82.6 | 78.21 to 86.46 | mV | extracted front end |
-| charge gain | 20.65 | 19.55 to 21.61 | mV/fC | extracted front end |
-| peak time from charge arrival | 10.02 | 9.22 to 10.92 | ns | extracted front end |
-| largest deviation from baseline from 60 ns after arrival | 0.638 | 0.4139 to 0.8996 | % of the peak | extracted front end |
-| charge gain at bin 2 | 20.65 | 19.58 to 21.67 | mV/fC | extracted front end |
-| peak time at bin 2 | 10.02 | 8.22 to 12.22 | ns | extracted front end |
-| DC level of IN | 0.6688 | 0.6211 to 0.7148 | V | extracted front end |
-| output common mode | 1.198 | 1.083 to 1.284 | V | extracted front end |
-| supply power, idle | 10.87 | 8.864 to 12.02 | mW | extracted front end |
-| equivalent noise charge at 20 pF, from .noise | 1531 | 1363 to 1719 | e rms | extracted front end |
-| preamp loop phase margin, detector 15 to 25 pF | 66.1 to 70.9 | 64.01 to 73.2 | deg | extracted front end |
-| output DC offset, trim set at 27 C and 1.8 V and held, 20 mismatch seeds | 0.04984 to 3.774 | 0.00107 to 3.957 | mV | extracted front end |
-| output DC offset at bin 2 and offset code 8, 20 mismatch seeds | 0.158 to 15.49 | 0.06933 to 16.52 | mV | extracted front end |
+| differential peak | 83.61 | 79.31 to 87.69 | mV | extracted front end |
+| charge gain | 20.9 | 19.83 to 21.92 | mV/fC | extracted front end |
+| peak time from charge arrival | 10.02 | 9.211 to 10.83 | ns | extracted front end |
+| largest deviation from baseline from 60 ns after arrival | 0.6339 | 0.4069 to 0.8976 | % of the peak | extracted front end |
+| charge gain at bin 2 | 20.9 | 19.83 to 21.94 | mV/fC | extracted front end |
+| peak time at bin 2 | 10.02 | 8.162 to 12.19 | ns | extracted front end |
+| DC level of IN | 0.6692 | 0.6212 to 0.7156 | V | extracted front end |
+| output common mode | 1.198 | 1.083 to 1.283 | V | extracted front end |
+| supply power, idle | 10.87 | 8.863 to 12.02 | mW | extracted front end |
+| equivalent noise charge at 20 pF, from .noise | 1528 | 1356 to 1720 | e rms | extracted front end |
+| preamp loop phase margin, detector 15 to 25 pF | 65.33 to 70.47 | 63.22 to 72.81 | deg | extracted front end |
+| output DC offset, trim set at 27 C and 1.8 V and held, 20 mismatch seeds | 0.286 to 3.476 | 0.01927 to 4.561 | mV | extracted front end |
+| output DC offset at bin 2 and offset code 8, 20 mismatch seeds | 0.4522 to 14.67 | 0.1304 to 15.66 | mV | extracted front end |
 | output DC shift per nA of detector leakage at the corner's temperature | 0.3373 | 0.3243 to 0.359 | mV/nA | extracted front end |
-| gain error at 16 fC against 2 fC | 3.34 | 3.042 to 5.035 | % | extracted front end |
-| time from a 1 us supply ramp until the supply current exceeds 2 mA | 0.8747 | 0.8267 to 0.936 | us | extracted front end |
+| gain error at 16 fC against 2 fC | 3.421 | 3.134 to 5.171 | % | extracted front end |
+| time from a 1 us supply ramp until the supply current exceeds 2 mA | 0.8743 | 0.8269 to 0.9366 | us | extracted front end |
 
 <!-- end of characteristics -->
 
@@ -84,21 +84,22 @@ shift is the leakage the corner allows. The table gives it at the corner's tempe
 
 <!-- leakage: written by doc/results.tcl from the last signoff run -->
 
-From `signoff run signoff/tersa.toml` of 2026-12-23 (verdict OPEN), with the front end from
+From `signoff run signoff/tersa.toml` of 2026-12-24 (verdict OPEN), with the front end from
 its extracted layout (capacitance only) and every other block from its schematic with
 estimated wire loads.
 
 | corner | temperature (C) | worst held offset (mV) | shift (mV/nA) | leakage at the corner | the same leakage at 27 C |
 |---|---|---|---|---|---|
-| tt | 27 | 3.774 | 0.3373 | 12.5 nA | 12.5 nA |
-| ss_hot | 85 | 3.816 | 0.359 | 11.7 nA | 37.3 pA |
-| ff_cold | -20 | 3.668 | 0.3243 | 13.4 nA | 1.4 uA |
-| ss_cold | -20 | 3.888 | 0.3343 | 12.3 nA | 1.29 uA |
-| ff_hot | 85 | 3.546 | 0.3451 | 12.9 nA | 41.4 pA |
-| ss_cold_hv_high | -20 | 3.957 | 0.3256 | 12.4 nA | 1.3 uA |
+| tt | 27 | 3.476 | 0.3373 | 13.4 nA | 13.4 nA |
+| ss_hot | 85 | 3.936 | 0.359 | 11.3 nA | 36.3 pA |
+| ff_cold | -20 | 3.665 | 0.3243 | 13.4 nA | 1.4 uA |
+| ss_cold | -20 | 4.06 | 0.3344 | 11.8 nA | 1.24 uA |
+| ff_hot | 85 | 4.075 | 0.3451 | 11.4 nA | 36.4 pA |
+| ss_cold_hv_high | -20 | 4.561 | 0.3257 | 10.6 nA | 1.11 uA |
 
-A detector that leaks at most 37.3 pA at 27 C keeps the offset within 8 mV at every corner. The
-tightest corner is ss_hot, where that leakage has grown to 11.7 nA at 85 C.
+A detector that leaks at most 36.3 pA at 27 C keeps the offset within 8 mV at every corner. The
+tightest corner is ss_hot, where that leakage has grown to 11.3 nA at 85 C. Counted at each corner's
+own temperature, the least leakage is 10.6 nA, at ss_cold_hv_high.
 
 <!-- end of leakage -->
 
@@ -174,19 +175,19 @@ on transistors with the front end extracted, and is compared with the channel's 
 
 <!-- model: written by doc/results.tcl from the last signoff run -->
 
-From `signoff run signoff/tersa.toml` of 2026-12-23 (verdict OPEN), with the front end from
+From `signoff run signoff/tersa.toml` of 2026-12-24 (verdict OPEN), with the front end from
 its extracted layout (capacitance only) and every other block from its schematic with
 estimated wire loads. The model's figures come from the model, with its
 parameters from block benches on transistors.
 
 | corner | model gain (mV/fC) | transistors (mV/fC) | model peak time (ns) | transistors (ns) | peak error (%) | peak error at bin 2 (%) |
 |---|---|---|---|---|---|---|
-| tt | 21.2 | 20.65 | 10.22 | 10.02 | 2.655 | 2.655 |
-| ss_hot | 21.62 | 21.28 | 10.92 | 10.82 | 1.63 | 2.162 |
-| ff_cold | 20.55 | 19.78 | 9.42 | 9.22 | 3.89 | 3.322 |
-| ss_cold | 20.87 | 20.08 | 9.62 | 9.42 | 3.946 | 2.801 |
-| ff_hot | 19.81 | 19.55 | 10.92 | 10.92 | 1.337 | 1.924 |
-| ss_cold_hv_high | 21.68 | 21.61 | 10.22 | 10.12 | 0.291 | 1.633 |
+| tt | 20.97 | 20.9 | 10.06 | 10.02 | 0.3205 | 0.3205 |
+| ss_hot | 21.34 | 21.57 | 10.73 | 10.77 | 1.094 | 0.5666 |
+| ff_cold | 20.39 | 19.98 | 9.332 | 9.211 | 2.053 | 1.512 |
+| ss_cold | 20.69 | 20.26 | 9.547 | 9.392 | 2.144 | 1.031 |
+| ff_hot | 19.57 | 19.83 | 10.78 | 10.83 | 1.284 | 0.7149 |
+| ss_cold_hv_high | 21.41 | 21.92 | 10.03 | 10.06 | 2.357 | 1.075 |
 
 <!-- end of model -->
 

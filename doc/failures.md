@@ -415,13 +415,77 @@ the shaper's bias was set again there, to centre the gain.
 
 ## Pulse and noise of the channel with the front end's wire resistance
 
-The redrawn front end holds its DC operating point with wire resistance (supply current within 0.84%
-of the schematic's and OUTM - VREF within 0.16 mV at tt, ss_hot and ff_cold). The channel's pulse and
-noise at tt with that extraction, run by hand from the decks of `signoff sim` with `parasitics = "rc"`
-on tersa_frontend, gave 20.10 mV/fC, 10.82 ns and 1695 e against 20.65 mV/fC, 10.02 ns and 1531 e with
-capacitance only. The slower pulse and the added noise point at resistance in series with a signal
-node (IN through M1's gate bars and stubs, D1 along the pair's drain bars, or node C) that the
-capacitance-only netlist does not carry. It is not mended, and the item stands open.
+The front end drawn for its DC currents held its operating point with wire resistance, but the
+channel's pulse and noise at tt moved with that extraction: 20.10 mV/fC, 10.82 ns and 1695 e against
+20.65 mV/fC, 10.02 ns and 1531 e with capacitance only (decks of `signoff sim` run by hand,
+2026-12-23). The cause was resistance on the nets that carry signal current, drawn in the routing
+channel's pattern of single-cut stacks and thin stubs: 16.7 Ohm on IN, 20.6 Ohm on D1, 67 Ohm on
+OUTM and thin shared VSS returns. The wire resistors gave 20.8% of the output noise power.
+
+Three attempts at the agreement within 2% followed. Each was judged first on a scratch deck (the
+channel at tt and bin 2, `.noise` from 1 kHz to 10 GHz at 10 points a decade, run on the cells of
+`signoff sim` with and without wire resistance), by the ratio of the two transfers' shapes
+|H(100 MHz)| / |H(10 MHz)|, which was 0.839 before:
+
+1. The redraw: IN on metal4 straps with via stacks and out of the channel, M1 in two rows of 10 um
+   fingers, the cascode over the pair's centre on a D1 strap, OUTM three pitches wide, wide pins on
+   D1, OUTM, VBMF and every cap plate, and the pair's rail across the channel to the upper VSS
+   tracks. The ratio came to 0.955.
+2. Ties from the rings' short sides to the rail, R_C's VDD end dropped to the followers' rail, a
+   second source strap on the cascode and on the follower, OUTM four pitches wide: 0.960.
+3. Each row in five segments with rings of their own, to bring a tap near every finger's body: 0.962.
+   Magic still extracts the substrate under a whole row as one node, tied to the rings through 20 to
+   170 Ohm of well, so the segments moved the figure little.
+
+With every wire resistor of one net multiplied by 1e-3 in a copy of the last-but-one extraction, the
+ratio rose by 1.4% for VSS, 0.6% each for OUTM and D1, 0.4% for VDD, 0.3% for IN and 0.2% for node C.
+Of VSS's part, the substrate resistors at M1's body nodes alone gave 0.8%. What is left is spread over
+many nets and the devices' own contacts and strips. The channel's benches on the final drawing (both
+configurations of `signoff sim`, 2026-12-24) agree within 2% in gain (+0.3% at tt, +0.3% at ff_hot),
+peaking time (+1.8%, +1.7%) and ENC (+1.8%, +1.6%), but the transfer's shape stays 3.7% (tt) and 3.5%
+(ff_hot) below the capacitance-only figure. The item stays open with those figures.
+
+## Conditional netlist lines with the kit's models
+
+The noise bench first chose between the gate estimate and a plain link with `.if (wires == 0)`. In a
+deck that loads the kit's combined models, ngspice stops on that line with "Cannot compute
+substitute", although the same lines work in a deck without the models. The resistor now takes its
+value from a conditional expression, and a 1 mOhm link stands in where the estimate is left out.
+
+## Breakpoints near the peak
+
+The first finer time step near the peak came from a source with edges every 20 ps over 7 ns. Each
+breakpoint made ngspice take about four steps, which added some 1,500 points to every pulse
+transient. The edges are now 40 ps apart over the 5 ns from 8 to 13 ns after arrival, where every
+corner's peak lies.
+
+## Guard-ring contacts on every side of a finger row
+
+With the generator's metal1 on all four sides of the pair's rings, KLayout and Magic found metal1
+narrower than 0.14 um at the rings' corners. The rings keep the generator's metal1 on their long
+sides only, and the script ties the short sides to the rail through its own mcon and a single column
+of cuts.
+
+## MIM plates against wider top-plate stacks
+
+A 2 x 2 via3 on a cap array's top-plate bar brought metal3 within 1.2 um of the bottom plate and
+1.34 um of the MIM (capm.2b, capm.11). The bar takes two cuts side by side.
+
+## Node-C pole low after the redraw
+
+The cascode's drain over the pair's centre and node C's longer way to the channel lowered the pole
+after trim to 56.9 MHz at tt (loop bench, capacitance-only extraction), 5% below its 60 MHz. The fixed
+node-C cap went from 6 um to 5 um square (79 to 56 fF), which put tt, ss_hot, ff_hot and ss_cold at
+59.9 to 61.1 MHz. The bank's steps were kept, because the total capacitance at each bin is the same
+as before.
+
+## OUTM label fault no longer caught
+
+The planted fault that labels OUTM at the follower's end of its track was caught by the block's DC
+offset row while the follower's current ran in the track between that end and the attenuator. On the
+redrawn block the follower and its sink sit side by side and the track between them and the
+attenuator carries no DC current, so the slip moves V(OUTM) - V(VREF) by far less than the row's
+2 mV and the fault goes uncaught (sign-off run of 2026-12-24). It stays in as a listed miss.
 
 ## ENC split by device
 
