@@ -199,10 +199,12 @@ gnuplot, which `make datasheet` installs from Debian's gnuplot-nox where it is m
 SIGNOFF PASS is signed off; until every row is met the run ends SIGNOFF OPEN, with the open items
 printed from `signoff/pending`.
 
-`.ci/run` took about 44 min on a clean clone on 8 cores (2026-12-23), 2560 s of it in `make test`: about
-35 min in `signoff run signoff/tersa.toml` and 7 min in `signoff run signoff/tersa_frontend.toml`,
-whose benches run on the front end extracted with wire resistance. That is over the 30 minutes that CI
-aims at.
+`.ci/run` took 72 min on a clean clone on 8 cores (2026-12-24), 4313 s of it in `make test`: 39 min
+for the spec rows of `signoff run signoff/tersa.toml` and 21 min for its faults, then 13 min for
+`signoff/tersa_frontend.toml`, while `signoff/tersa_rc.toml` ran beside them on two cores (35 min for
+its rows, 12 min for its fault). That is far over the 30 minutes that CI aims at. Most of the time
+is in the channel's own configuration, whose extracted front end has 280 input-pair fingers since the
+redraw, and in its command benches (model, bins and offset).
 
 ## Layout of the repository
 

@@ -65,6 +65,19 @@ estimated wire loads.
 
 <!-- end of characteristics -->
 
+"Extracted front end" above means its extraction with capacitance only. With the front end's wire
+resistance as well (`signoff run signoff/tersa_rc.toml` in `make test`, 2026-12-24) the pulse and
+noise at the two corners that the wire-resistance configuration runs are:
+
+| characteristic | tt | ff_hot | unit |
+|---|---|---|---|
+| charge gain | 20.97 | 19.88 | mV/fC |
+| peak time from charge arrival | 10.20 | 11.01 | ns |
+| equivalent noise charge at 20 pF, from .noise | 1555 | 1747 | e rms |
+
+These lie within 2% of the capacitance-only figures. The transfer above the band falls 3.3 to 3.6%
+faster with wire resistance, which the layout notes discuss.
+
 ## Detector leakage
 
 IN is DC coupled, so the strip's leakage current flows into IN and leaves through R_F, and the output
