@@ -75,7 +75,7 @@ noise at the two corners that the wire-resistance configuration runs are:
 | peak time from charge arrival | 10.20 | 11.01 | ns |
 | equivalent noise charge at 20 pF, from .noise | 1555 | 1747 | e rms |
 
-These lie within 2% of the capacitance-only figures. The transfer above the band falls 3.3 to 3.6%
+These lie within 2% of the capacitance-only figures. The transfer above the band falls 3.5 to 3.7%
 faster with wire resistance, which the layout notes discuss.
 
 ## Detector leakage

@@ -173,7 +173,7 @@ the bank, and the metal5 pieces of VDD and VSS against each other.
 resistance, the block's loop bench and DC bench at tt, ss_hot and ff_cold, and the planted layout
 faults: a finger pair of the reference's M1 drawn in each row on the preamp's nets, which LVS must
 refuse, and the OUTM port labelled at the follower's end of its track. Both benches bias the block
-from `tersa_bias` and take the bin from TRP. In its run of 2026-12-24 in `make test` (verdict OPEN)
+from `tersa_bias` and take the bin from TRP. In its run of 2026-12-24 in `make test` on a clean clone (verdict OPEN)
 DRC found nothing, LVS matched, the LVS fault was caught, and the block (101,270 um²) gave, extracted
 with wire resistance:
 
@@ -199,7 +199,7 @@ block, whose rails are the same or wider and whose R_C ends now drop straight to
 `parasitics = "rc"` on tersa_frontend. Its corners set `wires = 1`, so the pulse deck keeps only its
 trimmed transient, both decks stop 60 ns after the charge arrives, and the noise deck leaves the gate
 estimate out. `make agreement` compares the two configurations' figures from the reports of one
-`make test`. In the run of 2026-12-24:
+`make test`. In the clean-clone CI run of 2026-12-24:
 
 | figure | corner | capacitance only | wire resistance | difference |
 |---|---|---|---|---|
@@ -209,10 +209,10 @@ estimate out. `make agreement` compares the two configurations' figures from the
 | peaking time | ff_hot | 10.83 ns | 11.01 ns | +1.66% |
 | ENC | tt | 1528 e | 1555 e | +1.77% |
 | ENC | ff_hot | 1720 e | 1747 e | +1.57% |
-| |H(100 MHz)| / |H(10 MHz)| | tt | 0.05245 | 0.05056 | -3.60% |
-| |H(100 MHz)| / |H(10 MHz)| | ff_hot | 0.04318 | 0.04174 | -3.33% |
+| |H(100 MHz)| / |H(10 MHz)| | tt | 0.05245 | 0.0505 | -3.72% |
+| |H(100 MHz)| / |H(10 MHz)| | ff_hot | 0.04318 | 0.04169 | -3.45% |
 
-Gain, peaking time and ENC agree within 2%. The transfer falls off above the band 3.3 to 3.6% faster
+Gain, peaking time and ENC agree within 2%. The transfer falls off above the band 3.5 to 3.7% faster
 with wire resistance, after three attempts recorded in the design failures, so `frontend_rc_agreement`
 stays in `signoff/pending` and the check prints the two misses. With wire resistance the ENC keeps
 2.8% of margin at tt to the 1600 e row and 0.7% at ff_hot to the 1760 e row.
