@@ -508,3 +508,17 @@ with a per-device summary, 2026-12-23). ENC 1531 e at tt and 1719 e at ff_hot, t
 The bleed's share fell from 15% to about 7.5% with the lvt bleed at L = 2 um, and M1's from 76% with
 the wider device, while the total fell from 1706 e to 1531 e at tt and from 1937 e to 1719 e at
 ff_hot, against the same extraction of the older drawing.
+
+## Test cases left out of the repository
+
+The agreement check's known-answer cases keep each run's figures under a `spec` folder, and
+`.gitignore` ignored every `spec/` and `build/` folder in the tree, so the first clean clone lacked
+them and the agreement tests refused every case. Only the project root's `build/` and `spec/` are
+ignored now.
+
+## Planted fault tried on an unpatched copy
+
+The first check of the fault that takes IN back to the channel built a copy whose script had been
+overwritten by the unpatched one, so it passed while the real patch could not build: its IN stubs
+from the lower row ran up through the cascode's pins. The patch now leaves out the stubs within
+8 um of the pair's centre, and it builds, passes DRC and LVS, and reads 1642 e at tt.
