@@ -14,16 +14,21 @@ export TMPDIR ?= /tmp
 # sign-off of the whole channel at every corner
 all: signoff
 
-# The wire-resistance configuration runs beside the others on two cores of its own, so that its
-# long single-thread runs overlap their short ones; its log is printed when it ends. Past eight
-# ngspice at once on eight cores every run slowed several times over.
-RC_CORES := 2
-OTHER_CORES := $(shell echo $$(( $$(nproc) > 4 ? $$(nproc) - $(RC_CORES) : 2 )))
+# The front end's two configurations (wire resistance) run one after the other on two cores of
+# their own, beside the channel's on the rest, so that their long single-thread runs overlap its
+# short ones; their logs are printed when they end. Past eight ngspice at once on eight cores every
+# run slowed several times over.
+SIDE_CONFIGS := signoff/tersa_rc.toml signoff/tersa_frontend.toml
+SIDE_CORES := 2
+MAIN_CORES := $(shell echo $$(( $$(nproc) > 4 ? $$(nproc) - $(SIDE_CORES) : 2 )))
 signoff: trimdec layout
 	mkdir -p build
-	signoff run $(RC_CONFIG) -j $(RC_CORES) > build/tersa_rc.log 2>&1 & rc=$$!; status=0; \
-	for config in $(filter-out $(RC_CONFIG),$(CONFIGS)); do signoff run $$config -j $(OTHER_CORES) || status=1; done; \
-	wait $$rc || status=1; cat build/tersa_rc.log; exit $$status
+	( status=0; for config in $(SIDE_CONFIGS); do \
+		signoff run $$config -j $(SIDE_CORES) > build/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; exit $$status ) & side=$$!; status=0; \
+	for config in $(filter-out $(SIDE_CONFIGS),$(CONFIGS)); do signoff run $$config -j $(MAIN_CORES) || status=1; done; \
+	wait $$side || status=1; for config in $(SIDE_CONFIGS); do cat build/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # pulse and noise with and without the front end's wire resistance, from the reports of one run
 agreement:

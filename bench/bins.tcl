@@ -15,8 +15,13 @@ namespace eval bins {
     variable columns {corner point sheet_ohm_sq trp_v trp_pct bin gain_mv_fc tpeak_ns
         gain_untrimmed_mv_fc tpeak_untrimmed_ns}
 
-    # ngspice runs at once, each on one thread
+    # ngspice runs at once, each on one thread: the cores that signoff hands the bench
+    # (OMP_NUM_THREADS, one for a command bench), else 4 outside it
     variable parallel 4
+    if {[info exists ::env(OMP_NUM_THREADS)] && [string is integer -strict $::env(OMP_NUM_THREADS)]
+            && $::env(OMP_NUM_THREADS) > 0} {
+        set parallel $::env(OMP_NUM_THREADS)
+    }
 }
 
 source [file join $bins::root bench measure.tcl]

@@ -2,6 +2,9 @@
 .include ../analog/tersa_bias.spice
 .include ../analog/tersa_testres.spice
 
+* KLU: a fraction of Sparse's time on the extraction with wire resistance, the same figures
+.option klu
+
 vdd vdd 0 {vdd}
 
 * each block's own VDD pin through an ammeter

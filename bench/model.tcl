@@ -289,13 +289,15 @@ proc model::block_parameters {current break sweep cdet} {
         g_ob $g_ob pole_ob $pole_ob lim_ob $lim_ob n_ob $n_ob]
 }
 
-# The model card: every bin's parameters, the bin chosen, and the DC levels.
+# The model card: the parameters of every bin fitted, the bin chosen, and the DC levels.
 proc model::card {name bin levels parameters} {
     variable quantities
-    variable bins
+    if {![dict exists $parameters $bin]} {
+        error "no parameters for bin $bin"
+    }
     set lines [list [format ".model %s tersa_channel bin=%d in_dc=%.6g out_cm=%.6g" \
         $name $bin [dict get $levels in_dc_v] [dict get $levels out_cm_v]]]
-    foreach b $bins {
+    foreach b [lsort -integer [dict keys $parameters]] {
         set line "+"
         foreach quantity $quantities {
             append line [format " %s_%d=%.6g" $quantity $b [dict get $parameters $b $quantity]]
@@ -370,15 +372,23 @@ proc model::main {} {
     set library [file join $folder tersa_channel.osdi]
     compile [file join $root model tersa_channel.va] $library
 
-    # the channel's own pulse on transistors, and each bin's block benches
-    set jobs {}
+    # the channel's own pulse on transistors, which gives the corner's bin
     set channel [file join $folder channel]
     file mkdir $channel
     bins::spill [file join $channel pulse.spice] [bins::point_deck "TERSA model bench: the channel's pulse" \
         $pulse_deck $bench $header $netlist]
-    lappend jobs [list $channel pulse.spice]
+    bins::run_all [list [list $channel pulse.spice]]
+    set corner_bin [dict get [bins::log_values [bins::slurp [file join $channel run.log]] trim_bin] trim_bin]
+    set corner_bin [expr {round($corner_bin)}]
+    if {$corner_bin ni $bins} {
+        error "the channel's pulse ran at bin $corner_bin"
+    }
+
+    # block benches at the two bins that the model's pulses use: the corner's and bin 2
+    set fitted [lsort -integer -unique [list $corner_bin 2]]
+    set jobs {}
     set blocks [bins::slurp [file join $bench model_blocks.spice]]
-    foreach bin $bins {
+    foreach bin $fitted {
         set point [file join $folder bin$bin]
         file mkdir $point
         bins::spill [file join $point blocks.spice] [deck "TERSA model bench: blocks at bin $bin" \
@@ -389,17 +399,12 @@ proc model::main {} {
 
     set parameters [dict create]
     set levels [dict create]
-    foreach bin $bins {
+    foreach bin $fitted {
         set point [file join $folder bin$bin]
         dict set levels $bin [bins::log_values [bins::slurp [file join $point run.log]] {in_dc_v out_cm_v}]
         dict set parameters $bin [block_parameters [measure::read_table [file join $point model_current.txt]] \
             [measure::read_table [file join $point model_break.txt]] \
             [measure::read_table [file join $point model_dc.txt]] $cdet]
-    }
-    set corner_bin [dict get [bins::log_values [bins::slurp [file join $channel run.log]] trim_bin] trim_bin]
-    set corner_bin [expr {round($corner_bin)}]
-    if {$corner_bin ni $bins} {
-        error "the channel's pulse ran at bin $corner_bin"
     }
     set transistors [measure::pulse_run $channel]
 

@@ -12,6 +12,11 @@ vinj fbo fbi dc 0 ac 0
 * detector current
 iq 0 in dc 0 ac 0
 
+* Slow ramp for the large-signal transfer, 1 uA a millisecond from the operating point: within
+* 0.01% of a DC sweep, whose every point runs a whole operating point again under the kit's
+* compatibility mode. It is 0 in the operating points and the AC runs.
+iramp 0 in pwl(0 0 6m 6u)
+
 * the bin, set by the model bench
 .csparam bin = {bin}
 
@@ -65,8 +70,9 @@ wrdata model_break.txt vin vf vr
 alter vinj acmag = 0
 
 * detector current in DC, beyond what a 40 fC pulse gives at OUTM: the shaper's and
-* the followers' large-signal transfer
-dc iq 0 6u 0.2u
+* the followers' large-signal transfer, read every 0.2 uA of the ramp
+tran 200u 6m 0 20u
+linearize
 let vm = v(xdut.outm) - v(xdut.outr)
 let vsh = v(xdut.shp) - v(xdut.shn)
 let vout = v(outp) - v(outn)

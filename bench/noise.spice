@@ -5,10 +5,13 @@
 .include peak_step.inc
 
 * Runs on the front end extracted with its wire resistance set wires = 1. That netlist holds the
-* gate poly and its wiring, so the estimate below stays out, and the transient stops once the
-* peak is read.
+* gate poly and its wiring, so the estimate below stays out.
 .param wires=0
 .csparam wires={wires}
+
+* KLU for the operating points and the transient, a tenth of Sparse's time with wire resistance;
+* Sparse for .noise, which KLU breaks.
+.option klu
 
 * split = 1 keeps every noise generator's density and writes the spectra for bench/noise_split.tcl
 .param split=0
@@ -31,6 +34,7 @@ set wr_singlescale
 set wr_vecnames
 .include wafer_probe.inc
 
+option sparse
 if split = 1
   noise v(outp,outn) iq dec 20 1k 10g 1
 else
@@ -47,11 +51,9 @@ if split = 1
   write noise_split.raw all
 end
 
-set tstop = 600n
-if wires = 1
-  set tstop = 160n
-end
-tran 0.05n $tstop 0 0.1n
+* the peak alone: 60 ns past the charge, steps of at most 0.25 ns, 40 ps at the peak
+option klu
+tran 0.05n 160n 0 0.25n
 let outd = v(outp) - v(outn)
 wrdata noise_pulse.txt outd
 .endc

@@ -9,6 +9,9 @@
 .param wires=0
 .csparam wires={wires}
 
+* KLU: a tenth of Sparse's time on the extraction with wire resistance, the same figures
+.option klu
+
 vdd vdd 0 {vdd}
 
 xdut vdd 0 in outp outn bin0 bin1 bin2 ofs0 ofs1 ofs2 ofs3 trp tersa_channel
@@ -38,11 +41,12 @@ if wires = 0
   print in_dc_v out_cm_v
 end
 
+* Steps of at most 0.25 ns, and of 40 ps where the peak is read (peak_step.inc)
 set tstop = 600n
 if wires = 1
   set tstop = 160n
 end
-tran 0.05n $tstop 0 0.1n
+tran 0.05n $tstop 0 0.25n
 let outd = v(outp) - v(outn)
 let vsup = v(vdd)
 let isup = -i(vdd)
@@ -53,7 +57,7 @@ wrdata pulse_trim.txt outd vsup isup vref outm shd
 
 if wires = 0
 .include bin2.inc
-  tran 0.05n 600n 0 0.1n
+  tran 0.05n 600n 0 0.25n
   let outd = v(outp) - v(outn)
   wrdata pulse_bin2.txt outd
 end

@@ -9,6 +9,23 @@ file delete -force $work
 file mkdir $work
 configure -tmpdir $work
 
+# The raw files come from divider.sp, run here; a failed run fails the whole test.
+set raws [file join $work raws]
+file mkdir $raws
+foreach name {divider.sp cells.spice} {
+    file copy $case/$name $raws
+}
+if {[catch {exec sh -c "cd '$raws' && exec ngspice -b divider.sp > divider.log 2>&1"} problem]} {
+    puts stderr "noise_split.test: ngspice failed on divider.sp: $problem"
+    exit 1
+}
+foreach name {divider_integrated.raw divider_spectrum.raw stage_spectrum.raw} {
+    if {![file readable [file join $raws $name]]} {
+        puts stderr "noise_split.test: ngspice wrote no $name"
+        exit 1
+    }
+}
+
 # exit status, output and the table rows by their first cell
 proc split_run {raw {cells {}} {prefix xblk}} {
     global root case
@@ -59,14 +76,14 @@ proc expected {name} {
 }
 
 test shares-spectrum {shares of the divider's spectrum} -body {
-    set result [split_run $case/divider_spectrum.raw]
+    set result [split_run $raws/divider_spectrum.raw]
     list [dict get $result status] [near [share $result IN] [expected IN] 2e-3] \
         [near [share $result {xblk kitres IN,OUT}] [expected kit] 2e-3] [near [share $result r2] [expected r2] 2e-3] \
         [near [share $result wires] [expected IN] 2e-3] [share $result onoise_spectrum]
 } -result {0 1 1 1 1 100.00}
 
 test shares-integrated {shares of the divider's integrated plot} -body {
-    set result [split_run $case/divider_integrated.raw]
+    set result [split_run $raws/divider_integrated.raw]
     list [dict get $result status] [near [share $result IN] [expected IN] 2e-3] \
         [near [share $result r2] [expected r2] 2e-3] [share $result onoise_total]
 } -result {0 1 1 100.00}
@@ -86,12 +103,12 @@ test trapezoid {the wire net's power is the trapezoid of its squared density} -b
         }
         set previous [list $frequency $density]
     }
-    set result [split_run $case/divider_spectrum.raw]
+    set result [split_run $raws/divider_spectrum.raw]
     list [near [power $result IN] $sum] [dict get [dict get $result rows] IN]
 } -match glob -result {1 {2 * 11.90}}
 
 test transistor-parts {a transistor counts once, its parts not again} -body {
-    set result [split_run $case/stage_spectrum.raw]
+    set result [split_run $raws/stage_spectrum.raw]
     set total [expr {[share $result xm1] + [share $result rload]}]
     list [dict get $result status] [near $total 100.0 1e-4] [lindex [dict get $result rows xm1] 0]
 } -result {0 1 1}
@@ -102,12 +119,12 @@ test missing-raw {a missing raw file fails} -body {
 } -result {1 1}
 
 test missing-cells {a missing netlist fails} -body {
-    set result [split_run $case/divider_spectrum.raw $case/absent.spice]
+    set result [split_run $raws/divider_spectrum.raw $case/absent.spice]
     list [dict get $result status] [string match "*no file*" [dict get $result output]]
 } -result {1 1}
 
 test truncated-raw {a raw file cut short fails} -body {
-    set lines [split [string trimright [slurp $case/divider_spectrum.raw]] "\n"]
+    set lines [split [string trimright [slurp $raws/divider_spectrum.raw]] "\n"]
     set path [makeFile [join [lrange $lines 0 end-5] "\n"] truncated.raw]
     set result [split_run $path]
     list [dict get $result status] [string match "*where value*" [dict get $result output]]
@@ -116,7 +133,7 @@ test truncated-raw {a raw file cut short fails} -body {
 } -result {1 1}
 
 test garbled-value {a value that is no number fails} -body {
-    set text [slurp $case/divider_spectrum.raw]
+    set text [slurp $raws/divider_spectrum.raw]
     set path [makeFile [regsub {(\n 2\t)[^\n]+} $text {\1garbled}] garbled.raw]
     set result [split_run $path]
     list [dict get $result status] [string match "*not a number*" [dict get $result output]]
@@ -125,7 +142,7 @@ test garbled-value {a value that is no number fails} -body {
 } -result {1 1}
 
 test garbled-header {a raw file without its Values line fails} -body {
-    set text [slurp $case/divider_spectrum.raw]
+    set text [slurp $raws/divider_spectrum.raw]
     set path [makeFile [string map {"Values:\n" ""} $text] header.raw]
     set result [split_run $path]
     list [dict get $result status] [string match "*Values:*" [dict get $result output]]
@@ -143,7 +160,7 @@ test not-ascii {a file that is no ascii raw file fails} -body {
 
 # r2's total doubled, its parts not
 test parts-disagree {a total that is not the sum of its parts fails} -body {
-    set text [slurp $case/divider_integrated.raw]
+    set text [slurp $raws/divider_integrated.raw]
     set lines [split $text "\n"]
     set index [lsearch -regexp $lines {\tv\(onoise_total_r2\)\t}]
     regexp {^\t(\d+)\t} [lindex $lines $index] -> position
@@ -160,7 +177,7 @@ test parts-disagree {a total that is not the sum of its parts fails} -body {
 
 # r2 and its thermal part doubled
 test sum-disagrees {generators that do not add up to the output noise fail} -body {
-    set lines [split [slurp $case/divider_integrated.raw] "\n"]
+    set lines [split [slurp $raws/divider_integrated.raw] "\n"]
     set start [lsearch -exact $lines Values:]
     foreach name {onoise_total_r2 onoise_total_r2_thermal} {
         set index [lsearch -regexp $lines "\\tv\\($name\\)\\t"]
@@ -190,14 +207,14 @@ test no-generators {a noise run without its generators fails} -body {
 test unknown-wire {a wire missing from the netlist fails} -body {
     set text [regsub -line {^Rw1 .*$} [slurp $case/cells.spice] {}]
     set path [makeFile $text cells_short.spice]
-    set result [split_run $case/divider_spectrum.raw $path]
+    set result [split_run $raws/divider_spectrum.raw $path]
     list [dict get $result status] [string match "*nowhere: rw1*" [dict get $result output]]
 } -cleanup {
     removeFile cells_short.spice
 } -result {1 1}
 
 test wrong-prefix {a prefix with no generator under it fails} -body {
-    set result [split_run $case/divider_spectrum.raw {} xdut.xch.xfe]
+    set result [split_run $raws/divider_spectrum.raw {} xdut.xch.xfe]
     list [dict get $result status] [string match "*under xdut.xch.xfe*" [dict get $result output]]
 } -result {1 1}
 

@@ -30,6 +30,8 @@ def deck_text(header, netlist):
         "* TERSA offset bench",
         f".include {header}",
         f".include {netlist}",
+        # KLU: each operating point in less time than Sparse, the same offsets
+        ".option klu",
         f".include {ROOT / 'analog' / 'tersa_channel.spice'}",
         f".param cdet={DETECTOR_PF:g}p",
         f".include {ROOT / 'bench' / 'fixture.inc'}",

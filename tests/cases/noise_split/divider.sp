@@ -1,4 +1,4 @@
-* noise split case: ngspice -b divider.sp in tests/cases/noise_split writes the raw files
+* noise split case: tests/noise_split.test runs ngspice -b divider.sp in a scratch folder for the raw files
 .subckt kitres a b
 rbody a b 1k
 .ends kitres

@@ -87,12 +87,15 @@ capacitance moves OUTR with about 17% of OUTM, which takes the same share off th
 parameter is given for each of the five trim bins, and the parameter `bin` picks one.
 
 The `model` bench (`bench/model.tcl`) takes every parameter from block benches on transistors at the
-corner, with the front end extracted. `bench/model_blocks.spice` runs at each bin: an AC analysis with
-the detector current driving the closed loop, one with 1 V in the loop break (the tap ratio with no
-current in R_F), and a DC sweep of the detector current for the large-signal limits. The lowpass
+corner, with the front end extracted. The channel's pulse comes first and gives the corner's bin;
+`bench/model_blocks.spice` then runs at that bin and at bin 2, the two that the model's pulses use:
+an AC analysis with the detector current driving the closed loop, one with 1 V in the loop break
+(the tap ratio with no current in R_F), and a 6 ms ramp of the detector current to 6 uA, static to
+0.01%, for the large-signal limits. The card holds the bins fitted; the others keep the model's
+defaults. The lowpass
 blocks are fitted from 2 to 100 MHz, where the pulse lies, and OUTR's share from 10 kHz to 3 MHz.
-The bench then runs the model's 4 fC pulse at the corner's bin and at bin 2 beside the channel's own
-pulse bench on transistors, and prints `peak_error_pct` and the model's gain and peak time. `make
+The bench then runs the model's 4 fC pulse at the corner's bin and at bin 2 against the channel's
+pulse on transistors, and prints `peak_error_pct` and the model's gain and peak time. `make
 model` compiles the model into `build/model`; the bench compiles its own copy.
 
 `make records` runs the model's linearity sweep (0.5 to 40 fC at tt and ss_cold, with the

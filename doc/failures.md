@@ -522,3 +522,26 @@ The first check of the fault that takes IN back to the channel built a copy whos
 overwritten by the unpatched one, so it passed while the real patch could not build: its IN stubs
 from the lower row ran up through the cascode's pins. The patch now leaves out the stubs within
 8 um of the pair's centre, and it builds, passes DRC and LVS, and reads 1642 e at tt.
+
+## CI at 72 minutes
+
+The clean-clone CI run of 2026-12-24 took 72 min, against 30. Its runs were several times slower
+than the same runs alone: the pulse deck took about 280 s in CI and 133 s alone. The model and bins
+benches each started four ngspice inside the one core that signoff gives a command bench, so up to
+about twenty ran on eight cores. Three costs added to this:
+
+- Sparse solved the 13,000-resistor wire-resistance extraction in 467 s where KLU took 109 s, with
+  the same figures.
+- The model bench's DC sweep ran a whole operating point at every one of its 31 points, 84 s of its
+  96 s, under the kit's compatibility mode (a sweep of the decoder alone took 28 iterations a point
+  with it and 5 without).
+  It fitted all five bins, though its pulses use two.
+- The pulse, noise and linearity transients stepped at most 0.1 ns over 600 to 1200 ns.
+
+Fixes: a command bench runs as many ngspice at once as signoff's cores for it (OMP_NUM_THREADS,
+one). The decks use KLU for operating points and transients; `.noise` keeps Sparse. The model
+bench reads the large-signal transfer from a 6 ms ramp, within 0.01% of the DC sweep, and fits the
+corner's bin and bin 2. The transients step at most 0.25 ns, still 40 ps at the peak: at tt the
+gain moved from 20.90 to 20.92 mV/fC and ENC from 1528 to 1527 e (signoff sim of 2026-12-24). The
+noise deck's transient stops 60 ns after the charge, once the peak is read. The front end's
+configurations run one after the other on two cores beside the channel's.
