@@ -1,13 +1,16 @@
 * tersa_ofsdac: 4-bit offset DAC, binary PMOS cells steered between IDP and IDN
 
-.subckt tersa_ofsdac VDD VSS O0 O1 O2 O3 OB0 OB1 OB2 OB3 IDP IDN VBN VBP
+.subckt tersa_ofsdac VDD VSS O0 O1 O2 O3 OB0 OB1 OB2 OB3 IDP IDN IDAC
+
+* bias: the main core's DAC line into a diode beside XMI
+XMD IDAC IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, the density of the core's VBP diode
 
 * unit reference
 * The cells copy VGS(XMA)/XRU rather than the bias current. The bias current times R_L grows
 * about 30% from -20 C to 85 C, which would move a held offset code by several mV. XMA is sized
 * so that the output step stays within 1% over that range, and XRU is the same resistor type as
 * R_L, so the step does not follow the resistor corner either.
-XMI Y VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3.7 uA into XMA
+XMI Y IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3.7 uA into XMA
 XMA Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=3.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ long, VGS about 0.86 V with a flat step over temperature
 XMB Z Y X X sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ body on its source in deep n-well, low VGS for XMI
 XRU X VSS VSS sky130_fd_pr__res_high_po w=1.41 l=437 $ about 100 kOhm, 8.5 uA

@@ -1,10 +1,13 @@
 * tersa_outbuf: PMOS source followers driving the output pads
 
-.subckt tersa_outbuf VDD VSS SHP SHN OUTP OUTN VBN VBP
+.subckt tersa_outbuf VDD VSS SHP SHN OUTP OUTN IOB
+
+* bias: the main core's followers' line into a diode between the two current sources
+XMO IOB IOB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, the density of the core's VBP diode
 
 * current sources
-XMCP OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.22 ps=206.02 $ 22.5x the VBP diode, 0.45 mA, trimmed for the 11 mW budget
-XMCN OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.22 ps=206.02 $ 22.5x the VBP diode, 0.45 mA, trimmed for the 11 mW budget
+XMCP OUTP IOB VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.22 ps=206.02 $ 45x the followers' diode, 0.39 mA at its lower VDS, trimmed for the 11 mW budget
+XMCN OUTN IOB VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.22 ps=206.02 $ 45x the followers' diode, 0.39 mA at its lower VDS, trimmed for the 11 mW budget
 
 * followers
 * L is 0.2 to hold the gain near 0.96 against output conductance. At L = 0.3 the higher V_SG

@@ -1,10 +1,15 @@
 * tersa_shaper: PMOS differential shaper with trimmed load, pole and degeneration
 
-.subckt tersa_shaper VDD VSS INM INR SHP SHN T0 T1 T2 T3 TB0 TB1 TB2 TB3 IDP IDN VBN VBP
+.subckt tersa_shaper VDD VSS INM INR SHP SHN T0 T1 T2 T3 TB0 TB1 TB2 TB3 IDP IDN ISH
+
+* bias: the gm core's shaper line into a diode beside the tails, and a copy into the sinks' diode
+XMPS ISH ISH VDD VDD sky130_fd_pr__pfet_01v8 w=4.3 l=1 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ tails' diode, 16 uA
+XMPS2 VBN ISH VDD VDD sky130_fd_pr__pfet_01v8 w=10.9 l=1 nf=1 ad=3.161 as=3.161 pd=22.38 ps=22.38 $ into the sinks' diode
+XMNS VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks' diode
 
 * tail sources
-XMTP SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 $ 20x the VBS diode, 0.25 mA
-XMTN SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 $ 20x the VBS diode, 0.25 mA
+XMTP SP ISH VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 $ 20x the tails' diode, 0.25 mA
+XMTN SN ISH VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9 $ 20x the tails' diode, 0.25 mA
 
 * input pair
 XM1 SHP INM SP SP sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.7 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58 $ gm/Id near 15, long L for output resistance
@@ -38,8 +43,8 @@ XMTGP3 DG3 TB3 SN SN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.6
 * Each sink takes about half of its side past R_L, so R_L and the gain can be larger at the same
 * drain voltage. The drain is kept near 0.46 V because the drop on R_L grows about 30% from -20 C
 * to 85 C, and the pair must stay saturated at ff and 85 C.
-XMBP SHP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ 5.5x the VBNS diode, 0.18 mA
-XMBN SHN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ 5.5x the VBNS diode, 0.18 mA
+XMBP SHP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ 5.5x the sinks' diode, 0.18 mA
+XMBN SHN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ 5.5x the sinks' diode, 0.18 mA
 
 * loads
 XRLP1 SHP IDP VSS sky130_fd_pr__res_high_po w=1.41 l=4 $ SHP near 0.46 V at tt

@@ -15,8 +15,8 @@ iprobe_n 0 xdut.xch.vbn dc 0 ac 0
 iprobe_p 0 xdut.xch.vbp dc 0 ac 0
 
 * the gm core of the preamps, the same way: VGM (diode XMG1) and VGP
-iprobe_gn 0 xdut.xch.xbias.vgm dc 0 ac 0
-iprobe_gp 0 xdut.xch.xbias.vgp dc 0 ac 0
+iprobe_gn 0 xdut.xch.vgm dc 0 ac 0
+iprobe_gp 0 xdut.xch.xbias.xcore.vgp dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -45,12 +45,12 @@ alter iprobe_p acmag = 0
 * gm core
 alter iprobe_gn acmag = 1
 ac dec 20 10 10g
-let hpn = v(xdut.xch.xbias.vgp) / v(xdut.xch.xbias.vgm)
+let hpn = v(xdut.xch.xbias.xcore.vgp) / v(xdut.xch.vgm)
 set n_plot = $curplot
 alter iprobe_gn acmag = 0
 alter iprobe_gp acmag = 1
 ac dec 20 10 10g
-let hnp = v(xdut.xch.xbias.vgm) / v(xdut.xch.xbias.vgp)
+let hnp = v(xdut.xch.vgm) / v(xdut.xch.xbias.xcore.vgp)
 let lgm = {$n_plot}.hpn * hnp
 wrdata gm_loop.txt lgm
 alter iprobe_gp acmag = 0

@@ -2,9 +2,6 @@
 .include ../analog/tersa_bias.spice
 .include ../analog/tersa_testres.spice
 
-* KLU: a fraction of Sparse's time on the extraction with wire resistance, the same figures
-.option klu
-
 vdd vdd 0 {vdd}
 
 * each block's own VDD pin through an ammeter
@@ -14,12 +11,12 @@ vsch vdd vdd_sch 0
 * extracted block
 xext vdd_ext 0 in_ext outm_ext fb_ext fb_ext outr_ext vref_ext rfb_ext rfb_ext t0 t1 t2 t3 tb0 tb1 tb2 tb3
 + ibn_ext ibm_ext imp_ext icas_ext tersa_frontend
-xbias_ext vdd 0 vbn_ext vbp_ext vbs_ext vbns_ext ibn_ext ibm_ext imp_ext icas_ext tersa_bias
+xbias_ext vdd 0 ibn_ext ibm_ext imp_ext icas_ext vdd vdd vdd vbn_ext vbp_ext vcb_ext vgm_ext tersa_bias
 
 * schematic, its subcircuits renamed by the bench
 xsch vdd_sch 0 in_sch outm_sch fb_sch fb_sch outr_sch vref_sch rfb_sch rfb_sch t0 t1 t2 t3 tb0 tb1 tb2 tb3
 + ibn_sch ibm_sch imp_sch icas_sch tersa_frontend_schematic
-xbias_sch vdd 0 vbn_sch vbp_sch vbs_sch vbns_sch ibn_sch ibm_sch imp_sch icas_sch tersa_bias
+xbias_sch vdd 0 ibn_sch ibm_sch imp_sch icas_sch vdd vdd vdd vbn_sch vbp_sch vcb_sch vgm_sch tersa_bias
 
 * wafer probe and the trim pins, as in the front end's loop bench
 xtest trp 0 tersa_testres

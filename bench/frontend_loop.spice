@@ -9,7 +9,7 @@
 vdd vdd 0 {vdd}
 
 xdut vdd 0 in outm fbo fbi outr vref rfbo rfbi t0 t1 t2 t3 tb0 tb1 tb2 tb3 ibn ibm imp icas tersa_frontend
-xbias vdd 0 vbn vbp vbs vbns ibn ibm imp icas tersa_bias
+xbias vdd 0 ibn ibm imp icas vdd vdd vdd vbn vbp vcb vgm tersa_bias
 xtest trp 0 tersa_testres
 
 * detector

@@ -25,7 +25,7 @@ set wr_vecnames
 alter vprobe acmag = 1
 ac dec 20 1k 10g
 let tv = -v(fbo) / v(fbi)
-let apre = v(xdut.xfe.xpre_c) / v(in)
+let apre = v(xdut.xsl.xfe.xpre_c) / v(in)
 set voltage_plot = $curplot
 alter vprobe acmag = 0
 alter iprobe acmag = 1
@@ -53,7 +53,7 @@ alter irprobe acmag = 0
 .include bin2.inc
 alter vprobe acmag = 1
 ac dec 20 1k 10g
-let apre = v(xdut.xfe.xpre_c) / v(in)
+let apre = v(xdut.xsl.xfe.xpre_c) / v(in)
 wrdata loop_bin2.txt apre
 .endc
 .end

@@ -206,6 +206,13 @@ proc measure::trimmed_figures {table} {
     set supply [mean $time [column $table vsup] [expr {$t0 - 50e-9}] $t0]
     set current [mean $time [column $table isup] [expr {$t0 - 50e-9}] $t0]
     dict set figures power_mw [expr {1e3 * $supply * $current}]
+
+    # the slice's two domains, where the run brings out their ammeters
+    foreach {column name} {isa slice_a_ma iso slice_o_ma} {
+        if {[dict exists $table $column]} {
+            dict set figures $name [expr {1e3 * [mean $time [column $table $column] [expr {$t0 - 50e-9}] $t0]}]
+        }
+    }
     return $figures
 }
 
@@ -226,8 +233,10 @@ proc measure::pulse_run {folder} {
     }
     dict set figures gain_untrimmed_mv_fc [expr {1e3 * [dict get $plain_shape peak] / $charge_fc}]
     dict set figures tpeak_untrimmed_ns [expr {1e9 * [dict get $plain_shape tpeak]}]
-    foreach name {outm_peak_mv shaper_peak_mv follower_gain power_mw} {
-        dict set figures $name [dict get $own $name]
+    foreach name {outm_peak_mv shaper_peak_mv follower_gain power_mw slice_a_ma slice_o_ma} {
+        if {[dict exists $own $name]} {
+            dict set figures $name [dict get $own $name]
+        }
     }
 
     set time [column $trimmed time]
@@ -533,10 +542,148 @@ proc measure::frontend_dc {folder} {
     say outm_vref_schematic_mv [expr {1e3 * $outm_vref_schematic}]
 }
 
+# The row bench: slice i's charge arrives at t0 + i x 1 us. Each slice's gain from its own pulse,
+# the crosstalk as the largest deviation of any other slice's output from its baseline within
+# 200 ns of an arrival, in percent of the driven slice's peak, over the twelve pairs, the power a
+# channel and every slice's two supply currents, idle before the first arrival.
+proc measure::row {folder} {
+    variable t0
+    set gap 1e-6
+    set charge_fc 4.0
+    set table [read_table [file join $folder row.txt]]
+    set time [column $table time]
+    set slices {0 1 2 3}
+    set peaks {}
+    foreach i $slices {
+        set start [expr {$t0 + $i * $gap}]
+        set out [column $table out$i]
+        set base [mean $time $out [expr {$start - 50e-9}] $start]
+        # a slice with no pulse of its own may have its largest sample on the window's edge,
+        # where there is no vertex: then the sample itself
+        set end [expr {$start + 60e-9}]
+        lassign [maximum $time $out $start $end] top at
+        set inside [lmap s $time {expr {$s >= $start && $s <= $end ? $s : [continue]}}]
+        if {$at > [lindex $inside 0] && $at < [lindex $inside end]} {
+            lassign [vertex $time $out $start $end] top
+        }
+        lappend peaks [expr {$top - $base}]
+        say gain${i}_mv_fc [expr {1e3 * ($top - $base) / $charge_fc}]
+    }
+    set gains [lmap peak $peaks {expr {1e3 * $peak / $charge_fc}}]
+    say gain_low_mv_fc [tcl::mathfunc::min {*}$gains]
+    say gain_high_mv_fc [tcl::mathfunc::max {*}$gains]
+    set low [tcl::mathfunc::min {*}$gains]
+    say gain_spread_pct [expr {$low > 0 ? 100.0 * ([tcl::mathfunc::max {*}$gains] / $low - 1.0) : "nan"}]
+
+    set worst 0.0
+    foreach i $slices {
+        set start [expr {$t0 + $i * $gap}]
+        set peak [lindex $peaks $i]
+        foreach j $slices {
+            if {$j == $i} continue
+            set out [column $table out$j]
+            set base [mean $time $out [expr {$start - 50e-9}] $start]
+            set far [largest_deviation $time $out $base $start [expr {$start + 200e-9}]]
+            if {$peak <= 0} {
+                set share nan
+                set worst nan
+            } else {
+                set share [expr {100.0 * $far / $peak}]
+                if {$worst == $worst} {
+                    set worst [expr {max($worst, $share)}]
+                }
+            }
+            say crosstalk_${i}_${j}_pct $share
+        }
+    }
+    say crosstalk_pct $worst
+
+    # settling: each slice's largest deviation from its baseline from 200 ns after its own
+    # arrival to the next arrival (or the run's end), in percent of its peak
+    set stop [lindex $time end]
+    set settle 0.0
+    foreach i $slices {
+        set start [expr {$t0 + $i * $gap}]
+        set peak [lindex $peaks $i]
+        set out [column $table out$i]
+        set base [mean $time $out [expr {$start - 50e-9}] $start]
+        set far [largest_deviation $time $out $base [expr {$start + 200e-9}] [expr {min($start + $gap, $stop)}]]
+        set share [expr {$peak > 0 ? 100.0 * $far / $peak : "nan"}]
+        say settle_${i}_pct $share
+        set settle [expr {$share eq "nan" || $settle eq "nan" ? "nan" : max($settle, $share)}]
+    }
+    say settle_pct $settle
+
+    set idle_from [expr {$t0 - 50e-9}]
+    set power [expr {[mean $time [column $table pa] $idle_from $t0] + [mean $time [column $table po] $idle_from $t0]}]
+    say power_mw [expr {1e3 * $power}]
+    say power_per_channel_mw [expr {1e3 * $power / [llength $slices]}]
+    foreach i $slices {
+        say ia${i}_ma [expr {1e3 * [mean $time [column $table ia$i] $idle_from $t0]}]
+        say io${i}_ma [expr {1e3 * [mean $time [column $table io$i] $idle_from $t0]}]
+    }
+}
+
+# First time at which y exceeds level, at or after from; nan if it never does.
+proc measure::first_above {time y level from} {
+    foreach t $time value $y {
+        if {$t >= $from && $value > $level} {
+            return $t
+        }
+    }
+    return nan
+}
+
+# A start-up run of the row: the time from start until the row's VDDA current exceeds 8 mA, and
+# the smallest and largest of the slices' VDDA and VDDO currents over the run's last microsecond.
+proc measure::row_start {path start} {
+    set table [read_table $path]
+    set time [column $table time]
+    set stop [lindex $time end]
+    set crossing [first_above $time [column $table ia] 8e-3 $start]
+    set figures [dict create time_us [expr {$crossing eq "nan" ? "nan" : 1e6 * ($crossing - $start)}]]
+    foreach domain {a o} {
+        set currents {}
+        foreach i {0 1 2 3} {
+            lappend currents [expr {1e3 * [mean $time [column $table i$domain$i] [expr {$stop - 1e-6}] $stop]}]
+        }
+        dict set figures slice_${domain}_low_ma [tcl::mathfunc::min {*}$currents]
+        dict set figures slice_${domain}_high_ma [tcl::mathfunc::max {*}$currents]
+    }
+    return $figures
+}
+
+# Both orders of the domains' ramps: the later time, and the slices' currents over both runs.
+proc measure::row_startup {folder} {
+    set first [row_start [file join $folder row_startup_a.txt] 0.0]
+    set second [row_start [file join $folder row_startup_o.txt] 1e-6]
+    foreach {name figures} [list vdda_first $first vddo_first $second] {
+        dict for {key value} $figures {
+            say ${name}_$key $value
+        }
+    }
+    set times [list [dict get $first time_us] [dict get $second time_us]]
+    if {"nan" in $times} {
+        say time_us nan
+    } else {
+        say time_us [tcl::mathfunc::max {*}$times]
+    }
+    foreach domain {a o} {
+        say slice_${domain}_low_ma [expr {min([dict get $first slice_${domain}_low_ma], [dict get $second slice_${domain}_low_ma])}]
+        say slice_${domain}_high_ma [expr {max([dict get $first slice_${domain}_high_ma], [dict get $second slice_${domain}_high_ma])}]
+    }
+}
+
+proc measure::row_startup_zero {folder} {
+    dict for {key value} [row_start [file join $folder row_startup_z.txt] 0.0] {
+        say $key $value
+    }
+}
+
 if {[info script] eq $argv0} {
     lassign $argv mode folder
-    if {$mode ni {pulse pulse_trimmed noise loop ofsdac_loop bias_loop startup linearity frontend_dc} || $folder eq {}} {
-        measure::fail "usage: measure.tcl pulse|pulse_trimmed|noise|loop|ofsdac_loop|bias_loop|startup|linearity|frontend_dc DIR"
+    if {$mode ni {pulse pulse_trimmed noise loop ofsdac_loop bias_loop startup linearity frontend_dc row row_startup row_startup_zero} || $folder eq {}} {
+        measure::fail "usage: measure.tcl pulse|pulse_trimmed|noise|loop|ofsdac_loop|bias_loop|startup|linearity|frontend_dc|row|row_startup|row_startup_zero DIR"
     }
     measure::$mode $folder
 }

@@ -49,13 +49,13 @@ print in_dc_v out_cm_v
 alter iq acmag = 1
 ac dec 20 1k 3g
 let vin = v(in)
-let vc = v(xdut.xfe.xpre_c)
-let vo = v(xdut.outm)
-let vr = v(xdut.vref)
-let vm = v(xdut.outm) - v(xdut.outr)
-let vf = v(xdut.outm) - v(xdut.vref)
+let vc = v(xdut.xsl.xfe.xpre_c)
+let vo = v(xdut.xsl.outm)
+let vr = v(xdut.xsl.vref)
+let vm = v(xdut.xsl.outm) - v(xdut.xsl.outr)
+let vf = v(xdut.xsl.outm) - v(xdut.xsl.vref)
 let ifb = i(vinj)
-let vsh = v(xdut.shp) - v(xdut.shn)
+let vsh = v(xdut.xsl.shp) - v(xdut.xsl.shn)
 let vout = v(outp) - v(outn)
 wrdata model_current.txt vin vc vo vr vm vf ifb vsh vout
 
@@ -64,8 +64,8 @@ alter iq acmag = 0
 alter vinj acmag = 1
 ac dec 10 1k 10k
 let vin = v(in)
-let vf = v(xdut.outm) - v(xdut.vref)
-let vr = v(xdut.vref)
+let vf = v(xdut.xsl.outm) - v(xdut.xsl.vref)
+let vr = v(xdut.xsl.vref)
 wrdata model_break.txt vin vf vr
 alter vinj acmag = 0
 
@@ -73,8 +73,8 @@ alter vinj acmag = 0
 * the followers' large-signal transfer, read every 0.2 uA of the ramp
 tran 200u 6m 0 20u
 linearize
-let vm = v(xdut.outm) - v(xdut.outr)
-let vsh = v(xdut.shp) - v(xdut.shn)
+let vm = v(xdut.xsl.outm) - v(xdut.xsl.outr)
+let vsh = v(xdut.xsl.shp) - v(xdut.xsl.shn)
 let vout = v(outp) - v(outn)
 wrdata model_dc.txt vm vsh vout
 .endc

@@ -51,9 +51,9 @@ if split = 1
   write noise_split.raw all
 end
 
-* the peak alone: 60 ns past the charge, steps of at most 0.25 ns, 40 ps at the peak
+* the peak alone: 60 ns past the charge, steps as peak_step.inc sets them
 option klu
-tran 0.05n 160n 0 0.25n
+tran 0.05n 160n 0 1n
 let outd = v(outp) - v(outn)
 wrdata noise_pulse.txt outd
 .endc

@@ -246,7 +246,7 @@ proc noise_split::owner {power generator} {
     return ""
 }
 
-# Instance path and device letter of a generator (r.xdut.xch.xfe.rw12, rgate)
+# Instance path and device letter of a generator (r.xdut.xch.xsl.xfe.rw12, rgate)
 proc noise_split::path {generator} {
     if {[regexp {^([a-z])\.(.+)$} $generator -> letter path]} {
         return [list $letter $path]
@@ -442,7 +442,7 @@ proc noise_split::main {arguments} {
     }
     lassign $arguments raw path prefix
     if {$prefix eq ""} {
-        set prefix xdut.xch.xfe
+        set prefix xdut.xch.xsl.xfe
     }
     set plot [noise_plot [load_raw $raw] $raw]
     set cells [netlist::load $path]

@@ -11,8 +11,8 @@ xdut vdd 0 in outp outn bin0 bin1 bin2 ofs0 ofs1 ofs2 ofs3 trp tersa_channel
 * Y back through XMA. With a shunt current into Y, then into X, T = -v(X)/v(Y) * v(Y)/v(X) is a
 * return ratio (1 + T is the determinant over the two nodes' own admittances), so its margin reads
 * like Tian's. The channel stays closed.
-iprobe_y 0 xdut.xch.xdac.y dc 0 ac 0
-iprobe_x 0 xdut.xch.xdac.x dc 0 ac 0
+iprobe_y 0 xdut.xch.xsl.xdac.y dc 0 ac 0
+iprobe_x 0 xdut.xch.xsl.xdac.x dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -21,18 +21,18 @@ set wr_vecnames
 
 * source-drain voltage of the feed device XMI
 op
-let headroom_y_v = v(vdd) - v(xdut.xch.xdac.y)
+let headroom_y_v = v(vdd) - v(xdut.xch.xsl.xdac.y)
 print headroom_y_v
 
 * a current into Y, then a current into X
 alter iprobe_y acmag = 1
 ac dec 20 10 10g
-let hxy = v(xdut.xch.xdac.x) / v(xdut.xch.xdac.y)
+let hxy = v(xdut.xch.xsl.xdac.x) / v(xdut.xch.xsl.xdac.y)
 set y_plot = $curplot
 alter iprobe_y acmag = 0
 alter iprobe_x acmag = 1
 ac dec 20 10 10g
-let hyx = v(xdut.xch.xdac.y) / v(xdut.xch.xdac.x)
+let hyx = v(xdut.xch.xsl.xdac.y) / v(xdut.xch.xsl.xdac.x)
 let tdac = -{$y_plot}.hxy * hyx
 wrdata ofsdac_loop.txt tdac
 alter iprobe_x acmag = 0

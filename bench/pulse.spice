@@ -29,9 +29,9 @@ set wr_vecnames
 * of cells that the deck itself instantiates; a run with --schematic needs xpre.c here.
 if wires = 0
   op
-  let headroom_c_v = v(vdd) - v(xdut.xch.xfe.xpre_c)
-  let tail_p = v(vdd) - v(xdut.xch.xsh.sp)
-  let tail_n = v(vdd) - v(xdut.xch.xsh.sn)
+  let headroom_c_v = v(vdd) - v(xdut.xch.xsl.xfe.xpre_c)
+  let tail_p = v(vdd) - v(xdut.xch.xsl.xsh.sp)
+  let tail_n = v(vdd) - v(xdut.xch.xsl.xsh.sn)
   let headroom_tail_v = (tail_p + tail_n - abs(tail_p - tail_n)) / 2
   print headroom_c_v headroom_tail_v
 
@@ -41,23 +41,26 @@ if wires = 0
   print in_dc_v out_cm_v
 end
 
-* Steps of at most 0.25 ns, and of 40 ps where the peak is read (peak_step.inc)
+* Steps as peak_step.inc sets them
 set tstop = 600n
 if wires = 1
   set tstop = 160n
 end
-tran 0.05n $tstop 0 0.25n
+save all @r.xdut.xch.rda[i] @r.xdut.xch.rdo[i]
+tran 0.05n $tstop 0 1n
 let outd = v(outp) - v(outn)
 let vsup = v(vdd)
 let isup = -i(vdd)
-let vref = v(xdut.xch.vref)
-let outm = v(xdut.xch.outm)
-let shd = v(xdut.xch.shp) - v(xdut.xch.shn)
-wrdata pulse_trim.txt outd vsup isup vref outm shd
+let vref = v(xdut.xch.xsl.vref)
+let outm = v(xdut.xch.xsl.outm)
+let shd = v(xdut.xch.xsl.shp) - v(xdut.xch.xsl.shn)
+let isa = @r.xdut.xch.rda[i]
+let iso = @r.xdut.xch.rdo[i]
+wrdata pulse_trim.txt outd vsup isup vref outm shd isa iso
 
 if wires = 0
 .include bin2.inc
-  tran 0.05n 600n 0 0.25n
+  tran 0.05n 600n 0 1n
   let outd = v(outp) - v(outn)
   wrdata pulse_bin2.txt outd
 end

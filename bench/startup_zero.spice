@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 xdut vdd 0 in outp outn bin0 bin1 bin2 ofs0 ofs1 ofs2 ofs3 trp tersa_channel
 
 * the operating point holds the bias core off; the transient then lets it go
-.ic v(xdut.xch.vbn)=0 v(xdut.xch.vbp)={vdd} v(xdut.xch.xbias.vgm)=0 v(xdut.xch.xbias.vgp)={vdd}
+.ic v(xdut.xch.vbn)=0 v(xdut.xch.vbp)={vdd} v(xdut.xch.vgm)=0 v(xdut.xch.xbias.xcore.vgp)={vdd}
 
 .control
 save vdd i(vdd) outp outn

@@ -280,21 +280,28 @@ was simulated, with the front end extracted unless the row says schematic.
      - serious
      - Calibrate with 15 to 25 pF on IN and read the calibration charge as a relative figure. A
        case of the row with one unbonded input checks that slice and its neighbours.
-     - the four-channel row's unbonded-input bench (not built yet)
+     - project rows ``row_unbonded_settle`` and ``row_unbonded_crosstalk``: the row bench with
+       1 pF on slice 1's input at tt and ss_hot. Slice 1 reads 35 mV/fC and settles within 0.45%
+       of its peak; the crosstalk is at most 0.86% (signoff sim of 2026-12-24).
    * - R2
      - With VBM dead each slice still draws about 2 mA from VBN and VBP, so four slices pass an
        8 mA start-up threshold with every preamp unbiased.
      - serious
      - Every slice's currents held to windows of the channel's own, and a start of the row from the
        zero-current state.
-     - ``row_startup`` and the row's slice rows (not built yet)
+     - ``row_startup`` (both orders of the domains' ramps), ``row_startup_zero_time`` and the
+       slice rows ``row_slice_a_low`` to ``row_slice_o_high``, ``row_zero_slice_a_low`` and
+       ``row_zero_slice_o_low``, windows 15% beyond the channel's own currents over the corners.
+       A healthy slice draws 3.36 to 4.72 mA from VDDA at the corners (signoff sim of 2026-12-24).
    * - R3
      - 1 mV of VDD between the bias core and a slice costs about 0.75% of gain against a 2% margin
        at the kit's resistor corners, and two of the four slices were never pulsed.
      - serious
      - All four slices pulsed in one run, one microsecond apart, for every gain and the whole
        crosstalk matrix, with bias reaching each slice as currents into local diodes.
-     - ``row_gain_low``, ``row_gain_high``, ``crosstalk`` (not built yet)
+     - ``row_gain_low``, ``row_gain_high``, ``crosstalk`` and project row ``row_gain_spread``
+       (at most 2%): 19.65 to 21.74 mV/fC, crosstalk at most 0.75%, spread at most 0.59% over
+       the corners (signoff sim of 2026-12-24); planted fault ``row_line_to_neighbour``.
    * - R4
      - The interstrip detector (4 pF to the backplane, 8 pF to each neighbour) gives the loop modes
        from 7 to 33 pF, outside the 15 to 25 pF where stability is shown.
@@ -338,14 +345,15 @@ was simulated, with the front end extracted unless the row says schematic.
        leakage walks IN by 0.24 V a millisecond.
      - moderate
      - The decoders sit on VDDA.
-     - the row's start-up with the domains in either order (not built yet)
+     - ``row_startup`` runs the domains in either order. The floating-IN hazard itself (VDDO
+       down for a millisecond) is not simulated.
    * - S4
      - A healthy slice draws about 3.6 mA from VDDA and 1.5 mA from VDDO, and four dead preamps
        still draw about 8.2 mA, so a threshold on the two domains' sum passes them.
      - moderate
      - ``row_startup`` times VDDA alone against 8 mA (a healthy row draws at least 11 mA there,
        dead preamps 2.3 mA), and each slice's two currents get windows of their own.
-     - ``row_startup`` and the row's slice rows (not built yet)
+     - ``row_startup`` and the row's slice rows, as for R2
 
 The front end with its wire resistance
 --------------------------------------

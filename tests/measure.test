@@ -318,6 +318,38 @@ test frontend-dc-no-log {no log at all stops the measurement} -body {
 
 file delete -force $dc_work
 
+test row-known {gains of 20 to 21 mV/fC, a 5% spread, 0.9% crosstalk of either sign, a 2% tail, 10.5 mW a channel} -body {
+    set f [figures row $cases/row_known]
+    list [dict get $f status] [near [dict get $f gain_low_mv_fc] 20.0] [near [dict get $f gain_high_mv_fc] 21.0] \
+        [near [dict get $f gain2_mv_fc] 21.0] [near [dict get $f gain_spread_pct] 5.0] \
+        [near [dict get $f crosstalk_0_1_pct] 0.8] [near [dict get $f crosstalk_2_3_pct] 0.9] \
+        [near [dict get $f crosstalk_3_0_pct] 0.3] [near [dict get $f crosstalk_pct] 0.9] \
+        [near [dict get $f settle_2_pct] 2.0] [near [dict get $f settle_pct] 2.0] \
+        [near [dict get $f power_per_channel_mw] 10.5] [near [dict get $f ia3_ma] 4.0]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test row-dead-slice {a slice with no pulse of its own reads no gain and fails the row's gain row} -body {
+    set f [figures row $cases/row_dead]
+    list [dict get $f status] [expr {[dict get $f gain_low_mv_fc] < [limit row_gain_low min]}] \
+        [expr {[dict get $f crosstalk_pct] > [limit crosstalk max]}]
+} -result {0 1 1}
+
+test row-missing {a folder with no row table stops the measurement} -body {
+    lindex [measure row $cases/absent] 0
+} -result 1
+
+test row-startup-known {8 mA passed 2.52 us and 3.02 us after VDDA's ramp, the later counts; slices 4.1 to 4.4 mA} -body {
+    set f [figures row_startup $cases/row_startup_known]
+    list [dict get $f status] [near [dict get $f vdda_first_time_us] 2.52] [near [dict get $f vddo_first_time_us] 3.02] \
+        [near [dict get $f time_us] 3.02] [near [dict get $f slice_a_low_ma] 4.1] [near [dict get $f slice_a_high_ma] 4.4] \
+        [near [dict get $f slice_o_low_ma] 1.4]
+} -result {0 1 1 1 1 1 1}
+
+test row-startup-dead {a row that never reaches 8 mA with VDDA first reads no time, and its slices fall below the window} -body {
+    set f [figures row_startup $cases/row_startup_dead]
+    list [dict get $f status] [dict get $f time_us] [expr {[dict get $f slice_a_low_ma] < [limit row_slice_a_low min]}]
+} -result {0 nan 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -327,6 +327,74 @@ foreach t [lsort -real -unique $times] {
 }
 write_table $here/linearity_5pct/linearity.txt {time outd} $rows
 
+# row: slice i's charge arrives at t0 + i x 1 us; peaks 80, 82, 84 and 80 mV; crosstalk bumps
+# 20 ns after each arrival on the other slices, +0.8% of the driven peak from slice 0 into 1,
+# -0.9% from 2 into 3 and 0.3% elsewhere; slice 2 has a 2% tail 300 to 400 ns after its own
+# arrival; 30 mW on VDDA and 12 mW on VDDO; slice 3 draws 4.0 mA from VDDA, the others 4.4 mA
+proc row_times {} {
+    # in whole nanoseconds, so that the steps near the arrivals and the coarse ones coincide
+    set steps {}
+    for {set k 0} {$k <= 3600} {incr k 10} {
+        lappend steps $k
+    }
+    foreach i {0 1 2 3} {
+        for {set k [expr {40 + $i * 1000}]} {$k <= 300 + $i * 1000} {incr k} {
+            lappend steps $k
+        }
+    }
+    return [lmap k [lsort -integer -unique $steps] {expr {$k * 1e-9}}]
+}
+
+proc row_case {name peaks {dead {}}} {
+    global here t0
+    set shares {0 1 0.008 2 3 -0.009}
+    set rows {}
+    foreach t [row_times] {
+        set row [list $t]
+        foreach j {0 1 2 3} {
+            set arrival [expr {$t0 + $j * 1e-6}]
+            set steps [expr {$j == 2 ? {300e-9 400e-9 0.02} : {}}]
+            set value [expr {$j in $dead ? 0.005 : [pulse_value $t $arrival [lindex $peaks $j] 0.005 $steps]}]
+            foreach i {0 1 2 3} {
+                if {$i == $j} continue
+                set share 0.003
+                foreach {from to given} $shares {
+                    if {$from == $i && $to == $j} {
+                        set share $given
+                    }
+                }
+                set bump [pulse_value $t [expr {$t0 + $i * 1e-6}] [expr {$share * [lindex $peaks $i]}] 0.0 {} 20e-9]
+                set value [expr {$value + $bump}]
+            }
+            lappend row $value
+        }
+        lappend row 30e-3 12e-3 4.4e-3 4.4e-3 4.4e-3 4.0e-3 1.4e-3 1.4e-3 1.4e-3 1.4e-3
+        lappend rows $row
+    }
+    write_table $here/$name/row.txt {time out0 out1 out2 out3 pa po ia0 ia1 ia2 ia3 io0 io1 io2 io3} $rows
+}
+row_case row_known {0.080 0.082 0.084 0.080}
+row_case row_dead {0.080 0.082 0.084 0.080} {2}
+
+# row start-up: VDDA's current rises 4 mA a microsecond from 0.5 us after VDDA's ramp starts, to
+# 17.6 mA; it passes 8 mA 2.5 us after the ramp with VDDA first, 3.0 us with VDDO first (VDDA's
+# ramp from 1 us). Slices draw 4.4, 4.3, 4.2 and 4.1 mA from VDDA and 1.4 mA from VDDO at the end.
+proc row_start_case {path start delay {top 17.6e-3}} {
+    set rows {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set t [expr {$i * 20e-9}]
+        set ia [expr {max(0.0, min($top, ($t - $start - $delay) * 4e3))}]
+        set share [expr {$ia / 17.6e-3}]
+        lappend rows [list $t $ia 5.6e-3 [expr {4.4e-3 * $share}] [expr {4.3e-3 * $share}] \
+            [expr {4.2e-3 * $share}] [expr {4.1e-3 * $share}] 1.4e-3 1.4e-3 1.4e-3 1.4e-3]
+    }
+    write_table $path {time ia io ia0 ia1 ia2 ia3 io0 io1 io2 io3} $rows
+}
+row_start_case $here/row_startup_known/row_startup_a.txt 0.0 0.5e-6
+row_start_case $here/row_startup_known/row_startup_o.txt 1e-6 1.0e-6
+row_start_case $here/row_startup_dead/row_startup_a.txt 0.0 0.5e-6 6e-3
+row_start_case $here/row_startup_dead/row_startup_o.txt 1e-6 1.0e-6
+
 # agreement: a sign-off run's report.json, spec/values.csv and the pulse and noise benches' logs
 # at tt and ff_hot, as signoff leaves them; values maps corner to figure to the printed value
 proc write_text {path text} {

@@ -545,3 +545,24 @@ corner's bin and bin 2. The transients step at most 0.25 ns, still 40 ps at the 
 gain moved from 20.90 to 20.92 mV/fC and ENC from 1528 to 1527 e (signoff sim of 2026-12-24). The
 noise deck's transient stops 60 ns after the charge, once the peak is read. The front end's
 configurations run one after the other on two cores beside the channel's.
+
+## Gain read high on uniform 0.25 ns steps
+
+The first CI run on uniform 0.25 ns steps (2026-12-24) failed `gain_margin` at ss_cold_hv_high with
+21.93 mV/fC against 21.92. Coarser steps read the peak higher: at tt 83.61 mV on 0.1 ns and 0.05 ns
+steps, 83.66 mV on 0.25 ns, 84.38 mV on 1 ns. The decks now step 0.25 ns from 1 ns before each
+charge to 60 ns after it, with breakpoints, 40 ps at the peak, and up to 1 ns elsewhere: 83.60 mV
+at tt in 60 s, against 261 s on uniform 0.05 ns steps.
+
+## Line sinks in triode under the lines' cascode
+
+The DAC's and the followers' new lines first copied the main core's diode through a cascode from
+VCB, whose level was set for the gm core's sinks. The copies sat at 0.15 to 0.25 V, and the
+followers lost 19% of their current (10.42 mW at tt and a peak 0.2 ns later). They are plain
+mirrors now, 0.55 V up, 5% wider for their lower drain voltage than the diode's.
+
+## Ammeters that slowed every transient
+
+The channel first tied its two domains to VDD through 0 V sources, to read each domain's current.
+Every transient step then took 11.5 iterations instead of 2 (70 s against 10 s for 160 ns at tt),
+with the same figures. The ties are 0.1 Ohm wire estimates now, read through their currents.
