@@ -5,7 +5,7 @@ RC_CONFIG := signoff/tersa_rc.toml
 CORNER ?= tt
 BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity leakage offset logic bins
 # each curve is a figure:: procedure in doc/plots.tcl and a rule below
-CURVES := curve-pulse curve-bins curve-model
+CURVES := curve-pulse curve-bins curve-model curve-row
 RECORDS := build/records
 export TMPDIR ?= /tmp
 
@@ -117,6 +117,10 @@ datasheet: picture $(CURVES)
 gnuplot:
 	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
 
+curve-row: trimdec layout gnuplot
+	signoff sim $(CONFIG) row --corner tt -j 1 --out $(DATASHEET_RUNS)/row
+	$(PLOT) crosstalk doc/crosstalk.png $(DATASHEET_RUNS)/row/spec/row/tt/post.log
+
 curve-pulse: trimdec layout gnuplot
 	signoff sim $(CONFIG) pulse --corner $(PULSE_CORNERS) -j 2 --out $(DATASHEET_RUNS)/pulse
 	$(PLOT) pulse_corners doc/pulse_corners.png $(DATASHEET_RUNS)/pulse $(PULSE_CORNERS)
@@ -130,8 +134,10 @@ curve-model: records gnuplot
 
 curve-bins: trimdec layout gnuplot
 	signoff sim $(CONFIG) bins -j 1 --out $(DATASHEET_RUNS)/bins
-	$(PLOT) bins doc/bins.png $(addprefix $(DATASHEET_RUNS)/bins/spec/bins/,\
-		tt_edge_guard_pct_0.5/bins.tsv ff_hot_res_factor_1/bins.tsv ss_cold_res_factor_1/bins.tsv)
+	awk 'FNR == 1 && NR != 1 {next} {print}' $(DATASHEET_RUNS)/bins/spec/bins/tt_edge_guard_pct_0.5*/bins.tsv \
+		> $(DATASHEET_RUNS)/bins/sweep.tsv
+	$(PLOT) bins doc/bins.png $(DATASHEET_RUNS)/bins/sweep.tsv $(addprefix $(DATASHEET_RUNS)/bins/spec/bins/,\
+		ff_hot_res_factor_1/bins.tsv ss_cold_res_factor_1/bins.tsv)
 
 # Output noise power at tt split by net and by device, on the front end extracted with and
 # without its wire resistance, for doc/layout.md

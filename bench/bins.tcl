@@ -405,7 +405,17 @@ proc bins::main {} {
         foreach sheet $sheets job $jobs {
             lappend probes $sheet [dict get [log_values [slurp [file join [lindex $job 0] run.log]] trp_v] trp_v]
         }
-        foreach pair [edge_points [dict get $procedure edges] [expr {$guard / 100.0}] $span] {
+        # edge_part k takes the points 2k - 1 and 2k of the sweep, so that signoff runs the sweep
+        # as parts side by side; with no edge_part the whole sweep runs here
+        set part [parameter EDGE_PART]
+        set pairs [edge_points [dict get $procedure edges] [expr {$guard / 100.0}] $span]
+        if {$part ne {}} {
+            if {$part != round($part) || $part < 1 || 2 * $part > [llength $pairs]} {
+                error "edge_part $part is not one of 1 to [expr {[llength $pairs] / 2}]"
+            }
+            set pairs [lrange $pairs [expr {2 * $part - 2}] [expr {2 * $part - 1}]]
+        }
+        foreach pair $pairs {
             lassign $pair share bin
             set reading [expr {$nominal * (1.0 + $share)}]
             lappend points [list [format trp%+.4g [expr {100 * $share}]] [sheet_for $reading $probes] $share $bin]

@@ -680,10 +680,66 @@ proc measure::row_startup_zero {folder} {
     }
 }
 
+# The interstrip bench: 4 fC into strip 1 at t0. Each neighbour's largest deviation from its
+# baseline within 200 ns, in percent of slice 1's peak, and how far any output still strays from
+# 200 to 500 ns after the charge.
+proc measure::row_interstrip {folder} {
+    variable t0
+    set table [read_table [file join $folder row_interstrip.txt]]
+    set time [column $table time]
+    set out [column $table out1]
+    set base [mean $time $out [expr {$t0 - 50e-9}] $t0]
+    lassign [vertex $time $out $t0 [expr {$t0 + 60e-9}]] top
+    set peak [expr {$top - $base}]
+    say peak_mv [expr {1e3 * $peak}]
+    set worst 0.0
+    set settle 0.0
+    foreach j {0 1 2 3} {
+        set out [column $table out$j]
+        set base [mean $time $out [expr {$t0 - 50e-9}] $t0]
+        set late [largest_deviation $time $out $base [expr {$t0 + 200e-9}] [expr {$t0 + 500e-9}]]
+        set settle [expr {max($settle, $late)}]
+        if {$j == 1} continue
+        set far [largest_deviation $time $out $base $t0 [expr {$t0 + 200e-9}]]
+        say neighbour_${j}_pct [expr {$peak > 0 ? 100.0 * $far / $peak : "nan"}]
+        set worst [expr {max($worst, $far)}]
+    }
+    say interstrip_pct [expr {$peak > 0 ? 100.0 * $worst / $peak : "nan"}]
+    say settle_pct [expr {$peak > 0 ? 100.0 * $settle / $peak : "nan"}]
+}
+
+# The row's noise: each output's and the sum's rms noise in electrons, on the scale of slice 0's
+# 4 fC peak, and the coherent part, sqrt((N_sum^2 - N_0^2 - N_1^2 - N_2^2 - N_3^2) / 12), printed
+# with the sign of its radicand.
+proc measure::row_noise {folder} {
+    variable t0
+    variable qe
+    set electrons [expr {4e-15 / $qe}]
+    set values [log_values [file join $folder run.log] {n_sum n_0 n_1 n_2 n_3}]
+    set table [read_table [file join $folder row_noise_pulse.txt]]
+    set time [column $table time]
+    set out [column $table out0]
+    set base [mean $time $out [expr {$t0 - 50e-9}] $t0]
+    lassign [vertex $time $out $t0 [expr {$t0 + 60e-9}]] top
+    set per_electron [expr {($top - $base) / $electrons}]
+    if {$per_electron <= 0} {
+        fail "slice 0 gives no positive pulse"
+    }
+    set radicand [expr {pow([dict get $values n_sum] / $per_electron, 2)}]
+    foreach i {0 1 2 3} {
+        set enc [expr {[dict get $values n_$i] / $per_electron}]
+        say enc_${i}_e $enc
+        set radicand [expr {$radicand - $enc * $enc}]
+    }
+    say enc_sum_e [expr {[dict get $values n_sum] / $per_electron}]
+    say coherent_radicand_e2 $radicand
+    say coherent_enc_e [expr {$radicand >= 0 ? sqrt($radicand / 12.0) : -sqrt(-$radicand / 12.0)}]
+}
+
 if {[info script] eq $argv0} {
     lassign $argv mode folder
-    if {$mode ni {pulse pulse_trimmed noise loop ofsdac_loop bias_loop startup linearity frontend_dc row row_startup row_startup_zero} || $folder eq {}} {
-        measure::fail "usage: measure.tcl pulse|pulse_trimmed|noise|loop|ofsdac_loop|bias_loop|startup|linearity|frontend_dc|row|row_startup|row_startup_zero DIR"
+    if {$mode ni {pulse pulse_trimmed noise loop ofsdac_loop bias_loop startup linearity frontend_dc row row_startup row_startup_zero row_interstrip row_noise} || $folder eq {}} {
+        measure::fail "usage: measure.tcl pulse|pulse_trimmed|noise|loop|ofsdac_loop|bias_loop|startup|linearity|frontend_dc|row|row_startup|row_startup_zero|row_interstrip|row_noise DIR"
     }
     measure::$mode $folder
 }

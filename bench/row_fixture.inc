@@ -4,8 +4,8 @@
 
 * board supplies, steady unless a start-up bench ramps them; the wafer probe reads its logic
 * level from vdd
-vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
-vddo vddo 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vdd vdd 0 dc {vdd} ac 0 pwl(0 {vdd} 1 {vdd})
+vddo vddo 0 dc {vdd} ac 0 pwl(0 {vdd} 1 {vdd})
 
 * package: two pins a rail, 2 nH and 0.2 Ohm a pin
 lpa1 vdd pa1 2n

@@ -308,7 +308,10 @@ was simulated, with the front end extracted unless the row says schematic.
      - moderate
      - The loop bench also at 7 and 33 pF, and the interstrip bench reports whether every output
        settles.
-     - the four-channel row's interstrip bench, reported (not built yet)
+     - reported at tt: ``interstrip_crosstalk`` (14.8% into strip 0), ``interstrip_settle``
+       (0.58%), ``interstrip_modes_margin`` (the loop bench at 7 and 33 pF: 59.0 and 73.3 deg) and
+       ``input_impedance`` (238 Ohm at 10 MHz); signoff sim of 2026-12-24 and the datasheet's
+       Four-channel row.
    * - R5
      - A noiseless bleed still gives 1573 e at tt, and at ff_hot the 20% margin on the ENC
        (1760 e) needs more than the bleed's whole share.
@@ -324,7 +327,10 @@ was simulated, with the front end extracted unless the row says schematic.
      - In the row the front ends and bias sit on a supply domain of their own (VDDA) and the output
        side on another (VDDO), each block biased from its own rails, and the datasheet gives the
        gain from each domain to the output.
-     - the four-channel row's supply figures, reported (not built yet)
+     - reported at tt: ``vdda_gain_1mhz`` to ``vddo_gain_30mhz``. From VDDA 0.38, 4.1 and 7.5 V/V
+       at 1, 10 and 30 MHz, from VDDO 0.020, 0.12 and 0.18 V/V (signoff sim of 2026-12-24), so the
+       split moves the sensitivity to VDDA, which the datasheet asks to keep quiet; it does not
+       add rejection.
    * - S1
      - The bleed's local diode was a slice of M1, an NMOS diode that no PMOS bleed can mirror, and
        a turnaround at L = 0.5 um would move the current 1.8% for each millivolt of DIBL.

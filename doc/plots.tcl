@@ -153,12 +153,13 @@ proc plot::style {series} {
 }
 
 # Writes the gnuplot script of a chart and runs it. Options: -title, -xlabel, -xrange {low high},
-# -marks (x values drawn as dotted vertical lines), -key (a gnuplot key position) and -logx.
+# -marks (x values drawn as dotted vertical lines), -key (a gnuplot key position), -logx, -xtics (a
+# step) and -yrange {low high}.
 proc plot::draw {png panels args} {
     variable scripts
     variable size
     variable panel_height
-    set options [dict merge {-title {} -xlabel {} -xrange {} -marks {} -key {top right} -logx 0} $args]
+    set options [dict merge {-title {} -xlabel {} -xrange {} -marks {} -key {top right} -logx 0 -xtics {} -yrange {}} $args]
     if {[llength $panels] == 0} {
         fail "$png has no panels"
     }
@@ -192,6 +193,13 @@ proc plot::draw {png panels args} {
     }
     if {[dict get $options -logx]} {
         append text "set logscale x\n"
+    }
+    if {[dict get $options -xtics] ne {}} {
+        append text "set xtics [dict get $options -xtics]\n"
+    }
+    if {[dict get $options -yrange] ne {}} {
+        lassign [dict get $options -yrange] low high
+        append text "set yrange \[$low:$high\]\n"
     }
     foreach mark [dict get $options -marks] {
         append text "set arrow from $mark, graph 0 to $mark, graph 1 nohead dt 3 lc rgb \"gray50\"\n"
@@ -358,6 +366,35 @@ proc figure::pileup {png path} {
     }
     plot::draw $png [list [plot::panel "Amplitude against a lone hit (%)" {*}$series]] \
         -title "200 hits at 5 MHz, model at tt" -xlabel "Time since the hit before (ns)" -logx 1 -key "top right"
+}
+
+# The row's crosstalk at one corner: for each driven slice, the other slices' largest deviation
+# within 200 ns of its charge, in percent of its peak, from the row bench's printed figures.
+proc figure::crosstalk {png log} {
+    if {[catch {open $log} stream]} {
+        plot::fail "no file $log"
+    }
+    set text [read $stream]
+    close $stream
+    set series {}
+    foreach i {0 1 2 3} {
+        set xs {}
+        set ys {}
+        foreach j {0 1 2 3} {
+            if {$j == $i} continue
+            if {![regexp -line "^crosstalk_${i}_${j}_pct = (\\S+)\$" $text -> value]} {
+                plot::fail "$log has no crosstalk_${i}_${j}_pct"
+            }
+            # each driven slice's points a little apart, so that equal values stay visible
+            lappend xs [expr {$j + 0.08 * ($i - 1.5)}]
+            lappend ys $value
+        }
+        lappend series [plot::series "charge into slice $i" $xs $ys points $i]
+    }
+    lappend series [plot::series "limit" {-0.2 3.2} {1 1} dashed 8]
+    plot::draw $png [list [plot::panel "Crosstalk (% of the driven peak)" {*}$series]] \
+        -title "Four-channel row, 4 fC, 20 pF a strip, tt" -xlabel "Receiving slice" -xrange {-0.2 3.2} \
+        -xtics 1 -yrange {0 1.2} -key "bottom right"
 }
 
 if {[info script] eq $argv0} {

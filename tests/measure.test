@@ -350,6 +350,22 @@ test row-startup-dead {a row that never reaches 8 mA with VDDA first reads no ti
     list [dict get $f status] [dict get $f time_us] [expr {[dict get $f slice_a_low_ma] < [limit row_slice_a_low min]}]
 } -result {0 nan 1}
 
+test row-interstrip {neighbours at +4%, -3% and +1% of an 80 mV pulse; strip 2 strays 2% late} -body {
+    set f [figures row_interstrip $cases/row_interstrip_known]
+    list [dict get $f status] [near [dict get $f peak_mv] 80.0] [near [dict get $f interstrip_pct] 4.0] \
+        [near [dict get $f neighbour_2_pct] 3.0] [near [dict get $f settle_pct] 2.0]
+} -result {0 1 1 1 1}
+
+test row-noise {1 mV a slice is 312 e on an 80 mV peak at 4 fC; the sum holds 100 e of coherent noise} -body {
+    set f [figures row_noise $cases/row_noise_known]
+    list [dict get $f status] [near [dict get $f enc_0_e] 312.1 1e-3] [near [dict get $f coherent_enc_e] 100.0]
+} -result {0 1 1}
+
+test row-noise-negative {a sum quieter than its parts gives a negative radicand, printed with its sign} -body {
+    set f [figures row_noise $cases/row_noise_negative]
+    list [dict get $f status] [expr {[dict get $f coherent_radicand_e2] < 0}] [expr {[dict get $f coherent_enc_e] < 0}]
+} -result {0 1 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

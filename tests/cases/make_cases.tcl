@@ -404,6 +404,41 @@ proc write_text {path text} {
     close $stream
 }
 
+# row interstrip: 80 mV on strip 1 at t0; its neighbours move +4% (strip 0), -3% (strip 2) and
+# +1% (strip 3) of that 20 ns later, and strip 2 strays 2% from 300 to 400 ns after the charge
+set rows {}
+foreach t [pulse_times 600e-9] {
+    set row [list $t]
+    foreach j {0 1 2 3} share {0.04 0.0 -0.03 0.01} {
+        set steps [expr {$j == 2 ? {300e-9 400e-9 0.02} : {}}]
+        if {$j == 1} {
+            lappend row [pulse_value $t $t0 0.080 0.003 {}]
+        } else {
+            lappend row [expr {[pulse_value $t $t0 [expr {$share * 0.080}] 0.003 {} 20e-9] + \
+                ($t >= $t0 + 300e-9 && $t <= $t0 + 400e-9 && $j == 2 ? 0.02 * 0.080 : 0.0)}]
+        }
+    }
+    lappend rows $row
+}
+write_table $here/row_interstrip_known/row_interstrip.txt {time out0 out1 out2 out3} $rows
+
+# row noise: slice 0 peaks at 80 mV for 4 fC; each output has 1 mV rms, and the sum has a
+# coherent part of 100 e a slice pair; in the second case the sum is quieter than its parts
+proc row_noise_case {name sum} {
+    global here t0
+    set rows {}
+    foreach t [pulse_times 160e-9] {
+        if {$t > 160e-9} break
+        lappend rows [list $t [pulse_value $t $t0 0.080 0.0 {}]]
+    }
+    write_table $here/$name/row_noise_pulse.txt {time out0} $rows
+    write_text $here/$name/run.log [format "n_sum = %.10e\nn_0 = 1e-3\nn_1 = 1e-3\nn_2 = 1e-3\nn_3 = 1e-3\n" $sum]
+}
+set volts_per_e [expr {0.080 / (4e-15 / 1.602176634e-19)}]
+row_noise_case row_noise_known [expr {sqrt(4e-6 + 12 * pow(100 * $volts_per_e, 2))}]
+row_noise_case row_noise_negative 1e-3
+
+
 proc agreement_run {name run values {voided {}}} {
     global here
     set folder $here/agreement_$name

@@ -19,10 +19,19 @@ trim.
  BIN[2:0] o--> tersa_trimdec --> T[3:0], TB[3:0] to every trim bank
  OFS[3:0] o--> tersa_trimdec --> O[3:0], OB[3:0] to tersa_ofsdac
  TRP      o--- tersa_testres (res_high_po to VSS, read with 50 uA at 27 C)
-               tersa_bias (beta multiplier and start-up)   --> VBN, VBP (DAC, followers)
-                          (gm core at M1's density)        --> IBM, IMP, IBN, ICAS as currents
-                                                                into the front end; VBS, VBNS (shaper)
+               tersa_bias (beta multiplier and start-up)   --> IBN, ICAS (front end), IDAC (DAC),
+                          (gm core at M1's density)             IOB (followers), IBM, IMP (front end),
+                                                                ISH (shaper): each a current into a
+                                                                diode of the block it biases
 ```
+
+The signal path (`tersa_frontend`, `tersa_shaper`, `tersa_ofsdac`, `tersa_outbuf` and its own
+`tersa_trimdec`) is one subcircuit, `tersa_slice`, on two supply domains: VDDA and VSSA for the
+decoder and the front end, VDDO and VSSO for the shaper, the DAC and the followers.
+`tersa_channel` is one slice with its own bias and test resistor, the two domains tied at its VDD
+pin. `tersa_row4` (`analog/tersa_row4.spice`) is the four-channel row: four slices on one bias core
+with a line set each, one test resistor, BIN[2:0] bussed to the four decoders, an offset code a
+slice, decoupling in each domain, and the rails' resistance between the slices as wire estimates.
 
 The preamps' gain follows gm1 R_C, so the bleeds that set M1's current take their current from a gm
 core of their own: a beta multiplier whose diode is a slice of M1 at M1's length and current
@@ -30,8 +39,9 @@ density. Its current leaves the bias block through cascoded sinks as lines, and 
 diode inside the front end, drawn beside the devices it biases and tied to the same local rail: the
 bleeds' line in a PMOS diode that is one finger of the 4:1 bleed row, the current sources' line in a
 diode beside XMP, a 20 uA line into the sinks' diode and a 10 uA line into the cascodes' diode stack. A voltage
-referred to the macro's pins would carry the rails' drop into every gate. The shaper's tails and
-sinks take their gates from the same gm core, because the pair runs near gm/Id = 15, where the main
+referred to the macro's pins would carry the rails' drop into every gate. The shaper, the DAC and the
+followers take theirs the same way, each line ending in a diode of the block. The shaper's tails and
+sinks take their line from the same gm core, because the pair runs near gm/Id = 15, where the main
 core's law (gm R for devices at L = 1 um in strong inversion) let the shaper's pulse gain drift 6% each way
 with temperature (scratch runs of the schematic, see the design failures).
 
@@ -202,12 +212,12 @@ gnuplot, which `make datasheet` installs from Debian's gnuplot-nox where it is m
 SIGNOFF PASS is signed off; until every row is met the run ends SIGNOFF OPEN, with the open items
 printed from `signoff/pending`.
 
-`.ci/run` took 72 min on a clean clone on 8 cores (2026-12-24), 4313 s of it in `make test`: 39 min
-for the spec rows of `signoff run signoff/tersa.toml` and 21 min for its faults, then 13 min for
-`signoff/tersa_frontend.toml`, while `signoff/tersa_rc.toml` ran beside them on two cores (35 min for
-its rows, 12 min for its fault). That is far over the 30 minutes that CI aims at. Most of the time
-is in the channel's own configuration, whose extracted front end has 280 input-pair fingers since the
-redraw, and in its command benches (model, bins and offset).
+`.ci/run` took 42.6 min on a clean clone on 8 cores (2026-12-24, commit 79f9f29), 2557 s of it in
+`make test`: 31 min for the spec rows of `signoff run signoff/tersa.toml` and 11 min for its
+faults, while `signoff/tersa_rc.toml` and `signoff/tersa_frontend.toml` ran one after the other
+beside it on two cores. That is over the 30 minutes that CI aims at. The four-channel row's
+benches at every corner and its fault take about a third of the channel's time; the design
+failures ("CI at 72 minutes", "CI at 43 minutes with the row") give the rest.
 
 ## Layout of the repository
 

@@ -218,6 +218,68 @@ at worst) of a lone hit, and sit on a baseline 0.89 mV above the quiet one on av
 worst), from the slow tail of OUTR's filter. Hits closer than about 15 ns to the one before, or with
 the next hit before their own peak, are read tens of percent high (up to 222%).
 
+## Four-channel row
+
+`tersa_row4` (`analog/tersa_row4.spice`) puts four slices of the channel on one bias core, with a set
+of current lines for each slice, one test resistor, and two supply domains. It is simulated on
+transistors, the front ends from their extracted layout (capacitance only) and every other block from
+its schematic; the rails between the slices, the lines and the ties are wire estimates, since the
+row is not drawn. Substrate coupling is not simulated: the extraction takes capacitance to one
+substrate node tied to VSS.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.71 to 1.89 V | bias, front ends and decoders |
+| VDDO, VSSO | supply | 1.71 to 1.89 V | shapers, offset DACs and output followers |
+| IN0 to IN3 | input | as IN | strip inputs |
+| OUTP0 to OUTP3, OUTN0 to OUTN3 | output | as OUTP, OUTN | each slice's differential pulse |
+| BIN[2:0] | static input | CMOS, VDDA | one bin for the four slices |
+| OFSi_0 to OFSi_3 | static input | CMOS, VDDA | slice i's offset code |
+| TRP | analog | as TRP | the row's one test resistor |
+
+Every bench of the row feeds each supply rail through two package pins (2 nH and 0.2 Ohm a pin) and
+returns the detectors to the board's ground. The supply pads sit at the row's centre beside the bias
+core. Each domain has 28.8 pF of decoupling, which puts the package's ring near 660 MHz.
+
+From `signoff sim signoff/tersa.toml row row_startup row_startup_zero` at every corner, 2026-12-24:
+
+| figure | tt | over the corners | row |
+|---|---|---|---|
+| gain of each slice, 4 fC after trim | 20.67 to 20.73 mV/fC | 19.65 to 21.74 mV/fC | 17.6 to 22.4 (locked) |
+| spread of the four gains | 0.30% | at most 0.59% | at most 2% |
+| crosstalk, largest of the twelve pairs | 0.69% | at most 0.75% (ff_cold) | at most 1% (locked) |
+| power a channel, idle | 10.61 mW | | at most 14 mW (locked) |
+| VDDA current above 8 mA after the domains' ramps, either order | 2.59 us | at most 4.24 us (ss_cold_hv_high) | at most 5 us (locked) |
+| the same from the zero-current state | 1.79 us | at most 3.11 us | at most 5 us |
+| each slice's VDDA current after start-up | 4.37 mA | 3.36 to 4.72 mA | 2.9 to 5.6 mA |
+| each slice's VDDO current after start-up | 1.43 mA | 1.07 to 1.55 mA | 0.9 to 1.85 mA |
+| slice 1 unbonded (1 pF): its gain, and how far it strays 200 ns after its peak | 35.0 mV/fC, 0.45% | 0.37 to 0.45% (tt, ss_hot) | at most 5% |
+| crosstalk with slice 1 unbonded | 0.86% | 0.83 to 0.86% (tt, ss_hot) | at most 1% |
+
+The crosstalk is about 0.48% between any two slices and 0.68% between the two slices on each side of
+the pads, which share a piece of rail. The four gains sit about 1% below the single channel's,
+which has no package in its benches.
+
+Reported at tt, with no limit (`signoff sim signoff/tersa.toml row_interstrip row_supply row_noise
+--corner tt`, and the loop bench with `--at cdet=7p,33p`, 2026-12-24):
+
+| figure | value |
+|---|---|
+| interstrip detector (4 pF to the backplane, 8 pF to each neighbour, outer neighbours grounded), 4 fC into strip 1: its peak | 64.4 mV |
+| the neighbours' largest deviation within 200 ns, share of that peak | 14.8% (strip 0), 13.0% (strip 2), 2.1% (strip 3) |
+| largest deviation of any output 200 to 500 ns after the charge | 0.58% of that peak |
+| input impedance of a slice at 10 MHz | 238 Ohm |
+| preamp loop phase margin at 7 and 33 pF, the interstrip detector's lowest and highest modes | 59.0 and 73.3 deg |
+| gain from VDDA's board source to a slice's differential output at 1, 10 and 30 MHz | 0.38, 4.1 and 7.5 V/V |
+| gain from VDDO's board source, the same | 0.020, 0.12 and 0.18 V/V |
+| noise of each slice, in electrons | 1522 to 1524 e |
+| coherent noise, sqrt((N_sum^2 - N_0^2 - N_1^2 - N_2^2 - N_3^2) / 12) | 124 e |
+
+Through the strips' own 8 pF the charge spreads to the neighbours by about the ratio of 8 pF to the
+preamp's effective input capacitance (about 67 pF at 10 MHz, from 238 Ohm), which the channel's own
+input cannot reduce. VDDA must be far quieter than VDDO: 1 mV on VDDA at 10 MHz gives about 4 mV at
+the output, near the channel's own 5.1 mV rms of noise.
+
 ## Curves
 
 `make datasheet` reruns the benches below and redraws each curve from the tables of its own run.
@@ -227,6 +289,13 @@ have not been redrawn since. Only the layout picture shows the present design.
 The curves are drawn by `doc/plots.tcl` with gnuplot, and the runs are kept in `build/datasheet`.
 As in the sign-off, the front end is simulated from its extracted layout and every other block from
 its schematic.
+
+![Crosstalk of the four-channel row](crosstalk.png)
+
+The row's crosstalk at tt: for a 4 fC charge into each slice in turn, the other three slices'
+largest deviation within 200 ns, in percent of the driven slice's peak, with the 1% limit. The run
+is `signoff sim signoff/tersa.toml row --corner tt -j 1 --out build/datasheet/row` (`make
+curve-row`), drawn from its printed figures on 2026-12-24, on the present design.
 
 ![4 fC pulse at every corner](pulse_corners.png)
 

@@ -566,3 +566,18 @@ mirrors now, 0.55 V up, 5% wider for their lower drain voltage than the diode's.
 The channel first tied its two domains to VDD through 0 V sources, to read each domain's current.
 Every transient step then took 11.5 iterations instead of 2 (70 s against 10 s for 160 ns at tt),
 with the same figures. The ties are 0.1 Ohm wire estimates now, read through their currents.
+
+## KLU's operating point on the front end's DC bench
+
+With the bias block's new line outputs, the front end's DC bench (two bias blocks, the block
+extracted with wire resistance and its schematic) found no operating point with KLU: gmin and
+source stepping failed and the transient start ran for minutes. With Sparse it converges in about
+3.5 min with the earlier figures (-0.76% current, -0.057 mV), so that bench keeps Sparse.
+
+## CI at 43 minutes with the row
+
+The clean-clone CI run with the row (2026-12-24) passed in 42.6 min. Signoff starts the benches in
+the order of the rows, so the bins bench, whose rows come last, started 23.5 min in and ran its ten
+edge points one after another for 7.5 min after every other run had ended; the row fault then ran
+the row bench at six corners two at a time for 11 min. The edge sweep now runs as five parts side by
+side (`edge_part`). The fault phase and the row's benches at six corners still keep CI over 30 min.
