@@ -3,9 +3,6 @@
 .include ../analog/tersa_testres.spice
 .param cdet=20p
 
-* KLU: a fraction of Sparse's time on the extraction with wire resistance, the same figures
-.option klu
-
 vdd vdd 0 {vdd}
 
 xdut vdd 0 in outm fbo fbi outr vref rfbo rfbi t0 t1 t2 t3 tb0 tb1 tb2 tb3 ibn ibm imp icas tersa_frontend

@@ -283,9 +283,10 @@ the output, near the channel's own 5.1 mV rms of noise.
 ## Curves
 
 `make datasheet` reruns the benches below and redraws each curve from the tables of its own run.
-The curves below, and the model's linearity and pile-up records above, were drawn on 2026-12-23
-before the front end was redrawn for its currents and the shaper's bias was moved to the gm core, and
-have not been redrawn since. Only the layout picture shows the present design.
+The row's crosstalk plot was drawn on 2026-12-24 on the present design. The other curves below, and
+the model's linearity and pile-up records above, were drawn on 2026-12-23 before the front end was
+redrawn for its currents, the shaper's bias was moved to the gm core and every block took its bias as
+a current line, and have not been redrawn since. The layout picture shows the present front end.
 The curves are drawn by `doc/plots.tcl` with gnuplot, and the runs are kept in `build/datasheet`.
 As in the sign-off, the front end is simulated from its extracted layout and every other block from
 its schematic.

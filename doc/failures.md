@@ -572,7 +572,10 @@ with the same figures. The ties are 0.1 Ohm wire estimates now, read through the
 With the bias block's new line outputs, the front end's DC bench (two bias blocks, the block
 extracted with wire resistance and its schematic) found no operating point with KLU: gmin and
 source stepping failed and the transient start ran for minutes. With Sparse it converges in about
-3.5 min with the earlier figures (-0.76% current, -0.057 mV), so that bench keeps Sparse.
+3.5 min with the earlier figures (-0.76% current, -0.057 mV), so that bench keeps Sparse. The front
+end's loop bench met the same at ff_cold in the second clean-clone CI run with the row, after it
+had converged with KLU at every corner in the run before (Magic's extraction with wire resistance
+numbers its nodes differently from run to run); it keeps Sparse too.
 
 ## CI at 43 minutes with the row
 
