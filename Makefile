@@ -3,7 +3,8 @@ CONFIG := signoff/tersa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RC_CONFIG := signoff/tersa_rc.toml
 CORNER ?= tt
-BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity leakage offset logic bins
+BENCHES := pulse noise loop ofsdac_loop bias_loop startup startup_slow startup_zero linearity leakage offset logic bins \
+	row row_startup row_startup_zero row_interstrip row_noise row_supply
 # each curve is a figure:: procedure in doc/plots.tcl and a rule below
 CURVES := curve-pulse curve-bins curve-model curve-row
 RECORDS := build/records

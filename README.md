@@ -116,68 +116,91 @@ results are in the datasheet, misses included.
 
 <!-- results: written by doc/results.tcl from the last signoff run -->
 
-From `signoff run signoff/tersa.toml` on 2026-12-24 (verdict OPEN), the front end from
+From `signoff run signoff/tersa.toml` on 2026-12-24 (verdict PASS), the front end from
 its extracted layout (capacitance only) and every other block from its schematic with
 estimated wire loads. Worst is the worst value over the corners, seeds and
 detector loads of the row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential peak at 4 fC, after trim, at typical | at least 40 | 83.61 | mV | tt | 83.61 | 83.61 | met, front end extracted |
-| Differential peak at 4 fC, after trim | at least 40 | 79.31 | mV | ff_hot | 79.31 | 87.69 | met, front end extracted |
-| Equivalent noise charge at 20 pF, from .noise | at most 2200 | 1720 | e | ff_hot | 1356 | 1720 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim | at least 17.6, at most 22.4 | 21.92 | mV/fC | ss_cold_hv_high | 19.83 | 21.92 | met, front end extracted |
+| Differential peak at 4 fC, after trim, at typical | at least 40 | 83.6 | mV | tt | 83.6 | 83.6 | met, front end extracted |
+| Differential peak at 4 fC, after trim | at least 40 | 79.29 | mV | ff_hot | 79.29 | 87.62 | met, front end extracted |
+| Equivalent noise charge at 20 pF, from .noise | at most 2200 | 1716 | e | ff_hot | 1353 | 1716 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim | at least 17.6, at most 22.4 | 21.91 | mV/fC | ss_cold_hv_high | 19.82 | 21.91 | met, front end extracted |
 | Differential charge gain at 4 fC, bin 2 and offset code 8 (reported) | no limit | 20.9 | mV/fC | tt | 19.83 | 21.94 | measured, front end extracted (stretch) |
-| Peaking time from charge arrival at 4 fC, after trim | at least 8, at most 12 | 10.83 | ns | ff_hot | 9.211 | 10.83 | met, front end extracted |
-| Largest deviation from baseline from 60 ns after arrival, share of the peak | at most 5 | 0.8976 | % | ff_cold | 0.4069 | 0.8976 | met, front end extracted |
-| Preamp loop phase margin, detector 15 to 25 pF, trim applied | at least 50 | 63.22 | deg | ss_cold_hv_high cdet=15p | 63.22 | 72.81 | met, front end extracted |
-| Differential output DC offset, trim set for each seed at 27 C and 1.8 V and held | at most 8 | 4.075 | mV | ff_hot sample 19 | 0.01927 | 4.075 | met, front end extracted |
-| Differential output DC offset, bin 2 and offset code 8 (reported) | no limit | 3.12 | mV | tt sample 1 | 0.1304 | 15.66 | measured, front end extracted (stretch) |
-| Supply power, idle | at most 14 | 10.87 | mW | tt | 10.87 | 10.87 | met, front end extracted |
+| Peaking time from charge arrival at 4 fC, after trim | at least 8, at most 12 | 10.9 | ns | ff_hot | 9.252 | 10.9 | met, front end extracted |
+| Largest deviation from baseline from 60 ns after arrival, share of the peak | at most 5 | 0.8969 | % | ff_cold | 0.4079 | 0.8969 | met, front end extracted |
+| Preamp loop phase margin, detector 15 to 25 pF, trim applied | at least 50 | 63.22 | deg | ss_cold_hv_high cdet=15p | 63.22 | 72.79 | met, front end extracted |
+| Differential output DC offset, trim set for each seed at 27 C and 1.8 V and held | at most 8 | 5.129 | mV | ff_cold sample 16 | 0.01426 | 5.129 | met, front end extracted |
+| Differential output DC offset, bin 2 and offset code 8 (reported) | no limit | 15.38 | mV | tt sample 1 | 0.08146 | 15.9 | measured, front end extracted (stretch) |
+| Supply power, idle | at most 14 | 10.73 | mW | tt | 10.73 | 10.73 | met, front end extracted |
 | Reference preamp loop phase margin, trim applied | at least 50 | 89.31 | deg | ss_cold | 89.31 | 89.53 | met, front end extracted |
-| Time from the start of a 1 us supply ramp until the supply current exceeds 2 mA | at most 5 | 0.9366 | us | ss_cold | 0.8269 | 0.9366 | met, front end extracted |
-| Verilog-A model against transistors, peak at 4 fC | at most 5 | 2.357 | % | ss_cold_hv_high | 0.3205 | 2.357 | met, front end extracted |
+| Time from the start of a 1 us supply ramp until the supply current exceeds 2 mA | at most 5 | 1.312 | us | ss_cold_hv_high | 0.9328 | 1.312 | met, front end extracted |
+| Verilog-A model against transistors, peak at 4 fC | at most 5 | 2.489 | % | ss_cold_hv_high | 0.2635 | 2.489 | met, front end extracted |
 | Decoder self-checking bench, all inputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Decoder power-up test in Icarus, outputs still unknown | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the decoder's stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst slack of the decoder at the slow corner, 5% derate | at least 0 | 40.868 | ns | tt | 40.868 | 40.868 | met |
 | Worst slack of the decoder at the fast corner, 5% derate | at least 0 | 40.306 | ns | tt | 40.306 | 40.306 | met |
-| Gain error at 16 fC against 2 fC | at most 5 | 5.171 | % | ss_cold_hv_high | 3.134 | 5.171 | missed, front end extracted (stretch) |
-| Equivalent noise charge at 20 pF, typical | at most 1600 | 1528 | e | tt | 1528 | 1528 | met, front end extracted (stretch) |
-| Smallest differential charge gain of the four slices of the row at 4 fC, after trim | at least 17.6 |  | mV/fC |  |  |  | not measured |
-| Largest differential charge gain of the four slices of the row at 4 fC, after trim | at most 22.4 |  | mV/fC |  |  |  | not measured |
-| Largest deviation of any other slice's output within 200 ns of a 4 fC arrival, share of the driven peak | at most 1 |  | % |  |  |  | not measured |
-| Supply power of the row, idle, a channel | at most 14 |  | mW |  |  |  | not measured |
-| Time from the start of a 1 us ramp of both supplies until the row's VDDA current exceeds 8 mA | at most 5 |  | us |  |  |  | not measured |
-| Differential output DC offset, trim set at 27 C and 1.8 V and held, slow and cold at 1.89 V with high passives | at most 8 | 4.561 | mV | ss_cold_hv_high sample 5 | 0.1811 | 4.561 | met, front end extracted |
-| Equivalent noise charge at 20 pF, from .noise, M1's drawn gate resistance in series with IN | at most 1760 | 1720 | e | ff_hot | 1356 | 1720 | met, front end extracted |
-| Preamp loop phase margin at 15 pF, trim applied | at least 60 | 63.22 | deg | ss_cold_hv_high cdet=15p | 63.22 | 68.33 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, inside 80% of the specification's window | at least 18.08, at most 21.92 | 21.92 | mV/fC | ss_cold_hv_high | 19.83 | 21.92 | met, front end extracted |
-| Supply power, idle, at typical | at most 11 | 10.87 | mW | tt | 10.87 | 10.87 | met, front end extracted |
+| Gain error at 16 fC against 2 fC | at most 5 | 5.246 | % | ss_cold_hv_high | 3.138 | 5.246 | missed, front end extracted (stretch) |
+| Equivalent noise charge at 20 pF, typical | at most 1600 | 1526 | e | tt | 1526 | 1526 | met, front end extracted (stretch) |
+| Smallest differential charge gain of the four slices of the row at 4 fC, after trim | at least 17.6 | 19.65 | mV/fC | ff_hot | 19.65 | 21.69 | met, front end extracted |
+| Largest differential charge gain of the four slices of the row at 4 fC, after trim | at most 22.4 | 21.74 | mV/fC | ss_cold_hv_high | 19.69 | 21.74 | met, front end extracted |
+| Largest deviation of any other slice's output within 200 ns of a 4 fC arrival, share of the driven peak | at most 1 | 0.7514 | % | ff_cold | 0.6257 | 0.7514 | met, front end extracted |
+| Supply power of the row, idle, a channel | at most 14 | 10.61 | mW | tt | 10.61 | 10.61 | met, front end extracted |
+| Time from the start of a 1 us ramp of both supplies until the row's VDDA current exceeds 8 mA | at most 5 | 4.243 | us | ss_cold_hv_high | 2.077 | 4.243 | met, front end extracted |
+| Differential output DC offset, trim set at 27 C and 1.8 V and held, slow and cold at 1.89 V with high passives | at most 8 | 3.78 | mV | ss_cold_hv_high sample 6 | 0.02194 | 3.78 | met, front end extracted |
+| Equivalent noise charge at 20 pF, from .noise, M1's drawn gate resistance in series with IN | at most 1760 | 1716 | e | ff_hot | 1353 | 1716 | met, front end extracted |
+| Preamp loop phase margin at 15 pF, trim applied | at least 60 | 63.22 | deg | ss_cold_hv_high cdet=15p | 63.22 | 68.32 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, inside 80% of the specification's window | at least 18.08, at most 21.92 | 21.91 | mV/fC | ss_cold_hv_high | 19.82 | 21.91 | met, front end extracted |
+| Supply power, idle, at typical | at most 11 | 10.73 | mW | tt | 10.73 | 10.73 | met, front end extracted |
 | Differential charge gain at 4 fC, after trim, slow and cold at 1.89 V | at least 18.08, at most 21.92 | 21.57 | mV/fC | ss_cold vdd=1.89 | 21.57 | 21.57 | met, front end extracted |
 | VDD - V(C) of the preamp, bleed saturated | at least 0.3 | 0.36973 | V | ss_cold | 0.36973 | 0.64399 | met, front end extracted |
-| VDD less the shaper's source nodes, the smaller of the two | at least 0.25 | 0.34186 | V | ss_cold | 0.34186 | 0.79016 | met, front end extracted |
+| VDD less the shaper's source nodes, the smaller of the two | at least 0.25 | 0.34188 | V | ss_cold | 0.34188 | 0.79019 | met, front end extracted |
 | Preamp open-loop gain V(C)/V(IN) at 1 kHz | at least 140 | 244.7 |  | ss_cold | 244.7 | 266.1 | met, front end extracted |
-| Preamp node-C pole after trim | at least 54, at most 66 | 63.6 | MHz | ss_cold_hv_high | 59.92 | 63.6 | met, front end extracted |
-| Preamp node-C pole at bin 2 (reported) | no limit | 60.07 | MHz | tt | 49.7 | 74.23 | measured, front end extracted (stretch) |
-| Peaking time from charge arrival at 4 fC, bin 2 and offset code 8 (reported) | no limit | 10.02 | ns | tt | 8.162 | 12.19 | measured, front end extracted (stretch) |
-| \|H(100 MHz)\| / \|H(10 MHz)\| from the detector current to the output (reported) | no limit | 0.05245 |  | tt | 0.04318 | 0.06255 | measured, front end extracted (stretch) |
-| DC shift of V(OUTP) - V(OUTN) per nA of detector leakage into IN at the corner's temperature, trimmed, operating points at 0 and 5 nA (reported) | no limit | 0.33728 | mV/nA | tt | 0.32426 | 0.35901 | measured, front end extracted (stretch) |
+| Preamp node-C pole after trim | at least 54, at most 66 | 63.59 | MHz | ss_cold_hv_high | 59.91 | 63.59 | met, front end extracted |
+| Preamp node-C pole at bin 2 (reported) | no limit | 60.06 | MHz | tt | 49.69 | 74.22 | measured, front end extracted (stretch) |
+| Peaking time from charge arrival at 4 fC, bin 2 and offset code 8 (reported) | no limit | 10.08 | ns | tt | 8.206 | 12.25 | measured, front end extracted (stretch) |
+| \|H(100 MHz)\| / \|H(10 MHz)\| from the detector current to the output (reported) | no limit | 0.05179 |  | tt | 0.04246 | 0.0622 | measured, front end extracted (stretch) |
+| DC shift of V(OUTP) - V(OUTN) per nA of detector leakage into IN at the corner's temperature, trimmed, operating points at 0 and 5 nA (reported) | no limit | 0.33709 | mV/nA | tt | 0.32411 | 0.35883 | measured, front end extracted (stretch) |
 | Current of both start-up branches 20 us after a 1 us ramp | at most 1 | 3.3836e-06 | uA | ff_hot | 4.1136e-10 | 3.3836e-06 | met, front end extracted |
-| Supply current over the last 1 us of the 1 us ramp bench | at least 3.5, at most 9 | 4.688 | mA | ss_cold_hv_high | 4.688 | 6.524 | met, front end extracted |
-| Supply current at the end of a 10 ms ramp | at least 3.5, at most 9 | 4.6897 | mA | ss_cold_hv_high | 4.6897 | 6.5243 | met, front end extracted |
-| Output common mode at the end of a 10 ms ramp | at least 0.9, at most 1.5 | 1.0829 | V | ff_hot | 1.0829 | 1.2834 | met, front end extracted |
-| Supply current 40 us after a start from the zero-current state | at least 3.5, at most 9 | 4.6897 | mA | ss_cold_hv_high | 4.6897 | 6.5243 | met, front end extracted |
-| Output common mode 40 us after a start from the zero-current state | at least 0.9, at most 1.5 | 1.0829 | V | ff_hot | 1.0829 | 1.2834 | met, front end extracted |
-| Offset DAC unit reference loop phase margin, return ratio from two current injections | at least 50 | 81.48 | deg | ff_cold | 81.48 | 109.2 | met, front end extracted |
+| Supply current over the last 1 us of the 1 us ramp bench | at least 3.5, at most 9 | 4.6 | mA | ss_cold_hv_high | 4.6 | 6.387 | met, front end extracted |
+| Supply current at the end of a 10 ms ramp | at least 3.5, at most 9 | 4.6013 | mA | ss_cold_hv_high | 4.6013 | 6.3871 | met, front end extracted |
+| Output common mode at the end of a 10 ms ramp | at least 0.9, at most 1.5 | 1.0753 | V | ff_hot | 1.0753 | 1.2732 | met, front end extracted |
+| Supply current 40 us after a start from the zero-current state | at least 3.5, at most 9 | 4.6013 | mA | ss_cold_hv_high | 4.6013 | 6.3871 | met, front end extracted |
+| Output common mode 40 us after a start from the zero-current state | at least 0.9, at most 1.5 | 1.0753 | V | ff_hot | 1.0753 | 1.2732 | met, front end extracted |
+| Offset DAC unit reference loop phase margin, return ratio from two current injections | at least 50 | 80.99 | deg | ff_cold | 80.99 | 98.21 | met, front end extracted |
 | Bias core positive-feedback loop gain, largest magnitude from 10 Hz to 10 GHz | at most 0.8 | 0.5163 |  | ss_cold | 0.4841 | 0.5163 | met, front end extracted |
 | Preamp gm core positive-feedback loop gain, largest magnitude from 10 Hz to 10 GHz | at most 0.8 | 0.3304 |  | ss_cold | 0.3096 | 0.3304 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 17.6, at most 22.4 | 21.14 | mV/fC | tt edge_guard_pct=0.5 | 20.32 | 21.14 | met, front end extracted |
-| Peaking time from charge arrival at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 8, at most 12 | 10.44 | ns | tt edge_guard_pct=0.5 | 9.74 | 10.44 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, res_high_po at the kit's low and high sheet values | at least 18.08, at most 21.92 | 18.78 | mV/fC | ff_hot res_factor=1 | 18.78 | 20.83 | met, front end extracted |
-| Model's differential charge gain at 4 fC, parameters from the corner's block benches | at least 17.6, at most 22.4 | 21.41 | mV/fC | ss_cold_hv_high | 19.57 | 21.41 | met, front end extracted |
-| Model's peaking time from charge arrival at 4 fC | at least 8, at most 12 | 10.78 | ns | ff_hot | 9.332 | 10.78 | met, front end extracted |
-| Verilog-A model against transistors, peak at 4 fC, bin 2 and offset code 8 | at most 5 | 1.512 | % | ff_cold | 0.3205 | 1.512 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 17.6, at most 22.4 | 21.13 | mV/fC | tt edge_guard_pct=0.5 edge_part=5 | 20.32 | 21.13 | met, front end extracted |
+| Peaking time from charge arrival at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 8, at most 12 | 10.49 | ns | tt edge_guard_pct=0.5 edge_part=1 | 9.801 | 10.49 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, res_high_po at the kit's low and high sheet values | at least 18.08, at most 21.92 | 18.79 | mV/fC | ff_hot res_factor=1 | 18.79 | 20.82 | met, front end extracted |
+| Model's differential charge gain at 4 fC, parameters from the corner's block benches | at least 17.6, at most 22.4 | 21.36 | mV/fC | ss_cold_hv_high | 19.55 | 21.36 | met, front end extracted |
+| Model's peaking time from charge arrival at 4 fC | at least 8, at most 12 | 10.84 | ns | ff_hot | 9.368 | 10.84 | met, front end extracted |
+| Verilog-A model against transistors, peak at 4 fC, bin 2 and offset code 8 | at most 5 | 1.547 | % | ff_cold | 0.2635 | 1.547 | met, front end extracted |
+| VDDA current of the channel's slice, idle (reported; the row's windows come from it) | no limit | 4.414 | mA | tt | 3.443 | 4.737 | measured, front end extracted (stretch) |
+| VDDO current of the channel's slice, idle (reported; the row's windows come from it) | no limit | 1.434 | mA | tt | 1.069 | 1.546 | measured, front end extracted (stretch) |
+| Smallest VDDA current of the row's four slices after either order of the domains' ramps | at least 2.9 | 3.363 | mA | ss_cold_hv_high | 3.363 | 4.719 | met, front end extracted |
+| Largest VDDA current of the row's four slices after either order of the domains' ramps | at most 5.6 | 4.722 | mA | ss_cold | 3.364 | 4.722 | met, front end extracted |
+| Smallest VDDO current of the row's four slices after either order of the domains' ramps | at least 0.9 | 1.069 | mA | ss_cold_hv_high | 1.069 | 1.545 | met, front end extracted |
+| Largest VDDO current of the row's four slices after either order of the domains' ramps | at most 1.85 | 1.545 | mA | ff_cold | 1.069 | 1.545 | met, front end extracted |
+| Time from a start of the row in the zero-current state until its VDDA current exceeds 8 mA | at most 5 | 3.113 | us | ss_cold_hv_high | 0.06787 | 3.113 | met, front end extracted |
+| Smallest VDDA current of the row's four slices after a start from the zero-current state | at least 2.9 | 3.393 | mA | ss_cold_hv_high | 3.393 | 4.724 | met, front end extracted |
+| Smallest VDDO current of the row's four slices after a start from the zero-current state | at least 0.9 | 1.069 | mA | ss_cold_hv_high | 1.069 | 1.545 | met, front end extracted |
+| Largest of the row's four gains over the smallest, at 4 fC after trim | at most 2 | 0.5916 | % | ss_cold | 0.1747 | 0.5916 | met, front end extracted |
+| Largest deviation of a slice's output from 200 ns after its own arrival to the next, share of its peak, slice 1 unbonded | at most 5 | 0.4507 | % | tt cdet1=1p | 0.3705 | 0.4507 | met, front end extracted |
+| Crosstalk over the twelve pairs with slice 1 unbonded | at most 1 | 0.8554 | % | tt cdet1=1p | 0.8268 | 0.8554 | met, front end extracted |
+| Largest neighbour deviation within 200 ns, share of strip 1's peak, 4 pF to the backplane and 8 pF to each neighbour (reported) | no limit | 14.84 | % | tt | 14.84 | 14.84 | measured, front end extracted (stretch) |
+| Largest deviation of any output 200 to 500 ns after the charge, share of strip 1's peak, interstrip detector (reported) | no limit | 0.5787 | % | tt | 0.5787 | 0.5787 | measured, front end extracted (stretch) |
+| Preamp loop phase margin at 7 and 33 pF, the interstrip detector's lowest and highest modes (reported) | no limit | 59.01 | deg | tt cdet=7p | 59.01 | 73.28 | measured, front end extracted (stretch) |
+| Magnitude of slice 1's input impedance at 10 MHz (reported) | no limit | 237.68 | Ohm | tt | 237.68 | 237.68 | measured, front end extracted (stretch) |
+| Coherent noise of the row, sqrt((N_sum^2 - N_0^2 - N_1^2 - N_2^2 - N_3^2) / 12), signed as its radicand (reported) | no limit | 123.6 | e | tt | 123.6 | 123.6 | measured, front end extracted (stretch) |
+| Gain from VDDA's board source to slice 1's differential output at 1 MHz, through the package (reported) | no limit | 0.37815 | V/V | tt | 0.37815 | 0.37815 | measured, front end extracted (stretch) |
+| Gain from VDDA's board source to slice 1's differential output at 10 MHz, through the package (reported) | no limit | 4.1095 | V/V | tt | 4.1095 | 4.1095 | measured, front end extracted (stretch) |
+| Gain from VDDA's board source to slice 1's differential output at 30 MHz, through the package (reported) | no limit | 7.4744 | V/V | tt | 7.4744 | 7.4744 | measured, front end extracted (stretch) |
+| Gain from VDDO's board source to slice 1's differential output at 1 MHz, through the package (reported) | no limit | 0.020197 | V/V | tt | 0.020197 | 0.020197 | measured, front end extracted (stretch) |
+| Gain from VDDO's board source to slice 1's differential output at 10 MHz, through the package (reported) | no limit | 0.11757 | V/V | tt | 0.11757 | 0.11757 | measured, front end extracted (stretch) |
+| Gain from VDDO's board source to slice 1's differential output at 30 MHz, through the package (reported) | no limit | 0.17972 | V/V | tt | 0.17972 | 0.17972 | measured, front end extracted (stretch) |
 
 <!-- end of results -->
 
@@ -193,7 +216,7 @@ datasheet is in `doc/datasheet.md`, with curves that `make datasheet` rebuilds f
 | `make test` | the tests of the trim procedure, of the bench measurements and of the plotting, results, agreement, noise split and wire-resistance scripts, then `signoff run` on every configuration in `signoff/` (the wire-resistance one beside the others) and `make agreement` |
 | `make agreement` | compares the pulse and noise figures of the last sign-off runs of `tersa.toml` and `tersa_rc.toml` at tt and ff_hot, and fails beyond 2% unless `frontend_rc_agreement` stands in `signoff/pending` |
 | `make split` | the output noise power at tt split by net and by device, with and without the front end's wire resistance, in `build/split` |
-| `make pulse CORNER=ss_hot` | one bench at one corner (also noise, loop, ofsdac_loop, bias_loop, startup, startup_slow, startup_zero, linearity, leakage, offset, logic, bins) |
+| `make pulse CORNER=ss_hot` | one bench at one corner (also noise, loop, ofsdac_loop, bias_loop, startup, startup_slow, startup_zero, linearity, leakage, offset, logic, bins, and the row's row, row_startup, row_startup_zero, row_interstrip, row_noise, row_supply) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
 | `make flow` | the decoder through the stock OpenROAD flow, in `build/flow`, printing its violations and each corner's worst slack |
 | `make model` | compiles the Verilog-A model into `build/model` |
@@ -212,12 +235,12 @@ gnuplot, which `make datasheet` installs from Debian's gnuplot-nox where it is m
 SIGNOFF PASS is signed off; until every row is met the run ends SIGNOFF OPEN, with the open items
 printed from `signoff/pending`.
 
-`.ci/run` took 42.6 min on a clean clone on 8 cores (2026-12-24, commit 79f9f29), 2557 s of it in
-`make test`: 31 min for the spec rows of `signoff run signoff/tersa.toml` and 11 min for its
-faults, while `signoff/tersa_rc.toml` and `signoff/tersa_frontend.toml` ran one after the other
-beside it on two cores. That is over the 30 minutes that CI aims at. The four-channel row's
-benches at every corner and its fault take about a third of the channel's time; the design
-failures ("CI at 72 minutes", "CI at 43 minutes with the row") give the rest.
+`.ci/run` took 48.6 min on a clean clone on 8 cores (2026-12-24, commit ccf0436), 2916 s of it in
+`make test`; `signoff run signoff/tersa.toml` ended SIGNOFF PASS after its faults (850 s), while
+`signoff/tersa_rc.toml` and `signoff/tersa_frontend.toml` ran one after the other beside it on two
+cores. That is over the 30 minutes that CI aims at. The four-channel row's benches at every corner
+and its fault take about a third of the channel's time; the design failures ("CI at 72 minutes",
+"CI at 43 minutes with the row") give the rest.
 
 ## Layout of the repository
 

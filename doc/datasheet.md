@@ -31,7 +31,7 @@ power are the pulse bench's own figures at each corner (`in_dc_v`, `out_cm_v` an
 
 <!-- characteristics: written by doc/results.tcl from the last signoff run -->
 
-These figures come from `signoff run signoff/tersa.toml` of 2026-12-24 (verdict OPEN), with the front end from
+These figures come from `signoff run signoff/tersa.toml` of 2026-12-24 (verdict PASS), with the front end from
 its extracted layout (capacitance only) and every other block from its schematic with
 estimated wire loads.
 
@@ -46,22 +46,22 @@ estimated wire loads.
 
 | characteristic | tt | over the corners | unit | source |
 |---|---|---|---|---|
-| differential peak | 83.61 | 79.31 to 87.69 | mV | extracted front end |
-| charge gain | 20.9 | 19.83 to 21.92 | mV/fC | extracted front end |
-| peak time from charge arrival | 10.02 | 9.211 to 10.83 | ns | extracted front end |
-| largest deviation from baseline from 60 ns after arrival | 0.6339 | 0.4069 to 0.8976 | % of the peak | extracted front end |
+| differential peak | 83.6 | 79.29 to 87.62 | mV | extracted front end |
+| charge gain | 20.9 | 19.82 to 21.91 | mV/fC | extracted front end |
+| peak time from charge arrival | 10.08 | 9.252 to 10.9 | ns | extracted front end |
+| largest deviation from baseline from 60 ns after arrival | 0.6346 | 0.4079 to 0.8969 | % of the peak | extracted front end |
 | charge gain at bin 2 | 20.9 | 19.83 to 21.94 | mV/fC | extracted front end |
-| peak time at bin 2 | 10.02 | 8.162 to 12.19 | ns | extracted front end |
+| peak time at bin 2 | 10.08 | 8.206 to 12.25 | ns | extracted front end |
 | DC level of IN | 0.6692 | 0.6212 to 0.7156 | V | extracted front end |
-| output common mode | 1.198 | 1.083 to 1.283 | V | extracted front end |
-| supply power, idle | 10.87 | 8.863 to 12.02 | mW | extracted front end |
-| equivalent noise charge at 20 pF, from .noise | 1528 | 1356 to 1720 | e rms | extracted front end |
-| preamp loop phase margin, detector 15 to 25 pF | 65.33 to 70.47 | 63.22 to 72.81 | deg | extracted front end |
-| output DC offset, trim set at 27 C and 1.8 V and held, 20 mismatch seeds | 0.286 to 3.476 | 0.01927 to 4.561 | mV | extracted front end |
-| output DC offset at bin 2 and offset code 8, 20 mismatch seeds | 0.4522 to 14.67 | 0.1304 to 15.66 | mV | extracted front end |
-| output DC shift per nA of detector leakage at the corner's temperature | 0.3373 | 0.3243 to 0.359 | mV/nA | extracted front end |
-| gain error at 16 fC against 2 fC | 3.421 | 3.134 to 5.171 | % | extracted front end |
-| time from a 1 us supply ramp until the supply current exceeds 2 mA | 0.8743 | 0.8269 to 0.9366 | us | extracted front end |
+| output common mode | 1.19 | 1.075 to 1.273 | V | extracted front end |
+| supply power, idle | 10.73 | 8.696 to 11.89 | mW | extracted front end |
+| equivalent noise charge at 20 pF, from .noise | 1526 | 1353 to 1716 | e rms | extracted front end |
+| preamp loop phase margin, detector 15 to 25 pF | 65.33 to 70.46 | 63.22 to 72.79 | deg | extracted front end |
+| output DC offset, trim set at 27 C and 1.8 V and held, 20 mismatch seeds | 0.08146 to 3.92 | 0.01426 to 5.129 | mV | extracted front end |
+| output DC offset at bin 2 and offset code 8, 20 mismatch seeds | 0.08146 to 15.38 | 0.08146 to 15.9 | mV | extracted front end |
+| output DC shift per nA of detector leakage at the corner's temperature | 0.3371 | 0.3241 to 0.3588 | mV/nA | extracted front end |
+| gain error at 16 fC against 2 fC | 3.441 | 3.138 to 5.246 | % | extracted front end |
+| time from a 1 us supply ramp until the supply current exceeds 2 mA | 0.9963 | 0.9328 to 1.312 | us | extracted front end |
 
 <!-- end of characteristics -->
 
@@ -97,22 +97,22 @@ shift is the leakage the corner allows. The table gives it at the corner's tempe
 
 <!-- leakage: written by doc/results.tcl from the last signoff run -->
 
-From `signoff run signoff/tersa.toml` of 2026-12-24 (verdict OPEN), with the front end from
+From `signoff run signoff/tersa.toml` of 2026-12-24 (verdict PASS), with the front end from
 its extracted layout (capacitance only) and every other block from its schematic with
 estimated wire loads.
 
 | corner | temperature (C) | worst held offset (mV) | shift (mV/nA) | leakage at the corner | the same leakage at 27 C |
 |---|---|---|---|---|---|
-| tt | 27 | 3.476 | 0.3373 | 13.4 nA | 13.4 nA |
-| ss_hot | 85 | 3.936 | 0.359 | 11.3 nA | 36.3 pA |
-| ff_cold | -20 | 3.665 | 0.3243 | 13.4 nA | 1.4 uA |
-| ss_cold | -20 | 4.06 | 0.3344 | 11.8 nA | 1.24 uA |
-| ff_hot | 85 | 4.075 | 0.3451 | 11.4 nA | 36.4 pA |
-| ss_cold_hv_high | -20 | 4.561 | 0.3257 | 10.6 nA | 1.11 uA |
+| tt | 27 | 3.92 | 0.3371 | 12.1 nA | 12.1 nA |
+| ss_hot | 85 | 4.009 | 0.3588 | 11.1 nA | 35.6 pA |
+| ff_cold | -20 | 5.129 | 0.3241 | 8.86 nA | 930 nA |
+| ss_cold | -20 | 3.795 | 0.3343 | 12.6 nA | 1.32 uA |
+| ff_hot | 85 | 3.602 | 0.345 | 12.7 nA | 40.8 pA |
+| ss_cold_hv_high | -20 | 3.78 | 0.3254 | 13 nA | 1.36 uA |
 
-A detector that leaks at most 36.3 pA at 27 C keeps the offset within 8 mV at every corner. The
-tightest corner is ss_hot, where that leakage has grown to 11.3 nA at 85 C. Counted at each corner's
-own temperature, the least leakage is 10.6 nA, at ss_cold_hv_high.
+A detector that leaks at most 35.6 pA at 27 C keeps the offset within 8 mV at every corner. The
+tightest corner is ss_hot, where that leakage has grown to 11.1 nA at 85 C. Counted at each corner's
+own temperature, the least leakage is 8.86 nA, at ff_cold.
 
 <!-- end of leakage -->
 
@@ -188,19 +188,19 @@ on transistors with the front end extracted, and is compared with the channel's 
 
 <!-- model: written by doc/results.tcl from the last signoff run -->
 
-From `signoff run signoff/tersa.toml` of 2026-12-24 (verdict OPEN), with the front end from
+From `signoff run signoff/tersa.toml` of 2026-12-24 (verdict PASS), with the front end from
 its extracted layout (capacitance only) and every other block from its schematic with
 estimated wire loads. The model's figures come from the model, with its
 parameters from block benches on transistors.
 
 | corner | model gain (mV/fC) | transistors (mV/fC) | model peak time (ns) | transistors (ns) | peak error (%) | peak error at bin 2 (%) |
 |---|---|---|---|---|---|---|
-| tt | 20.97 | 20.9 | 10.06 | 10.02 | 0.3205 | 0.3205 |
-| ss_hot | 21.34 | 21.57 | 10.73 | 10.77 | 1.094 | 0.5666 |
-| ff_cold | 20.39 | 19.98 | 9.332 | 9.211 | 2.053 | 1.512 |
-| ss_cold | 20.69 | 20.26 | 9.547 | 9.392 | 2.144 | 1.031 |
-| ff_hot | 19.57 | 19.83 | 10.78 | 10.83 | 1.284 | 0.7149 |
-| ss_cold_hv_high | 21.41 | 21.92 | 10.03 | 10.06 | 2.357 | 1.075 |
+| tt | 20.96 | 20.9 | 10.12 | 10.08 | 0.2635 | 0.2635 |
+| ss_hot | 21.3 | 21.57 | 10.81 | 10.86 | 1.213 | 0.7102 |
+| ff_cold | 20.39 | 19.98 | 9.368 | 9.252 | 2.05 | 1.547 |
+| ss_cold | 20.7 | 20.28 | 9.613 | 9.467 | 2.077 | 1.017 |
+| ff_hot | 19.55 | 19.82 | 10.84 | 10.9 | 1.369 | 0.8219 |
+| ss_cold_hv_high | 21.36 | 21.91 | 10.13 | 10.17 | 2.489 | 1.244 |
 
 <!-- end of model -->
 
