@@ -233,7 +233,10 @@ proc measure::pulse_run {folder} {
     }
     dict set figures gain_untrimmed_mv_fc [expr {1e3 * [dict get $plain_shape peak] / $charge_fc}]
     dict set figures tpeak_untrimmed_ns [expr {1e9 * [dict get $plain_shape tpeak]}]
-    foreach name {outm_peak_mv shaper_peak_mv follower_gain power_mw slice_a_ma slice_o_ma} {
+    foreach name {outm_peak_mv shaper_peak_mv follower_gain power_mw} {
+        dict set figures $name [dict get $own $name]
+    }
+    foreach name {slice_a_ma slice_o_ma} {
         if {[dict exists $own $name]} {
             dict set figures $name [dict get $own $name]
         }
