@@ -90,6 +90,15 @@ proc results::wrap {text {width 100}} {
     return [join $lines "\n"]
 }
 
+# a small count in words
+proc results::count {number} {
+    set words {none one two three four five six seven eight nine ten eleven twelve}
+    if {$number < [llength $words]} {
+        return [lindex $words $number]
+    }
+    return $number
+}
+
 # A current in amperes, in the unit that keeps it between 1 and 1000.
 proc results::current {amperes} {
     foreach {scale unit} {1e-6 uA 1e-9 nA 1e-12 pA} {
@@ -279,7 +288,7 @@ proc results::leakage {values corners limit} {
         set allowed [expr {max($limit - $worst, 0.0) / $shift * 1e-9}]
         set growth [expr {pow(2.0, ([dict get $corner temp] - $stated_c) / $doubling_k)}]
         lappend records [dict create corner $name temp [dict get $corner temp] worst $worst shift $shift \
-            allowed $allowed stated [expr {$allowed / $growth}]]
+            allowed $allowed stated [expr {$allowed / $growth}] seeds [llength $offsets]]
     }
     if {[llength $records] == 0} {
         fail "the run holds no value of row $leakage_row"
@@ -357,7 +366,7 @@ proc results::characteristics_table {values pulse source} {
     return [table {characteristic tt "over the corners" unit source} $rows]
 }
 
-proc results::leakage_text {records limit} {
+proc results::leakage_text {records limit netlist} {
     set rows {}
     foreach record $records {
         lappend rows [list [dict get $record corner] [figure [dict get $record temp]] \
@@ -368,8 +377,11 @@ proc results::leakage_text {records limit} {
         "leakage at the corner" "the same leakage at 27 C"} $rows]
     set binding [least $records stated]
     set local [least $records allowed]
-    set words "A detector that leaks at most [current [dict get $binding stated]] at 27 C keeps the\
-        offset within [figure $limit] mV at every corner. The tightest corner is\
+    set seeds [tcl::mathfunc::min {*}[lmap record $records {dict get $record seeds}]]
+    set noun [expr {$seeds == 1 ? "seed" : "seeds"}]
+    set words "For the sign-off's $seeds $noun at its [count [llength $records]] corners, with $netlist,\
+        a detector that leaks at most [current [dict get $binding stated]] at 27 C keeps the offset within\
+        [figure $limit] mV. Other dies have less room, so this is no bound for a die. The tightest corner is\
         [dict get $binding corner], where that leakage has grown to [current [dict get $binding allowed]]\
         at [figure [dict get $binding temp]] C."
     if {[dict get $local corner] ne [dict get $binding corner]} {
@@ -457,7 +469,9 @@ proc results::main {} {
         set rows [string map {" on the schematic" ", front end extracted"} $rows]
         set how "the front end from\nits extracted layout (capacitance only) and every other block from its schematic with\nestimated wire loads"
         set source "extracted front end"
+        set netlist "the front end extracted with capacitance only"
     } else {
+        set netlist "every block from its schematic"
         set how "every block from its\nschematic with estimated wire loads"
         set source schematic
     }
@@ -467,7 +481,7 @@ proc results::main {} {
     set text [slurp $datasheet]
     set run_words "`signoff run signoff/tersa.toml` of $when (verdict $verdict), with $how"
     set text [splice $text characteristics "These figures come from $run_words.\n\n[corner_table $corners]\n\n[characteristics_table $values $pulse $source]" $datasheet]
-    set text [splice $text leakage "From $run_words.\n\n[leakage_text [leakage $values $corners $limit] $limit]" $datasheet]
+    set text [splice $text leakage "From $run_words.\n\n[leakage_text [leakage $values $corners $limit] $limit $netlist]" $datasheet]
     set text [splice $text model "From $run_words. The model's figures come from the model, with its\nparameters from block benches on transistors.\n\n[model_table $values $corners]" $datasheet]
 
     # nothing is written unless both files are complete

@@ -185,11 +185,12 @@ test script-leakage {the datasheet states the leakage from the run} -body {
     set result [run_script $folder]
     set text [slurp $folder/doc/datasheet.md]
     list $result [regexp {leaks\s+at\s+most\s+25.6\s+pA\s+at\s+27\s+C} $text] \
+        [regexp {sign-off's\s+1\s+seed\s+at\s+its\s+three\s+corners.*no\s+bound\s+for\s+a\s+die} $text] \
         [regexp {tightest\s+corner\s+is\s+ss_hot} $text] [regexp {least\s+leakage\s+is\s+2\s+nA,\s+at\s+ff_cold} $text] \
         [regexp {\| ss_hot \| slow \| 1.71 \| 85 \| high \|} $text] \
         [regexp {\| DC level of IN \| 0.67 \| 0.67 \| V \| extracted front end \|} $text] \
         [regexp {Supply power, idle} [slurp $folder/README.md]]
-} -result {{0 {}} 1 1 1 1 1 1}
+} -result {{0 {}} 1 1 1 1 1 1 1}
 
 test script-garbled {a garbled values file fails and writes nothing} -body {
     set folder [project $work/garbled [lreplace $rows 0 0 "function,tt,x1.5,mV,schematic"]]

@@ -22,11 +22,12 @@ corner, the DC levels of IN and the outputs among them, are listed under Charact
 Model from the last sign-off run, with no figure typed. The channel's rows simulate the front end
 (`tersa_frontend`) from its extracted layout (capacitance only) and the other blocks from their
 schematics with estimated wire loads, and the source column names the netlist behind each figure.
-Each figure is given at tt and as the range over the corners of the sign-off, mismatch seeds and
-detector loads included. The model's own figures are under Model.
+Each figure is given at tt and as the range over the corners of the sign-off, and over the mismatch
+seeds and detector loads where the row has them. The model's own figures are under Model.
 
-The pulse figures are for 4 fC into 20 pF on IN, with the trim that the deck reads from TRP, unless
-the row says bin 2 (untrimmed, offset code 8). The DC level of IN, the output common mode and the idle
+The pulse figures are for 4 fC into 20 pF on IN, on the nominal die, with no mismatch; only the
+offset rows run mismatch seeds. The trim is the one that the deck reads from TRP, unless the row says
+bin 2 (untrimmed, offset code 8). The DC level of IN, the output common mode and the idle
 power are the pulse bench's own figures at each corner (`in_dc_v`, `out_cm_v` and `power_mw`).
 
 <!-- characteristics: written by doc/results.tcl from the last signoff run -->
