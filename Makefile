@@ -122,8 +122,10 @@ curve-row: trimdec layout gnuplot
 	signoff sim $(CONFIG) row --corner tt -j 1 --out $(DATASHEET_RUNS)/row
 	$(PLOT) crosstalk doc/crosstalk.png $(DATASHEET_RUNS)/row/spec/row/tt/post.log
 
+# The pulse bench runs at its rows' own corners, the six of the sign-off among them: with --corner
+# every row would be judged at every corner named, the typical power budget too.
 curve-pulse: trimdec layout gnuplot
-	signoff sim $(CONFIG) pulse --corner $(PULSE_CORNERS) -j 2 --out $(DATASHEET_RUNS)/pulse
+	signoff sim $(CONFIG) pulse -j 2 --out $(DATASHEET_RUNS)/pulse
 	$(PLOT) pulse_corners doc/pulse_corners.png $(DATASHEET_RUNS)/pulse $(PULSE_CORNERS)
 
 # The bins rows run at their own corners and points, the edge sweep at tt and the kit's sheet values

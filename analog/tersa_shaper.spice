@@ -16,12 +16,12 @@ XM1 SHP INM SP SP sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.7 nf=100 ad=145 as=147.
 XM2 SHN INR SN SN sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.7 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58 $ gm/Id near 15, long L for output resistance
 
 * degeneration, fixed legs
-XRD0 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.3 $ six in parallel, all of the degeneration at bin 0
-XRD1 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.3
-XRD2 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.3
-XRD3 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.3
-XRD4 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.3
-XRD5 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.3
+XRD0 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.2 $ six in parallel, all of the degeneration at bin 0; their length centres the gain
+XRD1 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.2
+XRD2 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.2
+XRD3 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.2
+XRD4 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.2
+XRD5 SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=8.2
 
 * degeneration, trim legs
 * Each leg is switched in while its T bit is high and lowers the degeneration. With the preamps on

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before the circuits were built, by reading it against the specification
 and working concrete cases by hand. The first review found R1 to R12; the second found S1 to S3. The
 channel as first built was then run again at the crossings of the specification's ranges and read as
-netlists, which found T1 to T9. Each row gives the failing case, its severity, what was done, and the test or
-run that covers it now.
+netlists, which found T1 to T9. A later run at slow, hot and 1.89 V found T10 (``signoff sim`` of
+2026-12-24, front end extracted). Each row gives the failing case, its severity, what was done,
+and the test or run that covers it now.
 "Project row" means a row of our own in ``signoff/tersa.toml``; rows of the specification are named
 as they are there. Figures come from the sign-off run of 2026-12-23 with the front end extracted
 (T rows), from ``make crossings`` on the same day (T1, T6), or from ``make loop AT=cdet=1.5p`` at
@@ -192,6 +193,12 @@ tt and ss_hot on the channel as first built (S1).
      - moderate
      - No cascode there. The only new cascode is M2's length, which takes no headroom from node C.
      - project rows ``headroom_c``, ``headroom_tail``
+   * - T10
+     - Slow, hot, 1.89 V and high passives gave 22.54 mV/fC: R_C's current follows VDD, and every
+       corner's gain rose 4 to 6% over the supply.
+     - serious
+     - Gain centred: longer fixed degeneration legs, 2.8% lower everywhere.
+     - project row ``gain_ss_hot_high_supply``; ``make crossings``
 
 Drawn front end and four-channel row
 ------------------------------------

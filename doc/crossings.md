@@ -3,15 +3,11 @@
 The sign-off corners pair slow transistors with hot or cold and fast with cold or hot. Here each
 block's shortest bench is run once at the other crossings that the specification's ranges allow:
 both passive corners against ss and ff, fast and hot at low supply with typical passives, slow and
-cold at the top of the supply, and the skewed sf and fs corners. The corners are defined in
+cold or hot at the top of the supply, and the skewed sf and fs corners. The corners are defined in
 `bench/crossings.toml`, outside `signoff/`, and `make crossings` runs them (`signoff sim`, about
-100 s on 8 cores). The figures below come from that run on 2026-12-23, with the front end from its
+8 min on 8 cores). The figures below come from that run on 2026-12-24, with the front end from its
 extracted layout (capacitance only) and the other blocks from their schematics with estimated wire
-loads. They were run before the output followers were made twice as wide and before the transient
-tolerance went to 1e-4 (see "Linearity at ss_cold against the stretch row" in the design failures),
-and have not been run again since, nor after the front end was redrawn for its currents and the
-shaper's bias moved to the gm core, so they describe the earlier design. At the six sign-off corners that change moved the gain by -0.7%
-to +0.7% and the peak time by up to 0.2 ns (sign-off runs of 2026-12-23 before and after it).
+loads.
 
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
@@ -22,6 +18,8 @@ to +0.7% and the peak time by up to 0.2 ns (sign-off runs of 2026-12-23 before a
 | ff_hot_typ | ff | 1.71 V | 85 C | typical |
 | ss_cold_hv_low | ss | 1.89 V | -20 C | low |
 | ss_cold_hv_high | ss | 1.89 V | -20 C | high |
+| ss_hot_hv_high | ss | 1.89 V | 85 C | high |
+| ss_hot_hv_low | ss | 1.89 V | 85 C | low |
 | sf_hot, fs_hot | sf, fs | 1.71 V | 85 C | high |
 | sf_cold, fs_cold | sf, fs | 1.89 V | -20 C | low |
 
@@ -32,44 +30,52 @@ output peak over the shaper's.
 
 | crossing | gain | peak ns | OUTM mV | shaper mV | followers | tail % | VDD-V(C) V | tails V |
 |---|---|---|---|---|---|---|---|---|
-| tt | 20.47 | 9.72 | 20.55 | 84.6 | 0.968 | 0.58 | 0.568 | 0.661 |
-| ss_hot_low | 19.05 | 9.62 | 18.82 | 81.6 | 0.933 | 1.04 | 0.450 | 0.550 |
-| ss_cold_high | 20.29 | 10.02 | 20.65 | 83.6 | 0.971 | 0.38 | 0.405 | 0.391 |
-| ff_cold_high | 19.97 | 9.82 | 21.42 | 83.0 | 0.962 | 0.37 | 0.676 | 0.773 |
-| ff_hot_low | 17.90 | 9.62 | 18.73 | 75.0 | 0.954 | 1.01 | 0.545 | 0.757 |
-| ff_hot_typ | 18.52 | 10.22 | 19.53 | 77.3 | 0.958 | 0.69 | 0.571 | 0.787 |
-| ss_cold_hv_low | 21.90 | 8.92 | 20.56 | 89.9 | 0.975 | 0.78 | 0.549 | 0.525 |
-| ss_cold_hv_high | 21.56 | 9.82 | 21.75 | 88.6 | 0.974 | 0.36 | 0.584 | 0.567 |
-| sf_hot | 19.81 | 10.52 | 20.25 | 82.3 | 0.963 | 0.46 | 0.616 | 0.600 |
-| sf_cold | 21.19 | 8.82 | 20.42 | 87.4 | 0.970 | 0.79 | 0.667 | 0.521 |
-| fs_hot | 19.12 | 10.62 | 20.22 | 79.1 | 0.966 | 0.48 | 0.472 | 0.819 |
-| fs_cold | 20.73 | 9.02 | 20.36 | 85.3 | 0.972 | 0.83 | 0.523 | 0.740 |
+| tt | 20.34 | 10.10 | 20.17 | 84.1 | 0.967 | 0.62 | 0.569 | 0.648 |
+| ss_hot_low | 19.55 | 9.83 | 18.74 | 80.7 | 0.969 | 0.95 | 0.448 | 0.536 |
+| ss_cold_high | 20.21 | 10.51 | 20.26 | 83.5 | 0.969 | 0.41 | 0.405 | 0.380 |
+| ff_cold_high | 19.83 | 10.24 | 20.98 | 82.7 | 0.959 | 0.42 | 0.679 | 0.764 |
+| ff_hot_low | 18.14 | 9.88 | 18.42 | 75.7 | 0.959 | 1.04 | 0.545 | 0.742 |
+| ff_hot_typ | 18.96 | 10.52 | 19.22 | 79.2 | 0.958 | 0.69 | 0.572 | 0.769 |
+| ss_cold_hv_low | 20.97 | 9.20 | 20.05 | 86.1 | 0.974 | 0.81 | 0.549 | 0.518 |
+| ss_cold_hv_high | 21.32 | 10.19 | 21.40 | 87.9 | 0.970 | 0.40 | 0.585 | 0.557 |
+| ss_hot_hv_high | 21.90 | 10.64 | 21.29 | 90.5 | 0.968 | 0.45 | 0.676 | 0.760 |
+| ss_hot_hv_low | 20.72 | 9.62 | 19.75 | 85.3 | 0.971 | 0.92 | 0.627 | 0.712 |
+| sf_hot | 20.45 | 10.82 | 19.95 | 85.0 | 0.963 | 0.46 | 0.617 | 0.580 |
+| sf_cold | 20.56 | 9.17 | 19.74 | 84.8 | 0.970 | 0.82 | 0.670 | 0.515 |
+| fs_hot | 19.76 | 11.01 | 20.24 | 82.0 | 0.964 | 0.49 | 0.471 | 0.797 |
+| fs_cold | 19.80 | 9.32 | 19.94 | 81.6 | 0.970 | 0.87 | 0.523 | 0.733 |
 
 ## Loops and start-up
 
 | crossing | PM 15 pF | PM 25 pF | A0 | node-C pole MHz | ref PM | DAC PM | bias loop | gm loop | start-up us | current mA |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 58.4 | 65.8 | 254 | 39.8 | 89.4 | 83.5 | 0.510 | 0.316 | 0.88 | 5.05 |
-| ss_hot_low | 63.9 | 70.3 | 228 | 40.6 | 89.4 | 125.2 | 0.543 | 0.321 | 0.94 | 6.96 |
-| ss_cold_high | 57.3 | 65.0 | 252 | 40.9 | 89.4 | 89.0 | 0.485 | 0.317 | 0.95 | 3.83 |
-| ff_cold_high | 56.9 | 64.5 | 267 | 40.7 | 89.4 | 82.8 | 0.480 | 0.313 | 0.84 | 3.82 |
-| ff_hot_low | 64.3 | 70.5 | 233 | 39.2 | 89.4 | 88.5 | 0.537 | 0.319 | 0.89 | 6.72 |
-| ff_hot_typ | 60.7 | 67.7 | 241 | 38.4 | 89.4 | 84.4 | 0.515 | 0.311 | 0.89 | 5.51 |
-| ss_cold_hv_low | 60.3 | 67.3 | 256 | 41.7 | 89.4 | 83.4 | 0.518 | 0.325 | 0.86 | 5.67 |
-| ss_cold_hv_high | 55.2 | 63.2 | 268 | 41.2 | 89.4 | 82.9 | 0.484 | 0.314 | 0.87 | 3.97 |
-| sf_hot | 58.9 | 66.3 | 248 | 39.9 | 89.4 | 84.0 | 0.502 | 0.309 | 0.93 | 4.75 |
-| sf_cold | 61.4 | 68.2 | 256 | 41.6 | 89.5 | 81.2 | 0.518 | 0.326 | 0.86 | 5.50 |
-| fs_hot | 58.1 | 65.7 | 246 | 39.2 | 89.4 | 94.3 | 0.498 | 0.306 | 0.91 | 4.83 |
-| fs_cold | 60.7 | 67.6 | 255 | 40.8 | 89.4 | 83.9 | 0.512 | 0.323 | 0.84 | 5.61 |
+| tt | 65.3 | 70.5 | 257 | 60.1 | 89.5 | 82.6 | 0.510 | 0.320 | 1.00 | 5.96 |
+| ss_hot_low | 68.7 | 73.2 | 242 | 58.8 | 89.4 | 112.8 | 0.543 | 0.324 | 0.99 | 8.43 |
+| ss_cold_high | 64.7 | 69.9 | 254 | 62.5 | 89.4 | 85.0 | 0.485 | 0.320 | 1.50 | 4.47 |
+| ff_cold_high | 64.8 | 70.1 | 262 | 64.6 | 89.5 | 82.5 | 0.480 | 0.319 | 1.22 | 4.40 |
+| ff_hot_low | 69.7 | 74.0 | 242 | 58.5 | 89.5 | 85.4 | 0.537 | 0.322 | 0.94 | 8.10 |
+| ff_hot_typ | 67.2 | 71.9 | 247 | 58.4 | 89.5 | 83.5 | 0.515 | 0.315 | 0.97 | 6.64 |
+| ss_cold_hv_low | 66.8 | 71.6 | 258 | 61.8 | 89.5 | 81.8 | 0.518 | 0.330 | 0.96 | 6.59 |
+| ss_cold_hv_high | 63.2 | 68.9 | 266 | 63.6 | 89.4 | 82.4 | 0.484 | 0.319 | 1.31 | 4.60 |
+| ss_hot_hv_high | 63.6 | 69.2 | 266 | 60.5 | 89.4 | 83.3 | 0.504 | 0.311 | 0.96 | 6.04 |
+| ss_hot_hv_low | 67.4 | 72.1 | 256 | 58.7 | 89.5 | 87.4 | 0.547 | 0.324 | 0.91 | 8.66 |
+| sf_hot | 66.3 | 71.3 | 250 | 61.7 | 89.4 | 83.4 | 0.502 | 0.312 | 1.08 | 5.70 |
+| sf_cold | 68.0 | 72.7 | 253 | 62.9 | 89.5 | 80.6 | 0.518 | 0.331 | 0.97 | 6.34 |
+| fs_hot | 64.9 | 70.0 | 257 | 59.2 | 89.4 | 89.1 | 0.498 | 0.309 | 1.00 | 5.88 |
+| fs_cold | 66.9 | 71.6 | 260 | 61.1 | 89.5 | 82.1 | 0.512 | 0.328 | 0.92 | 6.54 |
 
 ## What the crossings found
 
-A first run, on the schematic, found one miss. At ss_cold_hv_high (slow, -20 C, 1.89 V, high
-passives) the preamp's phase margin at 15 pF was 48.6 degrees against 50, because A0 there is the
-highest of all (260, up 6% from 1.71 V) while bin 4 put the node-C pole at 37.3 MHz. The node-C bank
-was then set to take out more than the resistor spread, and ss_cold_hv_high joined the sign-off
-corners, so every row of the channel is held there. On the extracted front end the bank is set for a
-pole of 38 to 42 MHz over all the crossings, and the margin at ss_cold_hv_high is 55.2 degrees. In the
-run below every row holds at every crossing. The gain spans 17.90 mV/fC (fast and hot with low
-passives, where the shaper passes 4% less than at typical) to 21.90 mV/fC (slow and cold at 1.89 V
-with low passives).
+Two crossings became rows of the sign-off. At ss_cold_hv_high (slow, -20 C, 1.89 V, high passives)
+A0 is the highest of all, and an early schematic of the channel had 48.6 degrees of margin at 15 pF
+there, so that corner joined the sign-off corners and every row of the channel is held at it. At
+ss_hot_hv_high (slow, 85 C, 1.89 V, high passives) the trimmed gain is the highest of all, because it
+rises 4 to 6% from 1.71 to 1.89 V at every corner, and the project row `gain_ss_hot_high_supply`
+holds it to the specification's window (see "Gain over the 22.4 mV/fC limit at slow, hot and 1.89 V"
+in the design failures).
+
+Every row holds at every crossing. The gain spans 18.14 mV/fC (fast and hot with low passives) to
+21.90 mV/fC (slow and hot at 1.89 V with high passives), the trimmed node-C pole 58.3 to 64.6 MHz
+over the detector loads, and the least phase margin is 63.2 degrees, at ss_cold_hv_high with 15 pF.
+The loop bench was run a second time that day, after the pole's window in `bench/crossings.toml`
+was set to the sign-off's 54 to 66 MHz, and gave the same figures.

@@ -584,3 +584,35 @@ the order of the rows, so the bins bench, whose rows come last, started 23.5 min
 edge points one after another for 7.5 min after every other run had ended; the row fault then ran
 the row bench at six corners two at a time for 11 min. The edge sweep now runs as five parts side by
 side (`edge_part`). The fault phase and the row's benches at six corners still keep CI over 30 min.
+
+## Gain over the 22.4 mV/fC limit at slow, hot and 1.89 V
+
+At ss, 85 C and high passives the trimmed gain was 21.57 mV/fC at 1.71 V and 22.54 mV/fC at 1.89 V,
+against at most 22.4 (`signoff sim` pulse bench of 2026-12-24, front end extracted with capacitance
+only). Every corner rose 3.7 to 6.4% from 1.71 to 1.89 V, and no sign-off corner paired slow and hot
+with the top of the supply. Node C sits VGS1 + VGS3 above VSS, so the drop on R_C and its current
+follow VDD (73 to 100 uA at ss_hot). Scratch copies of the deck split the 4.5% rise at ss_hot: holding
+M2's current (M1's signal current then divides less into M1's and the bleed's output conductance)
+took out 2.2%, holding the bleed's current 0.4%, holding XMP's output conductance 0.75%. The rest
+sits in the gm core, the shaper and the followers.
+
+Three attempts took the rise out of XMP's line, with a current from a resistor across a copy of node
+C's level (an nfet_01v8 diode at L = 0.5 um under an lvt diode at L = 0.3 um) mirrored into IMP, all
+in the bias block, at the six sign-off corners at 1.71 and 1.89 V:
+
+1. Taking R_C's rise out of M2 exactly (an ideal source in a scratch deck, zero at 1.71 V) left
+   22.26 mV/fC at ss_hot and 1.89 V.
+2. 1.5 times R_C's rise (the resistor 106 um long, the line 1.7 times the gm core's copy) left a rise
+   of 1.2 to 3.0% and lowered the gain at 1.71 V by up to 2.8% at ff. The copy's level follows the
+   transistors, so the line's net current moved with process, and the sum of supply and corner
+   spread stayed 18.42 to 21.72 mV/fC.
+3. Twice R_C's rise (78 um, 2 times) left a rise of 0.1 to 2.3%, but XMP fell to 11 uA at ff_cold
+   and 1.89 V, and the gain spanned 18.52 to 21.76 mV/fC, no narrower than without it.
+
+A correction anchored on a level that follows the transistors trades the supply's spread for a
+process spread of about half its size, and none was kept. The spread of the trimmed gain over the
+corners, the supply and the kit's resistor ends (18.79 to 22.54 mV/fC) fits the window, but it sat
+4.5% above 20 mV/fC at tt. The six fixed degeneration legs of the shaper are 8.2 um long in place of
+7.3 um, which lowers the gain 2.8% at every corner and leaves every DC level as it was: 21.90 mV/fC
+at ss_hot and 1.89 V, 20.34 at tt, 19.30 at ff_hot and 18.27 at ff_hot with the kit's high sheet
+value, and the stretch linearity row at 4.91% at ss_cold_hv_high (signoff sim runs of 2026-12-24).
