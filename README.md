@@ -123,46 +123,47 @@ detector loads of the row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential peak at 4 fC, after trim, at typical | at least 40 | 83.6 | mV | tt | 83.6 | 83.6 | met, front end extracted |
-| Differential peak at 4 fC, after trim | at least 40 | 79.29 | mV | ff_hot | 79.29 | 87.62 | met, front end extracted |
-| Equivalent noise charge at 20 pF, from .noise | at most 2200 | 1716 | e | ff_hot | 1353 | 1716 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim | at least 17.6, at most 22.4 | 21.91 | mV/fC | ss_cold_hv_high | 19.82 | 21.91 | met, front end extracted |
-| Differential charge gain at 4 fC, bin 2 and offset code 8 (reported) | no limit | 20.9 | mV/fC | tt | 19.83 | 21.94 | measured, front end extracted (stretch) |
-| Peaking time from charge arrival at 4 fC, after trim | at least 8, at most 12 | 10.9 | ns | ff_hot | 9.252 | 10.9 | met, front end extracted |
-| Largest deviation from baseline from 60 ns after arrival, share of the peak | at most 5 | 0.8969 | % | ff_cold | 0.4079 | 0.8969 | met, front end extracted |
-| Preamp loop phase margin, detector 15 to 25 pF, trim applied | at least 50 | 63.22 | deg | ss_cold_hv_high cdet=15p | 63.22 | 72.79 | met, front end extracted |
-| Differential output DC offset, trim set for each seed at 27 C and 1.8 V and held | at most 8 | 5.129 | mV | ff_cold sample 16 | 0.01426 | 5.129 | met, front end extracted |
-| Differential output DC offset, bin 2 and offset code 8 (reported) | no limit | 15.38 | mV | tt sample 1 | 0.08146 | 15.9 | measured, front end extracted (stretch) |
+| Differential peak at 4 fC, after trim, at typical | at least 40 | 81.35 | mV | tt | 81.35 | 81.35 | met, front end extracted |
+| Differential peak at 4 fC, after trim | at least 40 | 77.18 | mV | ff_hot | 77.18 | 85.29 | met, front end extracted |
+| Equivalent noise charge at 20 pF, from .noise | at most 2200 | 1715 | e | ff_hot | 1352 | 1715 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim | at least 17.6, at most 22.4 | 21.32 | mV/fC | ss_cold_hv_high | 19.3 | 21.32 | met, front end extracted |
+| Differential charge gain at 4 fC, bin 2 and offset code 8 (reported) | no limit | 20.34 | mV/fC | tt | 19.28 | 21.33 | measured, front end extracted (stretch) |
+| Peaking time from charge arrival at 4 fC, after trim | at least 8, at most 12 | 10.93 | ns | ff_hot | 9.27 | 10.93 | met, front end extracted |
+| Largest deviation from baseline from 60 ns after arrival, share of the peak | at most 5 | 0.8761 | % | ff_cold | 0.3983 | 0.8761 | met, front end extracted |
+| Preamp loop phase margin, detector 15 to 25 pF, trim applied | at least 50 | 63.24 | deg | ss_cold_hv_high cdet=15p | 63.24 | 72.8 | met, front end extracted |
+| Differential output DC offset, trim set for each seed at 27 C and 1.8 V and held | at most 8 | 4.626 | mV | ss_cold sample 9 | 0.007874 | 4.626 | met, front end extracted |
+| Differential output DC offset, bin 2 and offset code 8 (reported) | no limit | 14.84 | mV | tt sample 1 | 0.03857 | 15.31 | measured, front end extracted (stretch) |
 | Supply power, idle | at most 14 | 10.73 | mW | tt | 10.73 | 10.73 | met, front end extracted |
-| Reference preamp loop phase margin, trim applied | at least 50 | 89.31 | deg | ss_cold | 89.31 | 89.53 | met, front end extracted |
-| Time from the start of a 1 us supply ramp until the supply current exceeds 2 mA | at most 5 | 1.312 | us | ss_cold_hv_high | 0.9328 | 1.312 | met, front end extracted |
-| Verilog-A model against transistors, peak at 4 fC | at most 5 | 2.489 | % | ss_cold_hv_high | 0.2635 | 2.489 | met, front end extracted |
+| Reference preamp loop phase margin, trim applied | at least 50 | 89.31 | deg | ss_cold | 89.31 | 89.52 | met, front end extracted |
+| Time from the start of a 1 us supply ramp until the supply current exceeds 2 mA | at most 5 | 1.31 | us | ss_cold_hv_high | 0.9324 | 1.31 | met, front end extracted |
+| Verilog-A model against transistors, peak at 4 fC | at most 5 | 2.412 | % | ss_cold_hv_high | 0.2932 | 2.412 | met, front end extracted |
 | Decoder self-checking bench, all inputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Decoder power-up test in Icarus, outputs still unknown | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the decoder's stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst slack of the decoder at the slow corner, 5% derate | at least 0 | 40.868 | ns | tt | 40.868 | 40.868 | met |
 | Worst slack of the decoder at the fast corner, 5% derate | at least 0 | 40.306 | ns | tt | 40.306 | 40.306 | met |
-| Gain error at 16 fC against 2 fC | at most 5 | 5.246 | % | ss_cold_hv_high | 3.138 | 5.246 | missed, front end extracted (stretch) |
-| Equivalent noise charge at 20 pF, typical | at most 1600 | 1526 | e | tt | 1526 | 1526 | met, front end extracted (stretch) |
-| Smallest differential charge gain of the four slices of the row at 4 fC, after trim | at least 17.6 | 19.65 | mV/fC | ff_hot | 19.65 | 21.69 | met, front end extracted |
-| Largest differential charge gain of the four slices of the row at 4 fC, after trim | at most 22.4 | 21.74 | mV/fC | ss_cold_hv_high | 19.69 | 21.74 | met, front end extracted |
-| Largest deviation of any other slice's output within 200 ns of a 4 fC arrival, share of the driven peak | at most 1 | 0.7514 | % | ff_cold | 0.6257 | 0.7514 | met, front end extracted |
+| Gain error at 16 fC against 2 fC | at most 5 | 4.91 | % | ss_cold_hv_high | 2.916 | 4.91 | met, front end extracted (stretch) |
+| Equivalent noise charge at 20 pF, typical | at most 1600 | 1525 | e | tt | 1525 | 1525 | met, front end extracted (stretch) |
+| Smallest differential charge gain of the four slices of the row at 4 fC, after trim | at least 17.6 | 19.13 | mV/fC | ff_hot | 19.13 | 21.12 | met, front end extracted |
+| Largest differential charge gain of the four slices of the row at 4 fC, after trim | at most 22.4 | 21.16 | mV/fC | ss_cold_hv_high | 19.17 | 21.16 | met, front end extracted |
+| Largest deviation of any other slice's output within 200 ns of a 4 fC arrival, share of the driven peak | at most 1 | 0.7412 | % | ff_cold | 0.6133 | 0.7412 | met, front end extracted |
 | Supply power of the row, idle, a channel | at most 14 | 10.61 | mW | tt | 10.61 | 10.61 | met, front end extracted |
-| Time from the start of a 1 us ramp of both supplies until the row's VDDA current exceeds 8 mA | at most 5 | 4.243 | us | ss_cold_hv_high | 2.077 | 4.243 | met, front end extracted |
-| Differential output DC offset, trim set at 27 C and 1.8 V and held, slow and cold at 1.89 V with high passives | at most 8 | 3.78 | mV | ss_cold_hv_high sample 6 | 0.02194 | 3.78 | met, front end extracted |
-| Equivalent noise charge at 20 pF, from .noise, M1's drawn gate resistance in series with IN | at most 1760 | 1716 | e | ff_hot | 1353 | 1716 | met, front end extracted |
-| Preamp loop phase margin at 15 pF, trim applied | at least 60 | 63.22 | deg | ss_cold_hv_high cdet=15p | 63.22 | 68.32 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, inside 80% of the specification's window | at least 18.08, at most 21.92 | 21.91 | mV/fC | ss_cold_hv_high | 19.82 | 21.91 | met, front end extracted |
+| Time from the start of a 1 us ramp of both supplies until the row's VDDA current exceeds 8 mA | at most 5 | 4.25 | us | ss_cold_hv_high | 2.079 | 4.25 | met, front end extracted |
+| Differential output DC offset, trim set at 27 C and 1.8 V and held, slow and cold at 1.89 V with high passives | at most 8 | 3.579 | mV | ss_cold_hv_high sample 6 | 0.01429 | 3.579 | met, front end extracted |
+| Equivalent noise charge at 20 pF, from .noise, M1's drawn gate resistance in series with IN | at most 1760 | 1715 | e | ff_hot | 1352 | 1715 | met, front end extracted |
+| Preamp loop phase margin at 15 pF, trim applied | at least 60 | 63.24 | deg | ss_cold_hv_high cdet=15p | 63.24 | 68.33 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, inside 80% of the specification's window | at least 18.08, at most 21.92 | 21.32 | mV/fC | ss_cold_hv_high | 19.3 | 21.32 | met, front end extracted |
 | Supply power, idle, at typical | at most 11 | 10.73 | mW | tt | 10.73 | 10.73 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, slow and cold at 1.89 V | at least 18.08, at most 21.92 | 21.57 | mV/fC | ss_cold vdd=1.89 | 21.57 | 21.57 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, slow and cold at 1.89 V | at least 18.08, at most 21.92 | 20.97 | mV/fC | ss_cold vdd=1.89 | 20.97 | 20.97 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, slow and hot at 1.89 V with high passives | at least 17.6, at most 22.4 | 21.9 | mV/fC | ss_hot vdd=1.89 | 21.9 | 21.9 | met, front end extracted |
 | VDD - V(C) of the preamp, bleed saturated | at least 0.3 | 0.36973 | V | ss_cold | 0.36973 | 0.64399 | met, front end extracted |
 | VDD less the shaper's source nodes, the smaller of the two | at least 0.25 | 0.34188 | V | ss_cold | 0.34188 | 0.79019 | met, front end extracted |
 | Preamp open-loop gain V(C)/V(IN) at 1 kHz | at least 140 | 244.7 |  | ss_cold | 244.7 | 266.1 | met, front end extracted |
-| Preamp node-C pole after trim | at least 54, at most 66 | 63.59 | MHz | ss_cold_hv_high | 59.91 | 63.59 | met, front end extracted |
-| Preamp node-C pole at bin 2 (reported) | no limit | 60.06 | MHz | tt | 49.69 | 74.22 | measured, front end extracted (stretch) |
-| Peaking time from charge arrival at 4 fC, bin 2 and offset code 8 (reported) | no limit | 10.08 | ns | tt | 8.206 | 12.25 | measured, front end extracted (stretch) |
-| \|H(100 MHz)\| / \|H(10 MHz)\| from the detector current to the output (reported) | no limit | 0.05179 |  | tt | 0.04246 | 0.0622 | measured, front end extracted (stretch) |
-| DC shift of V(OUTP) - V(OUTN) per nA of detector leakage into IN at the corner's temperature, trimmed, operating points at 0 and 5 nA (reported) | no limit | 0.33709 | mV/nA | tt | 0.32411 | 0.35883 | measured, front end extracted (stretch) |
+| Preamp node-C pole after trim | at least 54, at most 66 | 63.54 | MHz | ss_cold_hv_high | 59.85 | 63.54 | met, front end extracted |
+| Preamp node-C pole at bin 2 (reported) | no limit | 60.01 | MHz | tt | 49.65 | 74.16 | measured, front end extracted (stretch) |
+| Peaking time from charge arrival at 4 fC, bin 2 and offset code 8 (reported) | no limit | 10.1 | ns | tt | 8.223 | 12.28 | measured, front end extracted (stretch) |
+| \|H(100 MHz)\| / \|H(10 MHz)\| from the detector current to the output (reported) | no limit | 0.05158 |  | tt | 0.04223 | 0.06198 | measured, front end extracted (stretch) |
+| DC shift of V(OUTP) - V(OUTN) per nA of detector leakage into IN at the corner's temperature, trimmed, operating points at 0 and 5 nA (reported) | no limit | 0.3267 | mV/nA | tt | 0.31404 | 0.34764 | measured, front end extracted (stretch) |
 | Current of both start-up branches 20 us after a 1 us ramp | at most 1 | 3.3836e-06 | uA | ff_hot | 4.1136e-10 | 3.3836e-06 | met, front end extracted |
 | Supply current over the last 1 us of the 1 us ramp bench | at least 3.5, at most 9 | 4.6 | mA | ss_cold_hv_high | 4.6 | 6.387 | met, front end extracted |
 | Supply current at the end of a 10 ms ramp | at least 3.5, at most 9 | 4.6013 | mA | ss_cold_hv_high | 4.6013 | 6.3871 | met, front end extracted |
@@ -172,35 +173,35 @@ detector loads of the row.
 | Offset DAC unit reference loop phase margin, return ratio from two current injections | at least 50 | 80.99 | deg | ff_cold | 80.99 | 98.21 | met, front end extracted |
 | Bias core positive-feedback loop gain, largest magnitude from 10 Hz to 10 GHz | at most 0.8 | 0.5163 |  | ss_cold | 0.4841 | 0.5163 | met, front end extracted |
 | Preamp gm core positive-feedback loop gain, largest magnitude from 10 Hz to 10 GHz | at most 0.8 | 0.3304 |  | ss_cold | 0.3096 | 0.3304 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 17.6, at most 22.4 | 21.13 | mV/fC | tt edge_guard_pct=0.5 edge_part=5 | 20.32 | 21.13 | met, front end extracted |
-| Peaking time from charge arrival at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 8, at most 12 | 10.49 | ns | tt edge_guard_pct=0.5 edge_part=1 | 9.801 | 10.49 | met, front end extracted |
-| Differential charge gain at 4 fC, after trim, res_high_po at the kit's low and high sheet values | at least 18.08, at most 21.92 | 18.79 | mV/fC | ff_hot res_factor=1 | 18.79 | 20.82 | met, front end extracted |
-| Model's differential charge gain at 4 fC, parameters from the corner's block benches | at least 17.6, at most 22.4 | 21.36 | mV/fC | ss_cold_hv_high | 19.55 | 21.36 | met, front end extracted |
-| Model's peaking time from charge arrival at 4 fC | at least 8, at most 12 | 10.84 | ns | ff_hot | 9.368 | 10.84 | met, front end extracted |
-| Verilog-A model against transistors, peak at 4 fC, bin 2 and offset code 8 | at most 5 | 1.547 | % | ff_cold | 0.2635 | 1.547 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 17.6, at most 22.4 | 20.58 | mV/fC | tt edge_guard_pct=0.5 edge_part=5 | 19.76 | 20.58 | met, front end extracted |
+| Peaking time from charge arrival at 4 fC, after trim, TRP read 0.5% each side of every bin edge and at +-15% | at least 8, at most 12 | 10.51 | ns | tt edge_guard_pct=0.5 edge_part=1 | 9.822 | 10.51 | met, front end extracted |
+| Differential charge gain at 4 fC, after trim, res_high_po at the kit's low and high sheet values | at least 18.08, at most 21.92 | 18.27 | mV/fC | ff_hot res_factor=1 | 18.27 | 20.29 | met, front end extracted |
+| Model's differential charge gain at 4 fC, parameters from the corner's block benches | at least 17.6, at most 22.4 | 19.04 | mV/fC | ff_hot | 19.04 | 20.81 | met, front end extracted |
+| Model's peaking time from charge arrival at 4 fC | at least 8, at most 12 | 10.88 | ns | ff_hot | 9.388 | 10.88 | met, front end extracted |
+| Verilog-A model against transistors, peak at 4 fC, bin 2 and offset code 8 | at most 5 | 1.329 | % | ff_cold | 0.2932 | 1.329 | met, front end extracted |
 | VDDA current of the channel's slice, idle (reported; the row's windows come from it) | no limit | 4.414 | mA | tt | 3.443 | 4.737 | measured, front end extracted (stretch) |
 | VDDO current of the channel's slice, idle (reported; the row's windows come from it) | no limit | 1.434 | mA | tt | 1.069 | 1.546 | measured, front end extracted (stretch) |
 | Smallest VDDA current of the row's four slices after either order of the domains' ramps | at least 2.9 | 3.363 | mA | ss_cold_hv_high | 3.363 | 4.719 | met, front end extracted |
 | Largest VDDA current of the row's four slices after either order of the domains' ramps | at most 5.6 | 4.722 | mA | ss_cold | 3.364 | 4.722 | met, front end extracted |
 | Smallest VDDO current of the row's four slices after either order of the domains' ramps | at least 0.9 | 1.069 | mA | ss_cold_hv_high | 1.069 | 1.545 | met, front end extracted |
 | Largest VDDO current of the row's four slices after either order of the domains' ramps | at most 1.85 | 1.545 | mA | ff_cold | 1.069 | 1.545 | met, front end extracted |
-| Time from a start of the row in the zero-current state until its VDDA current exceeds 8 mA | at most 5 | 3.113 | us | ss_cold_hv_high | 0.06787 | 3.113 | met, front end extracted |
+| Time from a start of the row in the zero-current state until its VDDA current exceeds 8 mA | at most 5 | 3.115 | us | ss_cold_hv_high | 0.06823 | 3.115 | met, front end extracted |
 | Smallest VDDA current of the row's four slices after a start from the zero-current state | at least 2.9 | 3.393 | mA | ss_cold_hv_high | 3.393 | 4.724 | met, front end extracted |
 | Smallest VDDO current of the row's four slices after a start from the zero-current state | at least 0.9 | 1.069 | mA | ss_cold_hv_high | 1.069 | 1.545 | met, front end extracted |
-| Largest of the row's four gains over the smallest, at 4 fC after trim | at most 2 | 0.5916 | % | ss_cold | 0.1747 | 0.5916 | met, front end extracted |
-| Largest deviation of a slice's output from 200 ns after its own arrival to the next, share of its peak, slice 1 unbonded | at most 5 | 0.4507 | % | tt cdet1=1p | 0.3705 | 0.4507 | met, front end extracted |
-| Crosstalk over the twelve pairs with slice 1 unbonded | at most 1 | 0.8554 | % | tt cdet1=1p | 0.8268 | 0.8554 | met, front end extracted |
-| Largest neighbour deviation within 200 ns, share of strip 1's peak, 4 pF to the backplane and 8 pF to each neighbour (reported) | no limit | 14.84 | % | tt | 14.84 | 14.84 | measured, front end extracted (stretch) |
-| Largest deviation of any output 200 to 500 ns after the charge, share of strip 1's peak, interstrip detector (reported) | no limit | 0.5787 | % | tt | 0.5787 | 0.5787 | measured, front end extracted (stretch) |
-| Preamp loop phase margin at 7 and 33 pF, the interstrip detector's lowest and highest modes (reported) | no limit | 59.01 | deg | tt cdet=7p | 59.01 | 73.28 | measured, front end extracted (stretch) |
-| Magnitude of slice 1's input impedance at 10 MHz (reported) | no limit | 237.68 | Ohm | tt | 237.68 | 237.68 | measured, front end extracted (stretch) |
-| Coherent noise of the row, sqrt((N_sum^2 - N_0^2 - N_1^2 - N_2^2 - N_3^2) / 12), signed as its radicand (reported) | no limit | 123.6 | e | tt | 123.6 | 123.6 | measured, front end extracted (stretch) |
-| Gain from VDDA's board source to slice 1's differential output at 1 MHz, through the package (reported) | no limit | 0.37815 | V/V | tt | 0.37815 | 0.37815 | measured, front end extracted (stretch) |
-| Gain from VDDA's board source to slice 1's differential output at 10 MHz, through the package (reported) | no limit | 4.1095 | V/V | tt | 4.1095 | 4.1095 | measured, front end extracted (stretch) |
-| Gain from VDDA's board source to slice 1's differential output at 30 MHz, through the package (reported) | no limit | 7.4744 | V/V | tt | 7.4744 | 7.4744 | measured, front end extracted (stretch) |
-| Gain from VDDO's board source to slice 1's differential output at 1 MHz, through the package (reported) | no limit | 0.020197 | V/V | tt | 0.020197 | 0.020197 | measured, front end extracted (stretch) |
-| Gain from VDDO's board source to slice 1's differential output at 10 MHz, through the package (reported) | no limit | 0.11757 | V/V | tt | 0.11757 | 0.11757 | measured, front end extracted (stretch) |
-| Gain from VDDO's board source to slice 1's differential output at 30 MHz, through the package (reported) | no limit | 0.17972 | V/V | tt | 0.17972 | 0.17972 | measured, front end extracted (stretch) |
+| Largest of the row's four gains over the smallest, at 4 fC after trim | at most 2 | 0.5923 | % | ss_cold | 0.1822 | 0.5923 | met, front end extracted |
+| Largest deviation of a slice's output from 200 ns after its own arrival to the next, share of its peak, slice 1 unbonded | at most 5 | 0.4391 | % | tt cdet1=1p | 0.3611 | 0.4391 | met, front end extracted |
+| Crosstalk over the twelve pairs with slice 1 unbonded | at most 1 | 0.8367 | % | tt cdet1=1p | 0.8061 | 0.8367 | met, front end extracted |
+| Largest neighbour deviation within 200 ns, share of strip 1's peak, 4 pF to the backplane and 8 pF to each neighbour (reported) | no limit | 14.83 | % | tt | 14.83 | 14.83 | measured, front end extracted (stretch) |
+| Largest deviation of any output 200 to 500 ns after the charge, share of strip 1's peak, interstrip detector (reported) | no limit | 0.5638 | % | tt | 0.5638 | 0.5638 | measured, front end extracted (stretch) |
+| Preamp loop phase margin at 7 and 33 pF, the interstrip detector's lowest and highest modes (reported) | no limit | 59.03 | deg | tt cdet=7p | 59.03 | 73.29 | measured, front end extracted (stretch) |
+| Magnitude of slice 1's input impedance at 10 MHz (reported) | no limit | 237.67 | Ohm | tt | 237.67 | 237.67 | measured, front end extracted (stretch) |
+| Coherent noise of the row, sqrt((N_sum^2 - N_0^2 - N_1^2 - N_2^2 - N_3^2) / 12), signed as its radicand (reported) | no limit | 124.8 | e | tt | 124.8 | 124.8 | measured, front end extracted (stretch) |
+| Gain from VDDA's board source to slice 1's differential output at 1 MHz, through the package (reported) | no limit | 0.36822 | V/V | tt | 0.36822 | 0.36822 | measured, front end extracted (stretch) |
+| Gain from VDDA's board source to slice 1's differential output at 10 MHz, through the package (reported) | no limit | 4.0036 | V/V | tt | 4.0036 | 4.0036 | measured, front end extracted (stretch) |
+| Gain from VDDA's board source to slice 1's differential output at 30 MHz, through the package (reported) | no limit | 7.274 | V/V | tt | 7.274 | 7.274 | measured, front end extracted (stretch) |
+| Gain from VDDO's board source to slice 1's differential output at 1 MHz, through the package (reported) | no limit | 0.019665 | V/V | tt | 0.019665 | 0.019665 | measured, front end extracted (stretch) |
+| Gain from VDDO's board source to slice 1's differential output at 10 MHz, through the package (reported) | no limit | 0.11453 | V/V | tt | 0.11453 | 0.11453 | measured, front end extracted (stretch) |
+| Gain from VDDO's board source to slice 1's differential output at 30 MHz, through the package (reported) | no limit | 0.17486 | V/V | tt | 0.17486 | 0.17486 | measured, front end extracted (stretch) |
 
 <!-- end of results -->
 
@@ -235,12 +236,15 @@ gnuplot, which `make datasheet` installs from Debian's gnuplot-nox where it is m
 SIGNOFF PASS is signed off; until every row is met the run ends SIGNOFF OPEN, with the open items
 printed from `signoff/pending`.
 
-`.ci/run` took 48.6 min on a clean clone on 8 cores (2026-12-24, commit ccf0436), 2916 s of it in
-`make test`; `signoff run signoff/tersa.toml` ended SIGNOFF PASS after its faults (850 s), while
-`signoff/tersa_rc.toml` and `signoff/tersa_frontend.toml` ran one after the other beside it on two
-cores. That is over the 30 minutes that CI aims at. The four-channel row's benches at every corner
-and its fault take about a third of the channel's time; the design failures ("CI at 72 minutes",
-"CI at 43 minutes with the row") give the rest.
+`.ci/run` took 66.7 min on a clean clone on 8 cores (2026-12-24, commit 37221b5), 3999 s of it in
+`make test`; `signoff run signoff/tersa.toml` ended SIGNOFF PASS after its spec rows (2675 s) and
+faults (1301 s), while `signoff/tersa_rc.toml` and `signoff/tersa_frontend.toml` ran one after the
+other beside it on two cores. For most of that run the datasheet's own runs (`make datasheet`) took
+one to two more cores of the same machine, so the time is longer than CI alone would take; the run
+before, on commit ccf0436 with the machine to itself, took 48.6 min. Either is over the 30 minutes
+that CI aims at. The four-channel row's benches at every corner and its fault take about a third of
+the channel's time; the design failures ("CI at 72 minutes", "CI at 43 minutes with the row") give
+the rest.
 
 ## Layout of the repository
 

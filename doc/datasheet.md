@@ -47,24 +47,31 @@ estimated wire loads.
 
 | characteristic | tt | over the corners | unit | source |
 |---|---|---|---|---|
-| differential peak | 83.6 | 79.29 to 87.62 | mV | extracted front end |
-| charge gain | 20.9 | 19.82 to 21.91 | mV/fC | extracted front end |
-| peak time from charge arrival | 10.08 | 9.252 to 10.9 | ns | extracted front end |
-| largest deviation from baseline from 60 ns after arrival | 0.6346 | 0.4079 to 0.8969 | % of the peak | extracted front end |
-| charge gain at bin 2 | 20.9 | 19.83 to 21.94 | mV/fC | extracted front end |
-| peak time at bin 2 | 10.08 | 8.206 to 12.25 | ns | extracted front end |
+| differential peak | 81.35 | 77.18 to 85.29 | mV | extracted front end |
+| charge gain | 20.34 | 19.3 to 21.32 | mV/fC | extracted front end |
+| peak time from charge arrival | 10.1 | 9.27 to 10.93 | ns | extracted front end |
+| largest deviation from baseline from 60 ns after arrival | 0.6194 | 0.3983 to 0.8761 | % of the peak | extracted front end |
+| charge gain at bin 2 | 20.34 | 19.28 to 21.33 | mV/fC | extracted front end |
+| peak time at bin 2 | 10.1 | 8.223 to 12.28 | ns | extracted front end |
 | DC level of IN | 0.6692 | 0.6212 to 0.7156 | V | extracted front end |
 | output common mode | 1.19 | 1.075 to 1.273 | V | extracted front end |
 | supply power, idle | 10.73 | 8.696 to 11.89 | mW | extracted front end |
-| equivalent noise charge at 20 pF, from .noise | 1526 | 1353 to 1716 | e rms | extracted front end |
-| preamp loop phase margin, detector 15 to 25 pF | 65.33 to 70.46 | 63.22 to 72.79 | deg | extracted front end |
-| output DC offset, trim set at 27 C and 1.8 V and held, 20 mismatch seeds | 0.08146 to 3.92 | 0.01426 to 5.129 | mV | extracted front end |
-| output DC offset at bin 2 and offset code 8, 20 mismatch seeds | 0.08146 to 15.38 | 0.08146 to 15.9 | mV | extracted front end |
-| output DC shift per nA of detector leakage at the corner's temperature | 0.3371 | 0.3241 to 0.3588 | mV/nA | extracted front end |
-| gain error at 16 fC against 2 fC | 3.441 | 3.138 to 5.246 | % | extracted front end |
-| time from a 1 us supply ramp until the supply current exceeds 2 mA | 0.9963 | 0.9328 to 1.312 | us | extracted front end |
+| equivalent noise charge at 20 pF, from .noise | 1525 | 1352 to 1715 | e rms | extracted front end |
+| preamp loop phase margin, detector 15 to 25 pF | 65.34 to 70.47 | 63.24 to 72.8 | deg | extracted front end |
+| output DC offset, trim set at 27 C and 1.8 V and held, 20 mismatch seeds | 0.1013 to 3.727 | 0.007874 to 4.626 | mV | extracted front end |
+| output DC offset at bin 2 and offset code 8, 20 mismatch seeds | 0.1013 to 14.84 | 0.03857 to 15.31 | mV | extracted front end |
+| output DC shift per nA of detector leakage at the corner's temperature | 0.3267 | 0.314 to 0.3476 | mV/nA | extracted front end |
+| gain error at 16 fC against 2 fC | 3.208 | 2.916 to 4.91 | % | extracted front end |
+| time from a 1 us supply ramp until the supply current exceeds 2 mA | 0.9965 | 0.9324 to 1.31 | us | extracted front end |
 
 <!-- end of characteristics -->
+
+The charge gain rises with the supply, 3.7% (ff_hot) to 6.3% (ss_cold) from 1.71 to 1.89 V, because
+node C sits at a fixed level above VSS and the current in its load resistor follows VDD. The highest
+gain is at slow transistors, 85 C, 1.89 V and high passives: 21.90 mV/fC in the run above (project
+row `gain_ss_hot_high_supply`). The rise at each corner comes from a `signoff sim
+signoff/tersa.toml pulse` run of 2026-12-24 that named the six corners and so also ran each of them at
+1.89 V.
 
 "Extracted front end" above means its extraction with capacitance only. With the front end's wire
 resistance as well (`signoff run signoff/tersa_rc.toml` in `make test`, 2026-12-24) the pulse and
@@ -72,11 +79,11 @@ noise at the two corners that the wire-resistance configuration runs are:
 
 | characteristic | tt | ff_hot | unit |
 |---|---|---|---|
-| charge gain | 20.97 | 19.88 | mV/fC |
-| peak time from charge arrival | 10.20 | 11.01 | ns |
-| equivalent noise charge at 20 pF, from .noise | 1555 | 1747 | e rms |
+| charge gain | 20.41 | 19.35 | mV/fC |
+| peak time from charge arrival | 10.28 | 11.10 | ns |
+| equivalent noise charge at 20 pF, from .noise | 1552 | 1743 | e rms |
 
-These lie within 2% of the capacitance-only figures. The transfer above the band falls 3.5 to 3.7%
+These lie within 2% of the capacitance-only figures. The transfer above the band falls 3.3 to 3.6%
 faster with wire resistance, which the layout notes discuss.
 
 ## Detector leakage
@@ -104,16 +111,17 @@ estimated wire loads.
 
 | corner | temperature (C) | worst held offset (mV) | shift (mV/nA) | leakage at the corner | the same leakage at 27 C |
 |---|---|---|---|---|---|
-| tt | 27 | 3.92 | 0.3371 | 12.1 nA | 12.1 nA |
-| ss_hot | 85 | 4.009 | 0.3588 | 11.1 nA | 35.6 pA |
-| ff_cold | -20 | 5.129 | 0.3241 | 8.86 nA | 930 nA |
-| ss_cold | -20 | 3.795 | 0.3343 | 12.6 nA | 1.32 uA |
-| ff_hot | 85 | 3.602 | 0.345 | 12.7 nA | 40.8 pA |
-| ss_cold_hv_high | -20 | 3.78 | 0.3254 | 13 nA | 1.36 uA |
+| tt | 27 | 3.727 | 0.3267 | 13.1 nA | 13.1 nA |
+| ss_hot | 85 | 3.805 | 0.3476 | 12.1 nA | 38.7 pA |
+| ff_cold | -20 | 4.184 | 0.314 | 12.2 nA | 1.28 uA |
+| ss_cold | -20 | 4.626 | 0.3236 | 10.4 nA | 1.09 uA |
+| ff_hot | 85 | 3.226 | 0.3348 | 14.3 nA | 45.7 pA |
+| ss_cold_hv_high | -20 | 3.579 | 0.3157 | 14 nA | 1.47 uA |
 
-A detector that leaks at most 35.6 pA at 27 C keeps the offset within 8 mV at every corner. The
-tightest corner is ss_hot, where that leakage has grown to 11.1 nA at 85 C. Counted at each corner's
-own temperature, the least leakage is 8.86 nA, at ff_cold.
+For the sign-off's 20 seeds at its six corners, with the front end extracted with capacitance only,
+a detector that leaks at most 38.7 pA at 27 C keeps the offset within 8 mV. Other dies have less
+room, so this is no bound for a die. The tightest corner is ss_hot, where that leakage has grown to
+12.1 nA at 85 C. Counted at each corner's own temperature, the least leakage is 10.4 nA, at ss_cold.
 
 <!-- end of leakage -->
 
@@ -159,28 +167,26 @@ corner moves the poly width.
 
 | corner | TRP reading | sheet value (ohm/sq) | bin | gain, trimmed (mV/fC) | peak, trimmed (ns) | gain at bin 2 (mV/fC) | peak at bin 2 (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | -15.0% | 275.1 | 0 | 20.22 | 9.82 | 20.52 | 8.62 |
-| tt | -9.5% | 293.4 | 0 | 20.16 | 10.32 | 20.48 | 9.12 |
-| tt | -8.5% | 296.7 | 1 | 20.37 | 9.62 | 20.47 | 9.22 |
-| tt | -3.5% | 313.4 | 1 | 20.31 | 10.12 | 20.41 | 9.62 |
-| tt | -2.5% | 316.7 | 2 | 20.40 | 9.72 | 20.40 | 9.72 |
-| tt | +2.5% | 333.3 | 2 | 20.34 | 10.12 | 20.34 | 10.12 |
-| tt | +3.5% | 336.6 | 3 | 20.39 | 9.72 | 20.33 | 10.22 |
-| tt | +8.5% | 353.2 | 3 | 20.33 | 10.12 | 20.27 | 10.62 |
-| tt | +9.5% | 356.6 | 4 | 20.30 | 9.62 | 20.26 | 10.72 |
-| tt | +15.0% | 374.8 | 4 | 20.24 | 10.02 | 20.20 | 11.22 |
-| ff_hot | -13.5% | 277.0 | 0 | 17.95 | 10.82 | 18.24 | 9.42 |
-| ff_hot | +14.7% | 370.0 | 4 | 18.52 | 10.72 | 18.45 | 12.12 |
-| ss_cold | -15.4% | 277.0 | 0 | 20.14 | 9.32 | 20.38 | 8.22 |
-| ss_cold | +12.4% | 370.0 | 4 | 20.23 | 9.52 | 20.22 | 10.52 |
+| tt | -15.0% | 275.1 | 0 | 19.76 | 9.96 | 19.99 | 8.76 |
+| tt | -9.5% | 293.4 | 0 | 19.89 | 10.51 | 20.13 | 9.25 |
+| tt | -8.5% | 296.7 | 1 | 20.08 | 9.82 | 20.16 | 9.34 |
+| tt | -3.5% | 313.4 | 1 | 20.19 | 10.29 | 20.27 | 9.79 |
+| tt | -2.5% | 316.7 | 2 | 20.29 | 9.88 | 20.29 | 9.88 |
+| tt | +2.5% | 333.3 | 2 | 20.38 | 10.33 | 20.38 | 10.33 |
+| tt | +3.5% | 336.6 | 3 | 20.44 | 9.93 | 20.40 | 10.42 |
+| tt | +8.5% | 353.2 | 3 | 20.53 | 10.36 | 20.49 | 10.86 |
+| tt | +9.5% | 356.6 | 4 | 20.49 | 9.84 | 20.50 | 10.95 |
+| tt | +15.0% | 374.8 | 4 | 20.58 | 10.29 | 20.58 | 11.45 |
+| ff_hot | -13.5% | 277.0 | 0 | 18.27 | 10.99 | 18.49 | 9.58 |
+| ff_hot | +14.7% | 370.0 | 4 | 19.30 | 10.93 | 19.28 | 12.28 |
+| ss_cold | -15.4% | 277.0 | 0 | 19.72 | 9.48 | 19.92 | 8.43 |
+| ss_cold | +12.4% | 370.0 | 4 | 20.29 | 9.87 | 20.30 | 10.86 |
 
-The table above and the curve below come from the bins run of `make datasheet` on 2026-12-23, made
-on the channel before the front end was redrawn for its currents (1600 um M1, L = 1 um bleeds), and
-have not been run again. In the CI sign-off run of 2026-12-23 on the present design (front end
-extracted, capacitance only), the bins rows give at typical a trimmed gain of 20.10 to 20.86 mV/fC
-and a peak of 9.82 to 10.42 ns over every edge point, and at the kit's low and high sheet values
-18.58 to 19.55 mV/fC at ff_hot and 20.08 to 20.59 mV/fC at ss_cold, against the project's 18.08 to
-21.92. Peak times are read on the transient's 0.1 ns grid.
+The table above and the curve below come from the bins run of `make datasheet` on 2026-12-24, on the
+present design with the front end extracted (capacitance only). Over every edge point at typical the
+trimmed gain is 19.76 to 20.58 mV/fC and the peak 9.82 to 10.51 ns, and at the kit's low and high
+sheet values it is 18.27 to 19.30 mV/fC at ff_hot and 19.72 to 20.29 mV/fC at ss_cold, against the
+project's 18.08 to 21.92.
 
 ## Model
 
@@ -196,28 +202,29 @@ parameters from block benches on transistors.
 
 | corner | model gain (mV/fC) | transistors (mV/fC) | model peak time (ns) | transistors (ns) | peak error (%) | peak error at bin 2 (%) |
 |---|---|---|---|---|---|---|
-| tt | 20.96 | 20.9 | 10.12 | 10.08 | 0.2635 | 0.2635 |
-| ss_hot | 21.3 | 21.57 | 10.81 | 10.86 | 1.213 | 0.7102 |
-| ff_cold | 20.39 | 19.98 | 9.368 | 9.252 | 2.05 | 1.547 |
-| ss_cold | 20.7 | 20.28 | 9.613 | 9.467 | 2.077 | 1.017 |
-| ff_hot | 19.55 | 19.82 | 10.84 | 10.9 | 1.369 | 0.8219 |
-| ss_cold_hv_high | 21.36 | 21.91 | 10.13 | 10.17 | 2.489 | 1.244 |
+| tt | 20.4 | 20.34 | 10.14 | 10.1 | 0.2932 | 0.2932 |
+| ss_hot | 20.72 | 20.97 | 10.84 | 10.88 | 1.164 | 0.6633 |
+| ff_cold | 19.85 | 19.45 | 9.388 | 9.27 | 2.069 | 1.329 |
+| ss_cold | 20.01 | 19.72 | 9.638 | 9.482 | 1.469 | 1.069 |
+| ff_hot | 19.04 | 19.3 | 10.88 | 10.93 | 1.309 | 0.7649 |
+| ss_cold_hv_high | 20.81 | 21.32 | 10.15 | 10.19 | 2.412 | 1.205 |
 
 <!-- end of model -->
 
 The linearity sweep and the pile-up record run on the model through `make records` (outside CI),
-with the card that the model bench writes at the corner. In the sweep of 2026-12-23 the model's gain
-against 2 fC is -0.9% at 16 fC and -20.0% at 40 fC at tt, where the transistors give -2.1% and
--16.1%, and -3.0% and -27.1% at ss_cold, where the transistors give -4.3% and -25.9%. The model
-therefore misses the transistors by 1 to 4 points of gain error at the large charges, because its
+with the card that the model bench writes at the corner. In the sweep of 2026-12-24 the model's gain
+against 2 fC is -2.3% at 16 fC and -22.0% at 40 fC at tt, where the transistors give -3.2% and
+-17.5%, and -6.3% and -26.4% at ss_cold, where the transistors give -4.3% and -23.8%. The model
+therefore misses the transistors by 1 to 5 points of gain error at the large charges, because its
 limits come from DC sweeps and it lacks the preamp's slight expansion at large pulses.
 
 The pile-up record puts 200 hits at a mean rate of 5 MHz (seed 1, charges of 2.5 fC plus an
 exponential tail of mean 2 fC) through the model at tt, and reads each hit where a lone hit of its
-charge peaks. The 85 hits with no other hit within 100 ns on either side read within 1.2% rms (2.5%
-at worst) of a lone hit, and sit on a baseline 0.89 mV above the quiet one on average (1.84 mV at
+charge peaks. The 85 hits with no other hit within 100 ns on either side read within 1.3% rms (2.8%
+at worst) of a lone hit, and sit on a baseline 0.96 mV above the quiet one on average (1.99 mV at
 worst), from the slow tail of OUTR's filter. Hits closer than about 15 ns to the one before, or with
-the next hit before their own peak, are read tens of percent high (up to 222%).
+the next hit before their own peak, are read tens of percent high (up to 222%). The sweep and the
+record are those of `make datasheet` on 2026-12-24.
 
 ## Four-channel row
 
@@ -242,69 +249,65 @@ Every bench of the row feeds each supply rail through two package pins (2 nH and
 returns the detectors to the board's ground. The supply pads sit at the row's centre beside the bias
 core. Each domain has 28.8 pF of decoupling, which puts the package's ring near 660 MHz.
 
-From `signoff sim signoff/tersa.toml row row_startup row_startup_zero` at every corner, 2026-12-24:
+From the clean-clone CI run of 2026-12-24 (commit 37221b5), at every corner:
 
 | figure | tt | over the corners | row |
 |---|---|---|---|
-| gain of each slice, 4 fC after trim | 20.67 to 20.73 mV/fC | 19.65 to 21.74 mV/fC | 17.6 to 22.4 (locked) |
+| gain of each slice, 4 fC after trim | 20.11 to 20.17 mV/fC | 19.13 to 21.16 mV/fC | 17.6 to 22.4 (locked) |
 | spread of the four gains | 0.30% | at most 0.59% | at most 2% |
-| crosstalk, largest of the twelve pairs | 0.69% | at most 0.75% (ff_cold) | at most 1% (locked) |
+| crosstalk, largest of the twelve pairs | 0.68% | at most 0.74% (ff_cold) | at most 1% (locked) |
 | power a channel, idle | 10.61 mW | | at most 14 mW (locked) |
-| VDDA current above 8 mA after the domains' ramps, either order | 2.59 us | at most 4.24 us (ss_cold_hv_high) | at most 5 us (locked) |
-| the same from the zero-current state | 1.79 us | at most 3.11 us | at most 5 us |
+| VDDA current above 8 mA after the domains' ramps, either order | 2.61 us | at most 4.25 us (ss_cold_hv_high) | at most 5 us (locked) |
+| the same from the zero-current state | 1.79 us | at most 3.12 us | at most 5 us |
 | each slice's VDDA current after start-up | 4.37 mA | 3.36 to 4.72 mA | 2.9 to 5.6 mA |
 | each slice's VDDO current after start-up | 1.43 mA | 1.07 to 1.55 mA | 0.9 to 1.85 mA |
-| slice 1 unbonded (1 pF): its gain, and how far it strays 200 ns after its peak | 35.0 mV/fC, 0.45% | 0.37 to 0.45% (tt, ss_hot) | at most 5% |
-| crosstalk with slice 1 unbonded | 0.86% | 0.83 to 0.86% (tt, ss_hot) | at most 1% |
+| slice 1 unbonded (1 pF): its gain, and how far it strays 200 ns after its peak | 34.0 mV/fC, 0.44% | 0.36 to 0.44% (tt, ss_hot) | at most 5% |
+| crosstalk with slice 1 unbonded | 0.84% | 0.81 to 0.84% (tt, ss_hot) | at most 1% |
 
-The crosstalk is about 0.48% between any two slices and 0.68% between the two slices on each side of
+The crosstalk is about 0.47% between any two slices and 0.68% between the two slices on each side of
 the pads, which share a piece of rail. The four gains sit about 1% below the single channel's,
 which has no package in its benches.
 
-Reported at tt, with no limit (`signoff sim signoff/tersa.toml row_interstrip row_supply row_noise
---corner tt`, and the loop bench with `--at cdet=7p,33p`, 2026-12-24):
+Reported at tt, with no limit, from the same run:
 
 | figure | value |
 |---|---|
-| interstrip detector (4 pF to the backplane, 8 pF to each neighbour, outer neighbours grounded), 4 fC into strip 1: its peak | 64.4 mV |
+| interstrip detector (4 pF to the backplane, 8 pF to each neighbour, outer neighbours grounded), 4 fC into strip 1: its peak | 62.6 mV |
 | the neighbours' largest deviation within 200 ns, share of that peak | 14.8% (strip 0), 13.0% (strip 2), 2.1% (strip 3) |
-| largest deviation of any output 200 to 500 ns after the charge | 0.58% of that peak |
+| largest deviation of any output 200 to 500 ns after the charge | 0.56% of that peak |
 | input impedance of a slice at 10 MHz | 238 Ohm |
 | preamp loop phase margin at 7 and 33 pF, the interstrip detector's lowest and highest modes | 59.0 and 73.3 deg |
-| gain from VDDA's board source to a slice's differential output at 1, 10 and 30 MHz | 0.38, 4.1 and 7.5 V/V |
-| gain from VDDO's board source, the same | 0.020, 0.12 and 0.18 V/V |
-| noise of each slice, in electrons | 1522 to 1524 e |
-| coherent noise, sqrt((N_sum^2 - N_0^2 - N_1^2 - N_2^2 - N_3^2) / 12) | 124 e |
+| gain from VDDA's board source to a slice's differential output at 1, 10 and 30 MHz | 0.37, 4.0 and 7.3 V/V |
+| gain from VDDO's board source, the same | 0.020, 0.11 and 0.17 V/V |
+| noise of each slice, in electrons | 1521 to 1523 e |
+| coherent noise, sqrt((N_sum^2 - N_0^2 - N_1^2 - N_2^2 - N_3^2) / 12) | 125 e |
 
 Through the strips' own 8 pF the charge spreads to the neighbours by about the ratio of 8 pF to the
 preamp's effective input capacitance (about 67 pF at 10 MHz, from 238 Ohm), which the channel's own
 input cannot reduce. VDDA must be far quieter than VDDO: 1 mV on VDDA at 10 MHz gives about 4 mV at
-the output, near the channel's own 5.1 mV rms of noise.
+the output, near the channel's own 5.0 mV rms of noise.
 
 ## Curves
 
 `make datasheet` reruns the benches below and redraws each curve from the tables of its own run.
-The row's crosstalk plot was drawn on 2026-12-24 on the present design. The other curves below, and
-the model's linearity and pile-up records above, were drawn on 2026-12-23 before the front end was
-redrawn for its currents, the shaper's bias was moved to the gm core and every block took its bias as
-a current line, and have not been redrawn since. The layout picture shows the present front end.
-The curves are drawn by `doc/plots.tcl` with gnuplot, and the runs are kept in `build/datasheet`.
-As in the sign-off, the front end is simulated from its extracted layout and every other block from
-its schematic.
+Every curve below, and the model's linearity and pile-up records above, come from `make datasheet`
+on 2026-12-24, on the present design. The curves are drawn by `doc/plots.tcl` with gnuplot, and the
+runs are kept in `build/datasheet`. As in the sign-off, the front end is simulated from its extracted
+layout (capacitance only) and every other block from its schematic.
 
 ![Crosstalk of the four-channel row](crosstalk.png)
 
 The row's crosstalk at tt: for a 4 fC charge into each slice in turn, the other three slices'
 largest deviation within 200 ns, in percent of the driven slice's peak, with the 1% limit. The run
 is `signoff sim signoff/tersa.toml row --corner tt -j 1 --out build/datasheet/row` (`make
-curve-row`), drawn from its printed figures on 2026-12-24, on the present design.
+curve-row`), drawn from its printed figures.
 
 ![4 fC pulse at every corner](pulse_corners.png)
 
 The 4 fC pulse into 20 pF, trimmed, at each of the six corners, as V(OUTP) - V(OUTN) against the
 time from charge arrival (t0 = 100 ns in the deck). The run is
-`signoff sim signoff/tersa.toml pulse --corner tt,ss_hot,ff_cold,ss_cold,ff_hot,ss_cold_hv_high -j 2 --out build/datasheet/pulse`
-(`make curve-pulse`), and the curves are the `pulse_trim.txt` tables in its corner folders. It runs
+`signoff sim signoff/tersa.toml pulse -j 2 --out build/datasheet/pulse` (`make curve-pulse`), at the
+rows' own corners, and the curves are the `pulse_trim.txt` tables in the six corners' folders. It runs
 the sign-off's own pulse deck, so on the same design it prints the pulse figures under
 Characteristics.
 

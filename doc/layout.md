@@ -199,23 +199,23 @@ block, whose rails are the same or wider and whose R_C ends now drop straight to
 `parasitics = "rc"` on tersa_frontend. Its corners set `wires = 1`, so the pulse deck keeps only its
 trimmed transient, both decks stop 60 ns after the charge arrives, and the noise deck leaves the gate
 estimate out. `make agreement` compares the two configurations' figures from the reports of one
-`make test`. In the clean-clone CI run of 2026-12-24:
+`make test`. In the clean-clone CI run of 2026-12-24 (commit 37221b5):
 
 | figure | corner | capacitance only | wire resistance | difference |
 |---|---|---|---|---|
-| gain | tt | 20.90 mV/fC | 20.97 mV/fC | +0.33% |
-| gain | ff_hot | 19.83 mV/fC | 19.88 mV/fC | +0.25% |
-| peaking time | tt | 10.02 ns | 10.20 ns | +1.80% |
-| peaking time | ff_hot | 10.83 ns | 11.01 ns | +1.66% |
-| ENC | tt | 1528 e | 1555 e | +1.77% |
-| ENC | ff_hot | 1720 e | 1747 e | +1.57% |
-| |H(100 MHz)| / |H(10 MHz)| | tt | 0.05245 | 0.0505 | -3.72% |
-| |H(100 MHz)| / |H(10 MHz)| | ff_hot | 0.04318 | 0.04169 | -3.45% |
+| gain | tt | 20.34 mV/fC | 20.41 mV/fC | +0.34% |
+| gain | ff_hot | 19.30 mV/fC | 19.35 mV/fC | +0.26% |
+| peaking time | tt | 10.10 ns | 10.28 ns | +1.78% |
+| peaking time | ff_hot | 10.93 ns | 11.10 ns | +1.56% |
+| ENC | tt | 1525 e | 1552 e | +1.77% |
+| ENC | ff_hot | 1715 e | 1743 e | +1.63% |
+| \|H(100 MHz)\| / \|H(10 MHz)\| | tt | 0.05158 | 0.04973 | -3.59% |
+| \|H(100 MHz)\| / \|H(10 MHz)\| | ff_hot | 0.04223 | 0.04082 | -3.34% |
 
-Gain, peaking time and ENC agree within 2%. The transfer falls off above the band 3.5 to 3.7% faster
+Gain, peaking time and ENC agree within 2%. The transfer falls off above the band 3.3 to 3.6% faster
 with wire resistance, after three attempts recorded in the design failures, so `frontend_rc_agreement`
 stays in `signoff/pending` and the check prints the two misses. With wire resistance the ENC keeps
-2.8% of margin at tt to the 1600 e row and 0.7% at ff_hot to the 1760 e row.
+3.0% of margin at tt to the 1600 e row and 1.0% at ff_hot to the 1760 e row.
 
 The configuration's planted fault takes IN back to the routing channel on 0.4 um stubs with single
 cuts, as the front end was once drawn, with the straps and spine left out. DRC and LVS pass on it,
