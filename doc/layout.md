@@ -149,8 +149,9 @@ By device, M1 gives 61.0% before and 76.7% after, the bleeds 5.8% and 7.3%, R_F 
 cascode 1.7% and 2.0% and the current source on node C 1.5% and 1.7%. Before the redraw the bench
 still added its 2.48 Ohm estimate on top of the extraction's gate poly, which gave another 2.2%. The
 "before" split is from the noise deck that `signoff sim` wrote at tt for the drawing of 2026-12-23,
-rerun by hand with the per-generator output; the "after" split is from `make split` on 2026-12-24.
-On the capacitance-only extraction the same command gives ENC 1528 e and with wire resistance 1555 e.
+rerun by hand with the per-generator output; the "after" split is from `make split` on 2026-12-24,
+on the present design. On the capacitance-only extraction the same command gives ENC 1525 e and with
+wire resistance 1552 e.
 
 Most of VSS's share, and about half of the transfer's remaining difference, is in the resistance that
 Magic extracts from the substrate under each row of M1 to the taps (the body of a whole row is one
@@ -219,5 +220,5 @@ stays in `signoff/pending` and the check prints the two misses. With wire resist
 
 The configuration's planted fault takes IN back to the routing channel on 0.4 um stubs with single
 cuts, as the front end was once drawn, with the straps and spine left out. DRC and LVS pass on it,
-and its ENC at tt reads 1642 e against 1555 e (`signoff sim` of the patched copy, 2026-12-24), which
-the 1600 e row refuses.
+and its ENC at tt reads 1639 e against 1552 e (the fault's run in the clean-clone CI run of
+37221b5), which the 1600 e row refuses.
