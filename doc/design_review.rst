@@ -195,7 +195,7 @@ tt and ss_hot on the channel as first built (S1).
      - project rows ``headroom_c``, ``headroom_tail``
    * - T10
      - Slow, hot, 1.89 V and high passives gave 22.54 mV/fC: R_C's current follows VDD, and every
-       corner's gain rose 4 to 6% over the supply.
+       corner's gain rose 3.7 to 6.4% over the supply.
      - serious
      - Gain centred: longer fixed degeneration legs, 2.8% lower everywhere.
      - project row ``gain_ss_hot_high_supply``; ``make crossings``

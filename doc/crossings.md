@@ -70,7 +70,7 @@ Two crossings became rows of the sign-off. At ss_cold_hv_high (slow, -20 C, 1.89
 A0 is the highest of all, and an early schematic of the channel had 48.6 degrees of margin at 15 pF
 there, so that corner joined the sign-off corners and every row of the channel is held at it. At
 ss_hot_hv_high (slow, 85 C, 1.89 V, high passives) the trimmed gain is the highest of all, because it
-rises 4 to 6% from 1.71 to 1.89 V at every corner, and the project row `gain_ss_hot_high_supply`
+rises 3.7 to 6.3% from 1.71 to 1.89 V at every corner, and the project row `gain_ss_hot_high_supply`
 holds it to the specification's window (see "Gain over the 22.4 mV/fC limit at slow, hot and 1.89 V"
 in the design failures).
 

@@ -603,7 +603,7 @@ in the bias block, at the six sign-off corners at 1.71 and 1.89 V:
 1. Taking R_C's rise out of M2 exactly (an ideal source in a scratch deck, zero at 1.71 V) left
    22.26 mV/fC at ss_hot and 1.89 V.
 2. 1.5 times R_C's rise (the resistor 106 um long, the line 1.7 times the gm core's copy) left a rise
-   of 1.2 to 3.0% and lowered the gain at 1.71 V by up to 2.8% at ff. The copy's level follows the
+   of 1.2 to 3.0% and lowered the gain at 1.71 V by up to 3.2% at ff. The copy's level follows the
    transistors, so the line's net current moved with process, and the sum of supply and corner
    spread stayed 18.42 to 21.72 mV/fC.
 3. Twice R_C's rise (78 um, 2 times) left a rise of 0.1 to 2.3%, but XMP fell to 11 uA at ff_cold
