@@ -598,7 +598,8 @@ sits in the gm core, the shaper and the followers.
 
 Three attempts took the rise out of XMP's line, with a current from a resistor across a copy of node
 C's level (an nfet_01v8 diode at L = 0.5 um under an lvt diode at L = 0.3 um) mirrored into IMP, all
-in the bias block, at the six sign-off corners at 1.71 and 1.89 V:
+in the bias block, run at the six sign-off corners at 1.71 and 1.89 V in scratch copies of the pulse
+deck with the front end extracted (capacitance only):
 
 1. Taking R_C's rise out of M2 exactly (an ideal source in a scratch deck, zero at 1.71 V) left
    22.26 mV/fC at ss_hot and 1.89 V.
@@ -616,3 +617,16 @@ corners, the supply and the kit's resistor ends (18.79 to 22.54 mV/fC) fits the 
 7.3 um, which lowers the gain 2.8% at every corner and leaves every DC level as it was: 21.90 mV/fC
 at ss_hot and 1.89 V, 20.34 at tt, 19.30 at ff_hot and 18.27 at ff_hot with the kit's high sheet
 value, and the stretch linearity row at 4.91% at ss_cold_hv_high (signoff sim runs of 2026-12-24).
+
+## Datasheet pulse curve judged against the typical power budget
+
+`make curve-pulse` named the six corners with `--corner`, which also judges every row at each of
+them. Once the slow and hot row at 1.89 V existed, the typical-only power budget was judged at ff_cold
+(11.89 mW against 11 mW), signoff sim failed and no curve was drawn. The target now runs the pulse
+bench at its rows' own corners, which include the six of the curve.
+
+## Node-C pole window left behind in the crossings
+
+`bench/crossings.toml` still held the node-C pole to 35 to 44 MHz after the pole was moved to 60 MHz
+and the sign-off's own row to 54 to 66 MHz, so every crossing printed the pole as missed. The window
+there is now the sign-off's, and the crossings' loop bench meets it (58.3 to 64.6 MHz, 2026-12-24).
