@@ -236,15 +236,14 @@ gnuplot, which `make datasheet` installs from Debian's gnuplot-nox where it is m
 SIGNOFF PASS is signed off; until every row is met the run ends SIGNOFF OPEN, with the open items
 printed from `signoff/pending`.
 
-`.ci/run` took 66.7 min on a clean clone on 8 cores (2026-12-24, commit 37221b5), 3999 s of it in
-`make test`; `signoff run signoff/tersa.toml` ended SIGNOFF PASS after its spec rows (2675 s) and
-faults (1301 s), while `signoff/tersa_rc.toml` and `signoff/tersa_frontend.toml` ran one after the
-other beside it on two cores. For most of that run the datasheet's own runs (`make datasheet`) took
-one to two more cores of the same machine, so the time is longer than CI alone would take; the run
-before, on commit ccf0436 with the machine to itself, took 48.6 min. Either is over the 30 minutes
-that CI aims at. The four-channel row's benches at every corner and its fault take about a third of
-the channel's time; the design failures ("CI at 72 minutes", "CI at 43 minutes with the row") give
-the rest.
+`.ci/run` took 57.8 min on a clean clone on 8 cores with nothing else running (2026-12-24, commit
+6c1e2ce), 3464 s of it in `make test`; `signoff run signoff/tersa.toml` ended SIGNOFF PASS after its
+spec rows (2247 s) and faults (1190 s), while `signoff/tersa_rc.toml` and
+`signoff/tersa_frontend.toml` ran one after the other beside it on two cores. That is over the 30
+minutes that CI aims at. The four-channel row's benches at every corner and its fault take about a
+third of the channel's time; the design failures ("CI at 72 minutes", "CI at 43 minutes with the
+row") give the rest. The tables above come from the run before it, on commit 37221b5 with the same
+circuits.
 
 ## Layout of the repository
 
